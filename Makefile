@@ -1,0 +1,28 @@
+# Build every layout and netlist into build/, then sign off every configuration in signoff/.
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build layouts cells signoff test unit
+
+all: signoff
+
+build: layouts cells
+
+layouts:
+	$(PYTHON) -m russet.build layouts --out build
+
+cells:
+	$(PYTHON) -m russet.build cells --out build
+
+# Committed schematics are copies of the built ones; 'rebuilt' in the sign-off compares them.
+schematics: cells
+	cp build/cells/*.spice cells/
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q
+
+test: unit signoff

@@ -1,0 +1,33 @@
+"""Builds every layout and schematic netlist of the catalogue into a build folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, export, netlist
+from .primitives.diff_pair import diff_pair
+from .primitives.mos_row import mos_row
+
+
+def build_layouts(folder):
+    folder = Path(folder)
+    for name, params in cells.PAIRS.items():
+        export.write_gds(diff_pair(name, **params).design, folder / f"{name}.gds")
+    for name, params in cells.ROWS.items():
+        export.write_gds(mos_row(name, **params), folder / f"{name}.gds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m russet.build", description=__doc__)
+    parser.add_argument("what", choices=["layouts", "cells", "all"])
+    parser.add_argument("--out", default="build", help="build folder (default: build)")
+    args = parser.parse_args(argv)
+    if args.what in ("layouts", "all"):
+        build_layouts(Path(args.out) / "gds")
+    if args.what in ("cells", "all"):
+        netlist.write(Path(args.out) / "cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

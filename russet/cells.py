@@ -1,0 +1,11 @@
+"""The cells that the build draws and nets, each with the parameters of its generator."""
+
+PAIRS = {
+    "pair_small": {"width": 1.0, "length": 0.5, "units": 2},
+    "pair_ota": {"width": 5.0, "length": 0.3, "units": 8},
+}
+
+ROWS = {
+    "row_nmos": {"kind": "nmos", "width": 0.5, "length": 0.13, "fingers": 4},
+    "row_pmos": {"kind": "pmos", "width": 2.0, "length": 0.3, "fingers": 6},
+}

@@ -1,0 +1,197 @@
+"""Reads MOS fingers and their nets back from a drawn GDS with KLayout's own device extraction.
+
+Nothing here uses the generator's data: the layout is read as the kit's layers, fingers are extracted as
+four-terminal MOS devices, and nets take their names from the labels in the top cell. The checks and
+tests compare what was drawn with what was meant.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import tech
+
+CONDUCTORS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+class ReadError(Exception):
+    """The layout cannot be read as a layout of ours."""
+
+
+@dataclass(frozen=True)
+class Finger:
+    kind: str
+    x: float          # device position, um
+    y: float
+    width: float      # um
+    length: float
+    gate: str
+    source: str
+    drain: str
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path}: no such layout")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ReadError(f"{path}: not a readable GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ReadError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def labels(layout, top):
+    """Net names of the top cell's labels on the metal text layers, with their metal."""
+    found = {}
+    for name in LABELLED:
+        index = layout.find_layer(*tech.layer(name, "text"))
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, set()).add(name)
+    return found
+
+
+def _net_name(net):
+    return net.expanded_name() if net is not None else ""
+
+
+def fingers(layout, top):
+    """Every MOS finger of the layout with its terminals' net names."""
+    iterator = kdb.RecursiveShapeIterator(layout, top, [])
+    extractor = kdb.LayoutToNetlist(iterator)
+    extractor.threads = 1
+
+    def polygons(name):
+        index = layout.find_layer(*tech.layer(name))
+        return extractor.make_polygon_layer(index if index is not None else layout.layer(*tech.layer(name)), name)
+
+    activ, poly, psd, nwell = (polygons(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+    conductors = {name: polygons(name) for name in CONDUCTORS}
+    texts = {}
+    for name in LABELLED:
+        index = layout.find_layer(*tech.layer(name, "text"))
+        if index is not None:
+            texts[name] = extractor.make_text_layer(index, name + "_text")
+
+    # the substrate as a drawn layer in memory, so that ties and bulk terminals join it
+    bulk_index = layout.layer()
+    top.shapes(bulk_index).insert(top.bbox().enlarged(1000, 1000))
+    substrate = extractor.make_polygon_layer(bulk_index, "bulk") - nwell
+
+    n_activ = activ - psd - nwell
+    p_activ = (activ & psd) & nwell
+    n_gate, p_gate = n_activ & poly, p_activ & poly
+    n_sd, p_sd = n_activ - n_gate, p_activ - p_gate
+    p_tie, n_tie = (activ & psd) - nwell, (activ - psd) & nwell
+    for kind, gate, sd, well in (("nmos", n_gate, n_sd, substrate), ("pmos", p_gate, p_sd, nwell)):
+        device = kdb.DeviceExtractorMOS4Transistor(kind)
+        extractor.extract_devices(device, {"SD": sd, "G": gate, "P": poly, "W": well})
+
+    # connectivity from diffusion and poly up through the metals
+    for layer in (n_sd, p_sd, p_tie, n_tie, substrate, nwell, poly, *conductors.values()):
+        extractor.connect(layer)
+    for layer in (n_sd, p_sd, p_tie, n_tie, poly):
+        extractor.connect(layer, conductors["Cont"])
+    extractor.connect(p_tie, substrate)
+    extractor.connect(n_tie, nwell)
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        extractor.connect(conductors[lower], conductors[upper])
+    for name, text in texts.items():
+        extractor.connect(conductors[name], text)
+    extractor.extract_netlist()
+
+    netlist = extractor.netlist()
+    found = []
+    for circuit in netlist.each_circuit():
+        for device in circuit.each_device():
+            box = device.trans.disp
+            found.append(Finger(
+                kind=device.device_class().name.lower(),
+                x=round(box.x, 4), y=round(box.y, 4),
+                width=device.parameter("W"), length=device.parameter("L"),
+                gate=_net_name(device.net_for_terminal("G")),
+                source=_net_name(device.net_for_terminal("S")),
+                drain=_net_name(device.net_for_terminal("D"))))
+    return found
+
+
+def read(path):
+    layout, top = load(path)
+    return fingers(layout, top)
+
+
+def rows(found):
+    """Fingers grouped into rows by height, bottom row first, each sorted from left to right."""
+    grouped = {}
+    for finger in found:
+        grouped.setdefault(finger.y, []).append(finger)
+    return [sorted(grouped[y], key=lambda finger: finger.x) for y in sorted(grouped)]
+
+
+def is_dummy(finger, rail):
+    return finger.gate == finger.source == finger.drain == rail
+
+
+def unit_pattern(row, letters, rail="vss", fingers_per_unit=2):
+    """The row as one letter a unit: letters maps gate nets to letters, and a dummy unit reads D.
+
+    A unit whose fingers disagree, or a gate net without a letter, reads '?'.
+    """
+    if len(row) % fingers_per_unit:
+        raise ReadError(f"a row of {len(row)} fingers is not made of {fingers_per_unit}-finger units")
+    pattern = []
+    for start in range(0, len(row), fingers_per_unit):
+        unit = row[start:start + fingers_per_unit]
+        if all(is_dummy(finger, rail) for finger in unit):
+            pattern.append("D")
+        elif len({finger.gate for finger in unit}) == 1 and unit[0].gate in letters:
+            pattern.append(letters[unit[0].gate])
+        else:
+            pattern.append("?")
+    return "".join(pattern)
+
+
+def centroid(found, gate):
+    """Width-weighted centre of the fingers on one gate net, in um."""
+    chosen = [finger for finger in found if finger.gate == gate]
+    if not chosen:
+        raise ReadError(f"no finger has its gate on {gate}")
+    total = sum(finger.width for finger in chosen)
+    return (sum(finger.x * finger.width for finger in chosen) / total,
+            sum(finger.y * finger.width for finger in chosen) / total)
+
+
+def tie_rings(layout, top, kind="ptap"):
+    """Closed rings of substrate ties (ptap) or well ties (ntap), each as the region it encloses."""
+    def region(name):
+        index = layout.find_layer(*tech.layer(name))
+        return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
+
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    ties = (activ & psd) - nwell if kind == "ptap" else (activ - psd) & nwell
+    ties.merge()
+    enclosed = []
+    for polygon in ties.each():
+        if polygon.holes() == 1:
+            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+            enclosed.append(hole)
+    return enclosed
+
+
+def device_area(layout, top):
+    """Activ that is not a tie, the area every ring must enclose."""
+    def region(name):
+        index = layout.find_layer(*tech.layer(name))
+        return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
+
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    return (activ - psd - nwell) + ((activ & psd) & nwell)

@@ -1,0 +1,193 @@
+"""SG13G2 technology for our laygo2 templates.
+
+Every length is an integer number of nanometres, the unit of our laygo2 designs and of the GDS database
+(1 dbu = 1 nm). Layer numbers come from the kit's KLayout layer table (sg13g2.lyp) and rule values from
+the kit's DRC rule table; each rule is given once here under the kit's name.
+"""
+
+import numpy as np
+
+import laygo2.object as lo
+
+KIT = "ihp-sg13g2"
+GRID = 5
+
+# Layer map: name -> (GDS layer, {purpose: datatype})
+LAYERS = {
+    "Activ": (1, {"drawing": 0, "pin": 2}),
+    "GatPoly": (5, {"drawing": 0, "pin": 2}),
+    "Cont": (6, {"drawing": 0}),
+    "nSD": (7, {"drawing": 0}),
+    "Metal1": (8, {"drawing": 0, "pin": 2, "text": 25}),
+    "Metal2": (10, {"drawing": 0, "pin": 2, "text": 25}),
+    "pSD": (14, {"drawing": 0}),
+    "Via1": (19, {"drawing": 0}),
+    "Via2": (29, {"drawing": 0}),
+    "Metal3": (30, {"drawing": 0, "pin": 2, "text": 25}),
+    "NWell": (31, {"drawing": 0, "pin": 2}),
+    "MIM": (36, {"drawing": 0}),
+    "Via3": (49, {"drawing": 0}),
+    "Metal4": (50, {"drawing": 0, "pin": 2, "text": 25}),
+    "Via4": (66, {"drawing": 0}),
+    "Metal5": (67, {"drawing": 0, "pin": 2, "text": 25}),
+    "TopVia1": (125, {"drawing": 0}),
+    "TopMetal1": (126, {"drawing": 0, "pin": 2, "text": 25}),
+    "prBoundary": (189, {"drawing": 0}),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+# Design rules, in nm, under the kit's names
+RULES = {
+    "Act.a": 150,    # Activ width
+    "Act.b": 210,    # Activ space
+    "Act.c": 230,    # Activ extension beyond the gate
+    "Gat.a": 130,    # GatPoly width
+    "Gat.b": 180,    # GatPoly space
+    "Gat.c": 180,    # GatPoly end cap over Activ
+    "Gat.d": 70,     # GatPoly space to Activ
+    "Cnt.a": 160,    # Cont size
+    "Cnt.b": 180,    # Cont space
+    "Cnt.c": 70,     # Activ enclosure of Cont
+    "Cnt.d": 70,     # GatPoly enclosure of Cont
+    "Cnt.e": 140,    # Cont on GatPoly space to Activ
+    "Cnt.f": 110,    # Cont on Activ space to GatPoly
+    "M1.a": 160,     # Metal1 width
+    "M1.b": 180,     # Metal1 space
+    "M1.c1": 50,     # Metal1 end cap over Cont
+    "V1.a": 190,     # Via1 size
+    "V1.b": 220,     # Via1 space
+    "V1.c": 10,      # Metal1 enclosure of Via1
+    "V1.c1": 50,     # Metal1 end cap over Via1
+    "Mn.a": 200,     # Metal2 to Metal5 width
+    "Mn.b": 210,     # Metal2 to Metal5 space
+    "Vn.a": 190,     # Via2 to Via4 size
+    "Vn.b": 220,     # Via2 to Via4 space
+    "Vn.c": 5,       # metal enclosure of Via2 to Via4
+    "Vn.c1": 50,     # metal end cap over Via2 to Via4
+    "pSD.a": 310,    # pSD width
+    "pSD.c": 180,    # pSD enclosure of P+ Activ in NWell
+    "pSD.c1": 30,    # pSD enclosure of P+ Activ in PWell
+    "pSD.d": 180,    # pSD space to N+ Activ in PWell
+    "pSD.i": 300,    # pSD enclosure of a PFET gate
+    "pSD.j": 300,    # pSD space to an NFET gate
+    "NW.a": 620,     # NWell width
+    "NW.c": 310,     # NWell enclosure of P+ Activ
+    "NW.d": 310,     # NWell space to N+ Activ outside it
+    "NW.e": 240,     # NWell enclosure of an NWell tie
+    "NW.f": 240,     # NWell space to a substrate tie
+    "LU.b": 20000,   # N+ Activ to the nearest substrate tie
+}
+
+# Derived pitches
+CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
+DIFFUSION_COLUMN = 2 * RULES["Cnt.f"] + RULES["Cnt.a"]       # between two gates
+DIFFUSION_END = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]  # beyond the last gate
+TIE_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]              # Activ of a tie ring
+SOURCE_DRAIN_METAL = RULES["V1.a"] + 2 * RULES["V1.c"]      # M1 strip that lands a Via1
+TRACK_WIDTH = 300                                            # Metal2 to Metal5 routing wire
+TRACK_PITCH = 600
+
+MIN_FINGER_WIDTH = 150   # the kit's smallest sg13_lv_nmos and sg13_lv_pmos w
+MIN_LENGTH = 130         # Gat.a1 and Gat.a2
+
+
+def gate_pitch(length):
+    """Centre-to-centre distance of two gates that share a contacted diffusion."""
+    return length + DIFFUSION_COLUMN
+
+
+def snap(value):
+    """Round down to the kit's 5 nm grid."""
+    return int(value) // GRID * GRID
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"unknown process kit {kit!r}: russet draws only for {KIT}")
+
+
+def layer(name, purpose="drawing"):
+    number, purposes = LAYERS[name]
+    if purpose not in purposes:
+        raise KeyError(f"layer {name} has no {purpose} purpose in the map")
+    return number, purposes[purpose]
+
+
+def placement_grid(pitch_x, pitch_y, rows=(0,), name="placement"):
+    """A laygo2 placement grid of one gate pitch by a period of rows, starting at the given heights."""
+    return lo.PlacementGrid(
+        name=name,
+        vgrid=lo.OneDimGrid(name=name + "_v", scope=[0, pitch_x], elements=[0]),
+        hgrid=lo.OneDimGrid(name=name + "_h", scope=[0, pitch_y], elements=list(rows)),
+    )
+
+
+def via_template(lower):
+    """A laygo2 template for one via cut from metal `lower` to the metal above it."""
+    cut_name = VIAS[lower]
+    half = (RULES["V1.a"] if lower == "Metal1" else RULES["Vn.a"]) // 2
+
+    def bbox(params=None):
+        return np.array([[-half, -half], [half, half]])
+
+    def pins(params=None):
+        return {}
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        cut = lo.Rect(xy=[[-half, -half], [half, half]], layer=[cut_name, "drawing"])
+        return lo.VirtualInstance(name=name, libname="russet", cellname=cut_name.lower(), xy=np.array([0, 0]),
+                                  native_elements={"cut": cut}, shape=shape, pitch=pitch,
+                                  unit_size=[2 * half, 2 * half], pins={}, transform=transform, params=params)
+
+    return lo.UserDefinedTemplate(name=cut_name.lower(), bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def _wire(metal):
+    """Width and end extension past a via centre of a routing wire on this metal."""
+    if metal == "Metal1":
+        return SOURCE_DRAIN_METAL, RULES["V1.c1"] + RULES["V1.a"] // 2
+    return TRACK_WIDTH, RULES["Vn.c1"] + RULES["Vn.a"] // 2
+
+
+def routing_grid(vertical, horizontal, vertical_x, horizontal_y, name=None):
+    """A laygo2 routing grid with vertical wires on one metal and horizontal wires on an adjacent one.
+
+    vertical_x and horizontal_y are (period, offsets) pairs. A Metal1 wire is a source-drain strip wide,
+    every other wire one routing track. Wires end one via end cap past the last via centre.
+    """
+    if abs(METALS.index(vertical) - METALS.index(horizontal)) != 1:
+        raise ValueError(f"{vertical} and {horizontal} are not adjacent metals")
+    lower = min(vertical, horizontal, key=METALS.index)
+    (period_x, offsets_x), (period_y, offsets_y) = vertical_x, horizontal_y
+    width_v, end_v = _wire(vertical)
+    width_h, end_h = _wire(horizontal)
+    nv, nh = len(offsets_x), len(offsets_y)
+    via = via_template(lower)
+    return lo.RoutingGrid(
+        name=name or f"routing_{vertical}_{horizontal}",
+        vgrid=lo.OneDimGrid(name="v", scope=[0, period_x], elements=list(offsets_x)),
+        hgrid=lo.OneDimGrid(name="h", scope=[0, period_y], elements=list(offsets_y)),
+        vwidth=lo.CircularMapping([width_v] * nv),
+        hwidth=lo.CircularMapping([width_h] * nh),
+        vextension=lo.CircularMapping([end_v] * nv),
+        hextension=lo.CircularMapping([end_h] * nh),
+        vlayer=lo.CircularMapping([[vertical, "drawing"]] * nv, dtype=object),
+        hlayer=lo.CircularMapping([[horizontal, "drawing"]] * nh, dtype=object),
+        pin_vlayer=lo.CircularMapping([[vertical, "pin"]] * nv, dtype=object),
+        pin_hlayer=lo.CircularMapping([[horizontal, "pin"]] * nh, dtype=object),
+        viamap=lo.CircularMappingArray(np.array([[via] * nh] * nv, dtype=object), dtype=object),
+        primary_grid="vertical",
+    )
+
+
+# Preferred directions: Metal1 and Metal3 vertical inside cells, Metal2 horizontal, Metal4 and Metal5 for supplies
+GRID_PAIRS = [("Metal1", "Metal2"), ("Metal3", "Metal2"), ("Metal3", "Metal4"), ("Metal5", "Metal4")]
+
+
+def metal_grids():
+    """The project's default routing grids for Metal1 to Metal5 on the 600 nm track pitch."""
+    track = (TRACK_PITCH, [0])
+    return {f"{vertical}_{horizontal}": routing_grid(vertical, horizontal, track, track)
+            for vertical, horizontal in GRID_PAIRS}

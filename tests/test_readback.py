@@ -1,0 +1,46 @@
+"""The GDS reader refuses what it cannot read and labels what it can."""
+
+import pytest
+
+from russet.checks import readback
+from russet.checks.readback import Finger, ReadError
+
+
+def finger(x, gate, source="s", drain="d"):
+    return Finger("nmos", x, 0.0, 1.0, 0.5, gate, source, drain)
+
+
+def test_a_missing_layout_is_refused(tmp_path):
+    with pytest.raises(ReadError, match="no such layout"):
+        readback.read(tmp_path / "absent.gds")
+
+
+def test_a_garbled_layout_is_refused(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a stream file")
+    with pytest.raises(ReadError):
+        readback.read(path)
+
+
+def test_a_unit_with_mixed_gates_reads_as_unknown():
+    row = [finger(0, "ga"), finger(1, "gb"), finger(2, "vss", "vss", "vss"), finger(3, "vss", "vss", "vss")]
+    assert readback.unit_pattern(row, {"ga": "A", "gb": "B"}) == "?D"
+
+
+def test_an_unlettered_gate_reads_as_unknown():
+    assert readback.unit_pattern([finger(0, "gc"), finger(1, "gc")], {"ga": "A"}) == "?"
+
+
+def test_a_row_of_odd_length_is_refused():
+    with pytest.raises(ReadError, match="not made of 2-finger units"):
+        readback.unit_pattern([finger(0, "ga")], {"ga": "A"})
+
+
+def test_a_centroid_of_no_fingers_is_refused():
+    with pytest.raises(ReadError, match="no finger"):
+        readback.centroid([finger(0, "ga")], "gb")
+
+
+def test_the_centroid_weights_by_width():
+    wide = Finger("nmos", 3.0, 0.0, 3.0, 0.5, "ga", "s", "d")
+    assert readback.centroid([finger(0, "ga"), wide], "ga") == (2.25, 0.0)
