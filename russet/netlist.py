@@ -1,7 +1,9 @@
 """Schematic netlists of our cells, written from the generator parameters and never from a layout."""
 
+from pathlib import Path
+
 from . import cells, tech
-from .units import to_nm
+from .units import device_size, whole_number
 
 
 def _um(nm):
@@ -13,10 +15,8 @@ def pair_netlist(name, width, length, units, kit=tech.KIT):
 
     The layout's dummies have every terminal on vss, so LVS drops them and the schematic leaves them out.
     """
-    tech.check_kit(kit)
-    width_nm, length_nm = to_nm(width, "finger width"), to_nm(length, "gate length")
-    if not isinstance(units, int) or units < 1:
-        raise ValueError(f"units per device per row must be a whole number of at least 1, not {units!r}")
+    width_nm, length_nm = device_size(width, length, kit)
+    whole_number(units, "units per device per row")
     fingers = 2 * 2 * units
     device = f"sg13_lv_nmos w={_um(fingers * width_nm)} l={_um(length_nm)} ng={fingers}"
     return "\n".join([
@@ -32,12 +32,10 @@ def pair_netlist(name, width, length, units, kit=tech.KIT):
 
 def row_netlist(name, kind, width, length, fingers, kit=tech.KIT):
     """A row as one device of all its fingers; its dummies are tied to the rail and left out."""
-    tech.check_kit(kit)
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"device kind must be nmos or pmos, not {kind!r}")
-    width_nm, length_nm = to_nm(width, "finger width"), to_nm(length, "gate length")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    width_nm, length_nm = device_size(width, length, kit)
+    whole_number(fingers, "fingers")
     rail = "vss" if kind == "nmos" else "vdd"
     return "\n".join([
         f"* {name}: one sg13_lv_{kind} of {fingers} fingers in a row with tied end dummies",
@@ -56,7 +54,6 @@ def all_netlists():
 
 
 def write(folder):
-    from pathlib import Path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in all_netlists().items():

@@ -77,7 +77,6 @@ RULES = {
     "NW.d": 310,     # NWell space to N+ Activ outside it
     "NW.e": 240,     # NWell enclosure of an NWell tie
     "NW.f": 240,     # NWell space to a substrate tie
-    "LU.b": 20000,   # N+ Activ to the nearest substrate tie
 }
 
 # Derived pitches
@@ -98,9 +97,15 @@ def gate_pitch(length):
     return length + DIFFUSION_COLUMN
 
 
-def snap(value):
-    """Round down to the kit's 5 nm grid."""
-    return int(value) // GRID * GRID
+def check_size(width, length):
+    """Refuse a finger, in nm, that the kit or our template cannot draw."""
+    if width < MIN_FINGER_WIDTH:
+        raise ValueError(f"finger width of {width / 1000:g} um is below the kit's minimum of {MIN_FINGER_WIDTH / 1000:g} um")
+    if width < TIE_WIDTH:
+        raise ValueError(f"finger width of {width / 1000:g} um is below {TIE_WIDTH / 1000:g} um, "
+                         "the narrowest Activ that holds a contact (Cnt.a and two Cnt.c)")
+    if length < MIN_LENGTH:
+        raise ValueError(f"gate length of {length / 1000:g} um is below the kit's minimum of {MIN_LENGTH / 1000:g} um")
 
 
 def check_kit(kit):

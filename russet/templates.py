@@ -49,11 +49,7 @@ class RowGeometry:
             raise ValueError(f"device kind must be nmos or pmos, not {kind!r}")
         if strap not in ("bottom", "top"):
             raise ValueError(f"the gate strap goes at the bottom or the top, not {strap!r}")
-        if width < tech.TIE_WIDTH:
-            raise ValueError(f"finger width of {width / 1000:g} um is below {tech.TIE_WIDTH / 1000:g} um, "
-                             "the narrowest Activ that holds a contact (Cnt.a and two Cnt.c)")
-        if length < tech.MIN_LENGTH:
-            raise ValueError(f"gate length of {length / 1000:g} um is below the kit's {tech.MIN_LENGTH / 1000:g} um")
+        tech.check_size(width, length)
         if fingers < 1 or not gates:
             raise ValueError("a row needs at least one unit of at least one finger")
         self.kind, self.width, self.length = kind, width, length
@@ -249,11 +245,3 @@ def _ring_generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0"
 guard_ring = lo.UserDefinedTemplate(name="guard_ring", bbox_func=_ring_bbox,
                                     pins_func=lambda params=None: _ring_elements(params)[1],
                                     generate_func=_ring_generate)
-
-
-def library():
-    """The project's template library."""
-    templates = lo.TemplateLibrary(name="russet_templates")
-    for template in (mos_row, guard_ring):
-        templates.append(template)
-    return templates

@@ -1,4 +1,4 @@
-"""Conversion of user lengths in micrometres to the integer nanometres of our designs."""
+"""User sizes in micrometres and counts, checked and turned into the integer nanometres of our designs."""
 
 from . import tech
 
@@ -11,3 +11,17 @@ def to_nm(value_um, what):
     if abs(nm - value_um * 1000) > 1e-6 or nm % tech.GRID:
         raise ValueError(f"{what} of {value_um} um is off the kit's {tech.GRID} nm grid")
     return nm
+
+
+def device_size(width, length, kit):
+    """Finger width and gate length in nm for a device of the named kit."""
+    tech.check_kit(kit)
+    width_nm, length_nm = to_nm(width, "finger width"), to_nm(length, "gate length")
+    tech.check_size(width_nm, length_nm)
+    return width_nm, length_nm
+
+
+def whole_number(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{what} must be a whole number of at least 1, not {value!r}")
+    return value

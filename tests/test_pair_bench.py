@@ -1,5 +1,6 @@
 """The pair bench on the schematic at the typical corner, and the reader of its figures."""
 
+import os
 import shutil
 import subprocess
 import sys
@@ -16,11 +17,26 @@ FIGURES = [
     "ota_gm_ms", "ota_vos_sys_uv", "ota_vos_mv",
 ]
 
-# A one-device op run of sg13_lv_nmos at 55 uA, vds = 0.4 V and the source at 0.17 V (tt, 27 C)
-# gave gm/Id = 11.3 /V at w=8u l=0.5u and 27.3 /V at w=160u l=0.3u, so gm = 0.62 mS and 1.50 mS.
-# Weak inversion bounds both by Id / UT = 55 uA / 25.9 mV = 2.1 mS.
-EXPECTED_GM_MS = {"small": 0.62, "ota": 1.50}
+# One device of each pair at the bench's balance point, simulated alone as a second simulation
+DEVICES = {"small": {"width": "8u", "length": "0.5u", "fingers": 8},
+           "ota": {"width": "160u", "length": "0.3u", "fingers": 32}}
+# Weak inversion bounds gm by Id / UT = 55 uA / 25.9 mV at 27 C.
 WEAK_INVERSION_GM_MS = 2.1
+
+
+def one_device_gm(tmp_path, pair):
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+    assert (kit / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {kit}"
+    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    deck = (ROOT / "tests/cases/nmos_gm_point.cir").read_text()
+    for key, value in DEVICES[pair].items():
+        deck = deck.replace("{" + key + "}", str(value))
+    (tmp_path / "point.cir").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "point.cir"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120, env=environment)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return read_figures(run.stdout, ["gm_ms"])["gm_ms"]
 
 
 @pytest.fixture(scope="module")
@@ -58,10 +74,10 @@ def test_extracted_gm_agrees_with_the_schematic_within_10_percent(figures, extra
 
 
 @pytest.mark.parametrize("pair", ["small", "ota"])
-def test_gm_near_hand_estimate(figures, pair):
+def test_gm_agrees_with_one_device_simulated_alone(figures, tmp_path, pair):
     gm_ms = figures[f"{pair}_gm_ms"]
     assert 0 < gm_ms < WEAK_INVERSION_GM_MS
-    assert gm_ms == pytest.approx(EXPECTED_GM_MS[pair], rel=0.3)
+    assert gm_ms == pytest.approx(one_device_gm(tmp_path, pair), rel=0.05)
 
 
 @pytest.mark.parametrize("pair", ["small", "ota"])

@@ -2,38 +2,24 @@
 
 import laygo2.object as lo
 
+from math import ceil
+
 from .. import tech, templates
-from ..units import to_nm
 
 DUMMY_FINGERS = 2
-LEFT_DUMMY = -3            # placement column of the left dummy; it leaves Act.b to the row
 RING_CLEARANCE = 500       # device Activ to the ring's inner edge, sides
 RING_MARGIN = 355          # outermost track edge to the ring's inner edge, top and bottom
 
 
-def device_size(width, length, kit):
-    """Finger width and gate length in nm, refused with a plain message where the kit or our template can't draw them."""
-    tech.check_kit(kit)
-    width_nm, length_nm = to_nm(width, "finger width"), to_nm(length, "gate length")
-    if width_nm < tech.MIN_FINGER_WIDTH:
-        raise ValueError(f"finger width of {width} um is below the kit's minimum of {tech.MIN_FINGER_WIDTH / 1000:g} um")
-    if width_nm < tech.TIE_WIDTH:
-        raise ValueError(f"finger width of {width} um is below {tech.TIE_WIDTH / 1000:g} um, "
-                         "the narrowest Activ that holds a contact (Cnt.a and two Cnt.c)")
-    if length_nm < tech.MIN_LENGTH:
-        raise ValueError(f"gate length of {length} um is below the kit's minimum of {tech.MIN_LENGTH / 1000:g} um")
-    return width_nm, length_nm
+def left_dummy(pitch):
+    """Placement column of the left dummy, the nearest that leaves Act.b between its Activ and the row's."""
+    dummy_width = 2 * tech.DIFFUSION_END - tech.DIFFUSION_COLUMN + DUMMY_FINGERS * pitch
+    return -ceil((dummy_width + tech.RULES["Act.b"]) / pitch)
 
 
-def whole_number(value, what):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ValueError(f"{what} must be a whole number of at least 1, not {value!r}")
-    return value
-
-
-def right_dummy(count):
+def right_dummy(pitch, count):
     """Placement column of the right dummy of a row of count fingers, mirroring the left one."""
-    return count + 1
+    return count - left_dummy(pitch) - DUMMY_FINGERS
 
 
 def place_row(design, placement, geometry, row, name):
@@ -42,7 +28,7 @@ def place_row(design, placement, geometry, row, name):
               "fingers": geometry.fingers, "gates": geometry.gates, "strap": geometry.strap}
     design.place(templates.mos_row.generate(name=name, params=params), placement, [0, row])
     dummy = templates.dummy_params(geometry.kind, geometry.width, geometry.length, DUMMY_FINGERS, geometry.strap)
-    for side, column in (("left", LEFT_DUMMY), ("right", right_dummy(geometry.count))):
+    for side, column in (("left", left_dummy(geometry.pitch)), ("right", right_dummy(geometry.pitch, geometry.count))):
         design.place(templates.mos_row.generate(name=f"{name}_dummy_{side}", params=dummy), placement, [column, row])
 
 
@@ -50,8 +36,8 @@ def ring_inner(geometry, bottom_track, top_track):
     """Inner box of the guard ring around a row's dummies and the tracks from bottom_track to top_track."""
     pitch = geometry.pitch
     dummy_width = templates.RowGeometry(geometry.kind, geometry.width, geometry.length, DUMMY_FINGERS, ["dummy"]).activ[2]
-    left = LEFT_DUMMY * pitch
-    right = right_dummy(geometry.count) * pitch + dummy_width
+    left = left_dummy(pitch) * pitch
+    right = right_dummy(pitch, geometry.count) * pitch + dummy_width
     half = tech.TRACK_WIDTH // 2
     return [[left - RING_CLEARANCE, bottom_track - half - RING_MARGIN],
             [right + RING_CLEARANCE, top_track + half + RING_MARGIN]]
@@ -65,8 +51,8 @@ def tie_dummies(design, geometry, row_y, inner):
     x0, y0, x1, y1 = dummy.gate_metal(0, 0)
     y0, y1 = y0 + row_y, y1 + row_y
     into_ring = tech.TIE_WIDTH // 2
-    left_end = LEFT_DUMMY * pitch + x0
-    right_end = right_dummy(geometry.count) * pitch + x1
+    left_end = left_dummy(pitch) * pitch + x0
+    right_end = right_dummy(pitch, geometry.count) * pitch + x1
     design.append(lo.Rect(xy=[[inner[0][0] - into_ring, y0], [left_end, y1]], layer=["Metal1", "drawing"]))
     design.append(lo.Rect(xy=[[right_end, y0], [inner[1][0] + into_ring, y1]], layer=["Metal1", "drawing"]))
 

@@ -10,6 +10,7 @@ dummy with every terminal on vss sits at both ends of each row, on its own Activ
 import laygo2.object as lo
 
 from .. import tech, templates
+from ..units import device_size, whole_number
 from . import common
 
 FINGERS = 2
@@ -34,8 +35,8 @@ def unit_order(units, row):
 
 def diff_pair(name, width, length, units, kit=tech.KIT):
     """Draw the pair; width and length in um, units per device per row."""
-    width_nm, length_nm = common.device_size(width, length, kit)
-    common.whole_number(units, "units per device per row")
+    width_nm, length_nm = device_size(width, length, kit)
+    whole_number(units, "units per device per row")
     geometry = [templates.RowGeometry("nmos", width_nm, length_nm, FINGERS, unit_order(units, row),
                                       strap="bottom" if row == 0 else "top") for row in range(2)]
     pitch, count = geometry[0].pitch, geometry[0].count
@@ -79,7 +80,7 @@ def diff_pair(name, width, length, units, kit=tech.KIT):
             design.via(grid=m1, mn=[column, index[f"g{net}{row}"]])
 
     # horizontal tracks over the whole pair
-    left, right = common.LEFT_DUMMY, common.right_dummy(count) + common.DUMMY_FINGERS
+    left, right = common.left_dummy(pitch), common.right_dummy(pitch, count) + common.DUMMY_FINGERS
     for track in ["gb0", "ga0", *MIDDLE_TRACKS, "ga1", "gb1"]:
         design.route(grid=m1, mn=[[left, index[track]], [right, index[track]]])
 

@@ -8,6 +8,7 @@ row sits in a ptap ring on vss, a PMOS row in an ntap ring on vdd whose NWell co
 import laygo2.object as lo
 
 from .. import tech, templates
+from ..units import device_size, whole_number
 from . import common
 
 ROW_Y = 2000
@@ -19,8 +20,8 @@ def mos_row(name, kind, width, length, fingers, kit=tech.KIT):
     """Draw the row; width and length in um."""
     if kind not in RAIL:
         raise ValueError(f"device kind must be nmos or pmos, not {kind!r}")
-    width_nm, length_nm = common.device_size(width, length, kit)
-    common.whole_number(fingers, "fingers")
+    width_nm, length_nm = device_size(width, length, kit)
+    whole_number(fingers, "fingers")
     geometry = templates.RowGeometry(kind, width_nm, length_nm, fingers, ["g"], strap="bottom")
     pitch, count = geometry.pitch, geometry.count
 
@@ -45,7 +46,7 @@ def mos_row(name, kind, width, length, fingers, kit=tech.KIT):
         design.route(grid=m1, mn=[[column, index["strap"]], [column, index["g"]]])
         design.via(grid=m1, mn=[column, index["g"]])
 
-    left, right = common.LEFT_DUMMY, common.right_dummy(count) + common.DUMMY_FINGERS
+    left, right = common.left_dummy(pitch), common.right_dummy(pitch, count) + common.DUMMY_FINGERS
     for track in ("g", "d", "s"):
         design.route(grid=m1, mn=[[left, index[track]], [right, index[track]]])
         design.pin(name=track, grid=m1, mn=[[left, index[track]], [right, index[track]]], netname=track)
