@@ -14,7 +14,7 @@ from . import tech
 
 R = tech.RULES
 COLUMN_OFFSET = R["Cnt.c"] + R["Cnt.a"] // 2
-STRAP_GAP = 220            # poly strap to Activ, above Gat.d so the strap contacts clear Cnt.e
+STRAP_GAP = 220            # poly strap to Activ; well above Gat.d and Cnt.e so the gate wire keeps M1.b from the strips
 STRAP_HEIGHT = R["Cnt.a"] + 2 * R["Cnt.d"]
 PSD_MARGIN = max(R["pSD.c"], R["pSD.i"])
 
@@ -23,11 +23,9 @@ def _rect(x0, y0, x1, y1, layer, purpose="drawing", netname=None):
     return lo.Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], netname=netname)
 
 
-def contact_row(start, stop, count_limit=None):
+def contact_row(start, stop):
     """Centres of contacts spaced at the contact pitch and centred in [start, stop]."""
     count = (stop - start + R["Cnt.b"]) // tech.CONTACT_PITCH
-    if count_limit is not None:
-        count = min(count, count_limit)
     if count < 1:
         raise ValueError(f"no contact fits in {stop - start} nm")
     span = count * tech.CONTACT_PITCH - R["Cnt.b"]
@@ -123,7 +121,7 @@ def _row_elements(geometry):
         low = min(y0 - PSD_MARGIN, strap_low - R["Cnt.d"])
         high = max(y1 + PSD_MARGIN, strap_high + R["Cnt.d"])
         elements["psd"] = _rect(x0 - PSD_MARGIN, low, x1 + PSD_MARGIN, high, "pSD")
-        margin = tech.RULES["NW.c"]
+        margin = R["NW.c"]
         elements["nwell"] = _rect(x0 - margin, low - margin, x1 + margin, high + margin, "NWell")
 
     # gates and straps
@@ -189,8 +187,8 @@ def dummy_params(kind, width, length, fingers, strap):
 def ring_box(params):
     """Outer box of the ring's Activ for an inner box given in params."""
     (x0, y0), (x1, y1) = params["inner"]
-    w = tech.TIE_WIDTH
-    return x0 - w, y0 - w, x1 + w, y1 + w
+    width = tech.TIE_WIDTH
+    return x0 - width, y0 - width, x1 + width, y1 + width
 
 
 def _ring_elements(params):
