@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from russet import cells
 from russet.benchread import FigureError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,9 +18,6 @@ FIGURES = [
     "ota_gm_ms", "ota_vos_sys_uv", "ota_vos_mv",
 ]
 
-# One device of each pair at the bench's balance point, simulated alone as a second simulation
-DEVICES = {"small": {"width": "8u", "length": "0.5u", "fingers": 8},
-           "ota": {"width": "160u", "length": "0.3u", "fingers": 32}}
 # Weak inversion bounds gm by Id / UT = 55 uA / 25.9 mV at 27 C.
 WEAK_INVERSION_GM_MS = 2.1
 
@@ -28,8 +26,12 @@ def one_device_gm(tmp_path, pair):
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     assert (kit / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {kit}"
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    # one device of the pair at the bench's balance point, simulated alone as a second simulation
+    params = cells.PAIRS[f"pair_{pair}"]
+    fingers = 2 * 2 * params["units"]
+    device = {"width": f"{fingers * params['width']:g}u", "length": f"{params['length']:g}u", "fingers": fingers}
     deck = (ROOT / "tests/cases/nmos_gm_point.cir").read_text()
-    for key, value in DEVICES[pair].items():
+    for key, value in device.items():
         deck = deck.replace("{" + key + "}", str(value))
     (tmp_path / "point.cir").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

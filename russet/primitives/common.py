@@ -1,8 +1,8 @@
 """Steps shared by the primitives: checked sizes, rows with end dummies, and the guard ring."""
 
-import laygo2.object as lo
-
 from math import ceil
+
+import laygo2.object as lo
 
 from .. import tech, templates
 
@@ -11,10 +11,14 @@ RING_CLEARANCE = 500       # device Activ to the ring's inner edge, sides
 RING_MARGIN = 355          # outermost track edge to the ring's inner edge, top and bottom
 
 
+def dummy_width(pitch):
+    """Activ width of a dummy unit."""
+    return 2 * tech.DIFFUSION_END - tech.DIFFUSION_COLUMN + DUMMY_FINGERS * pitch
+
+
 def left_dummy(pitch):
     """Placement column of the left dummy, the nearest that leaves Act.b between its Activ and the row's."""
-    dummy_width = 2 * tech.DIFFUSION_END - tech.DIFFUSION_COLUMN + DUMMY_FINGERS * pitch
-    return -ceil((dummy_width + tech.RULES["Act.b"]) / pitch)
+    return -ceil((dummy_width(pitch) + tech.RULES["Act.b"]) / pitch)
 
 
 def right_dummy(pitch, count):
@@ -35,9 +39,8 @@ def place_row(design, placement, geometry, row, name):
 def ring_inner(geometry, bottom_track, top_track):
     """Inner box of the guard ring around a row's dummies and the tracks from bottom_track to top_track."""
     pitch = geometry.pitch
-    dummy_width = templates.RowGeometry(geometry.kind, geometry.width, geometry.length, DUMMY_FINGERS, ["dummy"]).activ[2]
     left = left_dummy(pitch) * pitch
-    right = right_dummy(pitch, geometry.count) * pitch + dummy_width
+    right = right_dummy(pitch, geometry.count) * pitch + dummy_width(pitch)
     half = tech.TRACK_WIDTH // 2
     return [[left - RING_CLEARANCE, bottom_track - half - RING_MARGIN],
             [right + RING_CLEARANCE, top_track + half + RING_MARGIN]]
