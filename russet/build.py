@@ -22,10 +22,15 @@ def main(argv=None):
     parser.add_argument("what", choices=["layouts", "cells", "all"])
     parser.add_argument("--out", default="build", help="build folder (default: build)")
     args = parser.parse_args(argv)
-    if args.what in ("layouts", "all"):
-        build_layouts(Path(args.out) / "gds")
-    if args.what in ("cells", "all"):
-        netlist.write(Path(args.out) / "cells")
+    try:
+        export.make_folder(args.out)
+        if args.what in ("layouts", "all"):
+            build_layouts(Path(args.out) / "gds")
+        if args.what in ("cells", "all"):
+            netlist.write(Path(args.out) / "cells")
+    except (ValueError, OSError) as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -12,6 +12,24 @@ from . import tech
 LABEL_HEIGHT = 100
 
 
+class OutputError(ValueError):
+    """An output path that cannot be written, named with its problem in one line."""
+
+
+def make_folder(folder, wanted=None):
+    """Make an output folder, refusing one that is a file or lies under a file.
+
+    wanted names the output that needs the folder, for the message; by default the folder itself.
+    """
+    folder = Path(folder)
+    wanted = Path(wanted) if wanted is not None else folder
+    for part in (folder, *folder.parents):
+        if part.exists() and not part.is_dir():
+            raise OutputError(f"cannot write {wanted}: {part} is a file, not a folder")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def _layer_index(layout, name, purpose):
     number, datatype = tech.layer(name, purpose)
     return layout.layer(number, datatype)
@@ -84,7 +102,9 @@ def to_layout(design, cellname=None):
 def write_gds(design, path, cellname=None):
     layout, _ = to_layout(design, cellname)
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.is_dir():
+        raise OutputError(f"cannot write {path}: it is a folder")
+    make_folder(path.parent, path)
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False

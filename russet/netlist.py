@@ -1,8 +1,8 @@
 """Schematic netlists of our cells, written from the generator parameters and never from a layout."""
 
-from pathlib import Path
 
-from . import cells, tech
+from . import cells, export, tech
+from .primitives.diff_pair import MOST_UNITS
 from .units import device_size, whole_number
 
 
@@ -16,7 +16,7 @@ def pair_netlist(name, width, length, units, kit=tech.KIT):
     The layout's dummies have every terminal on vss, so LVS drops them and the schematic leaves them out.
     """
     width_nm, length_nm = device_size(width, length, kit)
-    whole_number(units, "units per device per row")
+    whole_number(units, "units per device per row", MOST_UNITS)
     fingers = 2 * 2 * units
     device = f"sg13_lv_nmos w={_um(fingers * width_nm)} l={_um(length_nm)} ng={fingers}"
     return "\n".join([
@@ -35,7 +35,7 @@ def row_netlist(name, kind, width, length, fingers, kit=tech.KIT):
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"device kind must be nmos or pmos, not {kind!r}")
     width_nm, length_nm = device_size(width, length, kit)
-    whole_number(fingers, "fingers")
+    whole_number(fingers, "fingers", tech.MAX_ROW_FINGERS)
     rail = "vss" if kind == "nmos" else "vdd"
     return "\n".join([
         f"* {name}: one sg13_lv_{kind} of {fingers} fingers in a row with tied end dummies",
@@ -54,7 +54,6 @@ def all_netlists():
 
 
 def write(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = export.make_folder(folder)
     for name, text in all_netlists().items():
         (folder / f"{name}.spice").write_text(text)

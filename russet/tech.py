@@ -91,10 +91,27 @@ TRACK_PITCH = 600
 MIN_FINGER_WIDTH = 150   # the kit's smallest sg13_lv_nmos and sg13_lv_pmos w
 MIN_LENGTH = 130         # Gat.a1 and Gat.a2
 
+# The kit's PCell technology table (sg13g2_tech_mod.json) gives nmos_maxW, nmos_maxL, pmos_maxW and
+# pmos_maxL as 10 um for sg13_lv_nmos and sg13_lv_pmos.
+MAX_FINGER_WIDTH = 10000
+MAX_LENGTH = 10000
+
+# The longest row the OTA needs, the 1:22 tail source in two-finger units, holds 46 fingers; a bound of
+# 200 leaves room for the MDAC's switches and keeps every build to seconds and megabytes.
+MAX_ROW_FINGERS = 200
+
 
 def gate_pitch(length):
     """Centre-to-centre distance of two gates that share a contacted diffusion."""
     return length + DIFFUSION_COLUMN
+
+
+def allowed_width():
+    return f"{max(MIN_FINGER_WIDTH, TIE_WIDTH) / 1000:g} um to {MAX_FINGER_WIDTH / 1000:g} um"
+
+
+def allowed_length():
+    return f"{MIN_LENGTH / 1000:g} um to {MAX_LENGTH / 1000:g} um"
 
 
 def check_size(width, length):
@@ -104,8 +121,20 @@ def check_size(width, length):
     if width < TIE_WIDTH:
         raise ValueError(f"finger width of {width / 1000:g} um is below {TIE_WIDTH / 1000:g} um, "
                          "the narrowest Activ that holds a contact (Cnt.a and two Cnt.c)")
+    if width > MAX_FINGER_WIDTH:
+        raise ValueError(f"finger width of {width / 1000:g} um is above the kit's maximum of "
+                         f"{MAX_FINGER_WIDTH / 1000:g} um; the allowed range is {allowed_width()}")
     if length < MIN_LENGTH:
         raise ValueError(f"gate length of {length / 1000:g} um is below the kit's minimum of {MIN_LENGTH / 1000:g} um")
+    if length > MAX_LENGTH:
+        raise ValueError(f"gate length of {length / 1000:g} um is above the kit's maximum of "
+                         f"{MAX_LENGTH / 1000:g} um; the allowed range is {allowed_length()}")
+
+
+def check_row(fingers):
+    """Refuse a row longer than MAX_ROW_FINGERS, dummies left out."""
+    if fingers > MAX_ROW_FINGERS:
+        raise ValueError(f"a row of {fingers} fingers is above the bound of {MAX_ROW_FINGERS} fingers per row")
 
 
 def check_kit(kit):

@@ -50,6 +50,7 @@ class RowGeometry:
         tech.check_size(width, length)
         if fingers < 1 or not gates:
             raise ValueError("a row needs at least one unit of at least one finger")
+        tech.check_row(fingers * len(gates))
         self.kind, self.width, self.length = kind, width, length
         self.fingers, self.gates, self.strap, self.tie = fingers, list(gates), strap, tie
         self.pitch = tech.gate_pitch(length)

@@ -47,7 +47,7 @@ def test_the_schematic_holds_all_fingers_as_one_device():
 
 
 @pytest.mark.parametrize("params, message", [
-    ({"kind": "nmos", "width": 0.5, "length": 0.13, "fingers": 0}, "at least 1"),
+    ({"kind": "nmos", "width": 0.5, "length": 0.13, "fingers": 0}, "whole number from 1 to"),
     ({"kind": "resistor", "width": 0.5, "length": 0.13, "fingers": 2}, "nmos or pmos"),
     ({"kind": "pmos", "width": 0.14, "length": 0.13, "fingers": 2}, "below the kit's minimum"),
     ({"kind": "pmos", "width": 0.5, "length": 0.13, "fingers": 2, "kit": "nokit"}, "nokit"),

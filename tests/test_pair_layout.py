@@ -63,7 +63,7 @@ def test_identical_input_gives_an_identical_gds(tmp_path):
     ({"width": 0.25, "length": 0.5, "units": 2}, "narrowest Activ that holds a contact"),
     ({"width": 1.0, "length": 0.12, "units": 2}, "below the kit's minimum of 0.13 um"),
     ({"width": 1.0, "length": 0.302, "units": 2}, "off the kit's 5 nm grid"),
-    ({"width": 1.0, "length": 0.5, "units": 0}, "at least 1"),
+    ({"width": 1.0, "length": 0.5, "units": 0}, "whole number from 1 to"),
     ({"width": 1.0, "length": 0.5, "units": 2, "kit": "nokit"}, "unknown process kit 'nokit'"),
 ])
 def test_bad_input_is_refused_and_no_file_is_written(tmp_path, params, message):

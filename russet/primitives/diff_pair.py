@@ -18,6 +18,7 @@ MIDDLE_TRACKS = ["db0", "s", "da", "db1"]
 STEP = tech.TRACK_PITCH
 ROW0_Y = 3000
 PATTERNS = (("a", "b"), ("b", "a"))
+MOST_UNITS = tech.MAX_ROW_FINGERS // (2 * FINGERS)
 
 
 class PairLayout:
@@ -36,7 +37,7 @@ def unit_order(units, row):
 def diff_pair(name, width, length, units, kit=tech.KIT):
     """Draw the pair; width and length in um, units per device per row."""
     width_nm, length_nm = device_size(width, length, kit)
-    whole_number(units, "units per device per row")
+    whole_number(units, "units per device per row", MOST_UNITS)
     geometry = [templates.RowGeometry("nmos", width_nm, length_nm, FINGERS, unit_order(units, row),
                                       strap="bottom" if row == 0 else "top") for row in range(2)]
     pitch, count = geometry[0].pitch, geometry[0].count

@@ -21,7 +21,7 @@ def mos_row(name, kind, width, length, fingers, kit=tech.KIT):
     if kind not in RAIL:
         raise ValueError(f"device kind must be nmos or pmos, not {kind!r}")
     width_nm, length_nm = device_size(width, length, kit)
-    whole_number(fingers, "fingers")
+    whole_number(fingers, "fingers", tech.MAX_ROW_FINGERS)
     geometry = templates.RowGeometry(kind, width_nm, length_nm, fingers, ["g"], strap="bottom")
     pitch, count = geometry.pitch, geometry.count
 
