@@ -17,21 +17,24 @@ LAYERS = {
     "Activ": (1, {"drawing": 0, "pin": 2}),
     "GatPoly": (5, {"drawing": 0, "pin": 2}),
     "Cont": (6, {"drawing": 0}),
-    "nSD": (7, {"drawing": 0}),
+    "nSD": (7, {"drawing": 0, "block": 21}),
     "Metal1": (8, {"drawing": 0, "pin": 2, "text": 25}),
     "Metal2": (10, {"drawing": 0, "pin": 2, "text": 25}),
     "pSD": (14, {"drawing": 0}),
     "Via1": (19, {"drawing": 0}),
+    "IND": (27, {"drawing": 0}),
     "Via2": (29, {"drawing": 0}),
     "Metal3": (30, {"drawing": 0, "pin": 2, "text": 25}),
     "NWell": (31, {"drawing": 0, "pin": 2}),
     "MIM": (36, {"drawing": 0}),
+    "PWell": (46, {"drawing": 0, "block": 21}),
     "Via3": (49, {"drawing": 0}),
     "Metal4": (50, {"drawing": 0, "pin": 2, "text": 25}),
     "Via4": (66, {"drawing": 0}),
     "Metal5": (67, {"drawing": 0, "pin": 2, "text": 25}),
     "TopVia1": (125, {"drawing": 0}),
     "TopMetal1": (126, {"drawing": 0, "pin": 2, "text": 25}),
+    "TopMetal2": (134, {"drawing": 0, "pin": 2, "text": 25}),
     "prBoundary": (189, {"drawing": 0}),
 }
 
@@ -77,6 +80,21 @@ RULES = {
     "NW.d": 310,     # NWell space to N+ Activ outside it
     "NW.e": 240,     # NWell enclosure of an NWell tie
     "NW.f": 240,     # NWell space to a substrate tie
+    "M1.e": 220,     # Metal1 space beside a wide line
+    "M1.f": 600,     # Metal1 space beside a very wide line
+    "Mn.e": 240,     # Metal2 to Metal5 space beside a wide line
+    "Mn.f": 600,     # Metal2 to Metal5 space beside a very wide line
+    "TM2.bR": 5000,  # TopMetal2 space beside a wide line
+    "LU.b": 20000,   # N+ Activ in PWell to the nearest substrate tie, at most
+}
+
+# Width and parallel run, in nm, that a line must exceed for its wide-metal spacing rule to apply
+WIDE_LINES = {
+    "M1.e": (300, 1000),
+    "M1.f": (10000, 10000),
+    "Mn.e": (390, 1000),
+    "Mn.f": (10000, 10000),
+    "TM2.bR": (5000, 50000),
 }
 
 # Derived pitches
