@@ -44,3 +44,19 @@ def test_a_centroid_of_no_fingers_is_refused():
 def test_the_centroid_weights_by_width():
     wide = Finger("nmos", 3.0, 0.0, 3.0, 0.5, "ga", "s", "d")
     assert readback.centroid([finger(0, "ga"), wide], "ga") == (2.25, 0.0)
+
+
+def test_a_tie_ring_with_a_bar_across_encloses_two_regions():
+    import klayout.db as kdb
+    from russet import tech
+
+    layout = kdb.Layout()
+    top = layout.create_cell("ring")
+    activ, psd = (layout.layer(*tech.layer(name)) for name in ("Activ", "pSD"))
+    ring = kdb.Region(kdb.Box(0, 0, 10000, 5000)) - kdb.Region(kdb.Box(500, 500, 9500, 4500))
+    ring += kdb.Region(kdb.Box(4750, 0, 5250, 5000))
+    top.shapes(activ).insert(ring.merged())
+    top.shapes(psd).insert(kdb.Box(-200, -200, 10200, 5200))
+    enclosed = readback.tie_rings(layout, top, "ptap")
+    assert sorted(region.bbox().left for region in enclosed) == [500, 5250]
+    assert readback.tie_rings(layout, top, "ntap") == []

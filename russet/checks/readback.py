@@ -170,28 +170,30 @@ def centroid(found, gate):
             sum(finger.y * finger.width for finger in chosen) / total)
 
 
-def tie_rings(layout, top, kind="ptap"):
-    """Closed rings of substrate ties (ptap) or well ties (ntap), each as the region it encloses."""
-    def region(name):
-        index = layout.find_layer(*tech.layer(name))
-        return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
+def _region(layout, top, name):
+    index = layout.find_layer(*tech.layer(name))
+    return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
 
-    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+
+def tie_rings(layout, top, kind="ptap"):
+    """Closed rings of substrate ties (ptap) or well ties (ntap), each as the region it encloses.
+
+    A tie area with several holes, such as a ring with a bar across it, gives one region for each hole.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"a tie ring is ptap or ntap, not {kind!r}")
+    activ, psd, nwell = (_region(layout, top, name) for name in ("Activ", "pSD", "NWell"))
     ties = (activ & psd) - nwell if kind == "ptap" else (activ - psd) & nwell
     ties.merge()
     enclosed = []
     for polygon in ties.each():
-        if polygon.holes() == 1:
-            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
-            enclosed.append(hole)
+        for hole in range(polygon.holes()):
+            enclosed.append(kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole)))))
     return enclosed
 
 
-def device_area(layout, top):
-    """Activ that is not a tie, the area every ring must enclose."""
-    def region(name):
-        index = layout.find_layer(*tech.layer(name))
-        return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
-
-    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
-    return (activ - psd - nwell) + ((activ & psd) & nwell)
+def device_area(layout, top, kind=None):
+    """Activ that is not a tie, of one device kind or of both, the area that rings must enclose."""
+    activ, psd, nwell = (_region(layout, top, name) for name in ("Activ", "pSD", "NWell"))
+    nmos, pmos = activ - psd - nwell, (activ & psd) & nwell
+    return {"nmos": nmos, "pmos": pmos, None: nmos + pmos}[kind]
