@@ -25,4 +25,11 @@ signoff: build
 unit:
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+# The project's own layout scripts, one line each, every one over every built layout.
+.PHONY: check-layout
+check-layout: layouts
+	@status=0; \
+	$(PYTHON) -m russet.checks.layout build/gds/*.gds || status=1; \
+	exit $$status
+
+test: unit check-layout signoff

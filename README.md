@@ -4,16 +4,17 @@ We design analog blocks on IHP SG13G2 for the front end of a pipeline ADC. The f
 
 Today the library holds the SG13G2 technology module, the MOS row and guard-ring templates, the GDS export and the common-centroid input pair. Each cell is drawn by our code, never from a kit PCell or kit cell.
 
-## Two commands
+## Commands
 
 On a fresh machine with the tools below, from the project's root:
 
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout and schematic netlist into `build/` and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the unit tests, then the same sign-off |
+| `make test` | runs the unit tests and the layout check, then the same sign-off |
+| `make check-layout` | builds the layouts and compares each with its intent in `russet/cells.py` (guard rings, centroids, columns, unit order and end dummies), a line for each item |
 
-Both expect a virtual environment in `.venv` with the package installed. `.ci/run` makes it (`python3 -m venv .venv` and `.venv/bin/pip install -e ".[test]"`) and then calls `make test`.
+All of them expect a virtual environment in `.venv` with the package installed. `.ci/run` makes it (`python3 -m venv .venv` and `.venv/bin/pip install -e ".[test]"`) and then calls `make test`.
 
 ## Tools
 
