@@ -88,12 +88,12 @@ architecture, section Release plan) builds them.
        one unit pitch apart. The layout check also flags a column that does
        not hold one A and one B, and a drawn order that differs from the
        intended pattern (the architecture, sections Layout and Verification).
-     - In part. The pytest suite of step 1 reads the drawn GDS back and checks
-       that the unit order is ABAB over BABA and that the centroids of A and B
-       agree within 1 nm. Step 2 brings the layout check with its centroid and
-       column items, the planted mirrored-fingers fault that must fail both,
-       and unit cases in which ABAB/BABA passes while ABAB/ABAB, ABBA/ABBA and
-       AABB/AABB fail.
+     - Built. ``make check-layout`` compares every built layout with its
+       intent in ``russet/cells.py``. The sign-off plants
+       ``tests/faults/mirrored_pair_fingers.patch`` twice and requires the
+       check to flag its centroid item and its column item. Unit cases pass
+       ABAB/BABA and fail ABAB/ABAB (centroid, columns, order), ABBA/ABBA
+       (columns, order) and AABB/AABB (centroid, columns, order).
    * - R5
      - high
      - The op bench was to print Vds - Vdsat of every device. The extracted
