@@ -11,13 +11,6 @@ ROWS = {
 }
 
 
-# What each built cell is meant to hold, written apart from the generators for the layout check
-# (russet.checks.layout). An entry gives the guard ring around every device (ptap for NMOS, ntap for
-# PMOS), the rail that every dummy terminal is on, and its groups. A group names the terminal whose net
-# tells its devices apart (gate, or drain for devices on one gate net), a letter for each such net, the
-# intended patterns of its rows in two-finger units from the bottom row up, with D for a dummy unit, and
-# whether every unit column holds one unit of each letter. A plain row is one group of one letter with
-# columns false, so that its ring, order and end dummies are still checked.
 def _pair_rows(units):
     return ["D" + "AB" * units + "D", "D" + "BA" * units + "D"]
 
@@ -26,15 +19,19 @@ def _plain_row(fingers):
     return ["D" + "A" * (fingers // 2) + "D"]
 
 
+# What each built cell is meant to hold, for the layout check (russet.checks.layout), kept apart from the
+# generators. Units are two fingers. A plain row is one group of one letter with "columns": False. Under
+# "terminal": "drain" a finger's drain is its side farther from the rail, and each row belongs to one group.
+# A built layout without an entry fails the check.
 LAYOUT_INTENT = {
     "pair_small": {
-        "ring": "ptap",
-        "rail": "vss",
-        "groups": [{
-            "terminal": "gate",
+        "ring": "ptap",            # guard ring around every device: ptap (NMOS) or ntap (PMOS)
+        "rail": "vss",             # net of every dummy terminal
+        "groups": [{               # matched groups; a plain row is one group of one letter
+            "terminal": "gate",    # the terminal whose net tells the devices apart: gate or drain
             "letters": {"ga": "A", "gb": "B"},
-            "rows": _pair_rows(PAIRS["pair_small"]["units"]),
-            "columns": True,
+            "rows": _pair_rows(PAIRS["pair_small"]["units"]),   # unit patterns, bottom row first, D a dummy
+            "columns": True,       # every unit column holds one unit of each letter (a cross-coupled pair)
         }],
     },
     "pair_ota": {
