@@ -11,9 +11,11 @@ On a fresh machine with the tools below, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout and schematic netlist into `build/` and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the unit tests, then the same sign-off |
+| `make test` | runs the unit tests and the layout checks, then the same sign-off |
 
 Both expect a virtual environment in `.venv` with the package installed. `.ci/run` makes it (`python3 -m venv .venv` and `.venv/bin/pip install -e ".[test]"`) and then calls `make test`.
+
+While working, `make check-layout` builds the layouts and runs our own layout checks on each of them. The layout check compares a layout with its intent in `russet/cells.py` (guard rings, centroids, columns, unit order and end dummies), and two rule scripts of our own judge the kit's LU.b and wide-metal spacing rules as the kit's rule text states them. Each prints a line for every item or marker and fails on any flag.
 
 ## Tools
 
