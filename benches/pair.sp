@@ -24,6 +24,8 @@ Eota_ga ota_ga ota_cm ota_vid 0 0.5
 Eota_gb ota_gb ota_cm ota_vid 0 -0.5
 
 .control
+* one thread a run: OMP_NUM_THREADS alone leaves this ngspice on two
+set num_threads=1
 * We find the common mode by sweeping the tied gates until the source reaches 0.17 V.
 * A high-gain loop on the source would be shorter, but Newton often settled it at a gate
 * near 1e5 V with the bulk diodes carrying the tail.

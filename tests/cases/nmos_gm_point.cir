@@ -7,6 +7,8 @@ Vd d 0 0.57
 Vg g 0 0.5
 
 .control
+* one thread a run: OMP_NUM_THREADS alone leaves this ngspice on two
+set num_threads=1
 dc vg 0.2 1.2 1m
 let drain = -i(vd)
 meas dc gate when drain=55u
