@@ -42,7 +42,7 @@ def _contact(x, y, name, elements):
 class RowGeometry:
     """Coordinates of one MOS row, shared by the template and by the generators that route it."""
 
-    def __init__(self, kind, width, length, fingers, gates, strap="bottom", tie=False):
+    def __init__(self, kind, width, length, fingers, gates, strap="bottom", tie=False, pitch=None):
         if kind not in ("nmos", "pmos"):
             raise ValueError(f"device kind must be nmos or pmos, not {kind!r}")
         if strap not in ("bottom", "top"):
@@ -53,14 +53,20 @@ class RowGeometry:
         tech.check_row(fingers * len(gates))
         self.kind, self.width, self.length = kind, width, length
         self.fingers, self.gates, self.strap, self.tie = fingers, list(gates), strap, tie
-        self.pitch = tech.gate_pitch(length)
+        least = tech.gate_pitch(length)
+        self.pitch = least if pitch is None else pitch
+        if self.pitch < least or self.pitch % tech.GRID:
+            raise ValueError(f"a gate pitch of {self.pitch} nm does not fit a gate of {length} nm on the "
+                             f"{tech.GRID} nm grid; the least is {least} nm")
+        # a wider pitch centres each gate between its two contact columns
+        self.shift = (self.pitch - least) // 2 // tech.GRID * tech.GRID
         self.count = fingers * len(self.gates)
 
     def column_x(self, column):
         return COLUMN_OFFSET + column * self.pitch
 
     def gate_x(self, finger):
-        return tech.DIFFUSION_END + finger * self.pitch
+        return tech.DIFFUSION_END + self.shift + finger * self.pitch
 
     @property
     def activ(self):
@@ -155,7 +161,8 @@ def _row_elements(geometry):
 
 def _row_geometry(params):
     return RowGeometry(params["kind"], params["width"], params["length"], params["fingers"],
-                       params["gates"], params.get("strap", "bottom"), params.get("tie", False))
+                       params["gates"], params.get("strap", "bottom"), params.get("tie", False),
+                       params.get("pitch"))
 
 
 def _row_bbox(params):
@@ -178,10 +185,10 @@ def _row_generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0",
 mos_row = lo.UserDefinedTemplate(name="mos_row", bbox_func=_row_bbox, pins_func=_row_pins, generate_func=_row_generate)
 
 
-def dummy_params(kind, width, length, fingers, strap):
+def dummy_params(kind, width, length, fingers, strap, pitch=None):
     """A one-unit row with its gate and every column joined on Metal1, to be tied to the rail."""
     return {"kind": kind, "width": width, "length": length, "fingers": fingers, "gates": ["dummy"],
-            "strap": strap, "tie": True}
+            "strap": strap, "tie": True, "pitch": pitch}
 
 
 # Guard ring

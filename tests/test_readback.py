@@ -44,3 +44,36 @@ def test_a_centroid_of_no_fingers_is_refused():
 def test_the_centroid_weights_by_width():
     wide = Finger("nmos", 3.0, 0.0, 3.0, 0.5, "ga", "s", "d")
     assert readback.centroid([finger(0, "ga"), wide], "ga") == (2.25, 0.0)
+
+
+def diffusion_finger(x, source, drain, width=1.0):
+    return Finger("nmos", x, 0.0, width, 0.5, "g", source, drain)
+
+
+def test_drain_lettering_takes_whichever_diffusion_has_a_letter():
+    row = [diffusion_finger(0, "vss", "d_ref"), diffusion_finger(1, "d_ref", "vss"),
+           diffusion_finger(2, "d_tail", "vss"), diffusion_finger(3, "vss", "d_tail")]
+    assert readback.unit_pattern(row, {"d_ref": "R", "d_tail": "A"}, terminal="drain") == "RA"
+
+
+def test_a_finger_with_both_diffusions_lettered_reads_as_unknown():
+    row = [diffusion_finger(0, "m1", "d1"), diffusion_finger(1, "d1", "m1")]
+    assert readback.unit_pattern(row, {"m1": "A", "d1": "B"}, terminal="drain") == "?"
+
+
+def test_a_unit_whose_drains_disagree_reads_as_unknown():
+    row = [diffusion_finger(0, "vss", "d_ref"), diffusion_finger(1, "d_tail", "vss")]
+    assert readback.unit_pattern(row, {"d_ref": "R", "d_tail": "A"}, terminal="drain") == "?"
+
+
+def test_an_unknown_terminal_is_refused():
+    with pytest.raises(ReadError, match="gate or drain"):
+        readback.unit_pattern([finger(0, "ga"), finger(1, "ga")], {"ga": "A"}, terminal="bulk")
+
+
+def test_the_centroid_by_drain_weights_by_width_and_takes_either_diffusion():
+    found = [diffusion_finger(0.0, "vss", "d1"), diffusion_finger(3.0, "d1", "vss", width=3.0),
+             diffusion_finger(9.0, "vss", "d2")]
+    assert readback.centroid(found, "d1", "drain") == (2.25, 0.0)
+    with pytest.raises(ReadError, match="no finger has its drain on d3"):
+        readback.centroid(found, "d3", "drain")

@@ -35,3 +35,17 @@ def test_a_row_of_unknown_kind_or_strap_is_refused(kind, strap, message):
 def test_a_ring_of_unknown_kind_or_too_small_is_refused(params, message):
     with pytest.raises(ValueError, match=message):
         templates.guard_ring.generate(name="ring", params=params)
+
+
+def test_a_wider_pitch_centres_each_gate_between_its_contact_columns():
+    geometry = templates.RowGeometry("nmos", 1000, 200, 2, ["a"], pitch=900)
+    for finger in range(2):
+        left_gap = geometry.gate_x(finger) - geometry.column_x(finger)
+        right_gap = geometry.column_x(finger + 1) - geometry.gate_x(finger) - 200
+        assert abs(left_gap - right_gap) <= 10
+
+
+@pytest.mark.parametrize("pitch", [579, 582])
+def test_a_pitch_below_the_gate_pitch_or_off_the_grid_is_refused(pitch):
+    with pytest.raises(ValueError, match="least is 580 nm"):
+        templates.RowGeometry("nmos", 1000, 200, 2, ["a"], pitch=pitch)

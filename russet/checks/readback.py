@@ -141,30 +141,48 @@ def is_dummy(finger, rail):
     return finger.gate == finger.source == finger.drain == rail
 
 
-def unit_pattern(row, letters, rail="vss", fingers_per_unit=2):
-    """The row as one letter a unit: letters maps gate nets to letters, and a dummy unit reads D.
+def unit_pattern(row, letters, rail="vss", fingers_per_unit=2, terminal="gate"):
+    """The row as one letter a unit: letters maps nets to letters, and a dummy unit reads D.
 
-    A unit whose fingers disagree, or a gate net without a letter, reads '?'.
+    terminal says which net tells the units apart. With "drain", a finger takes the net of the one
+    terminal of its source and drain that has a letter, because the extraction names either diffusion
+    the source. A unit whose fingers disagree or have no lettered net reads '?'.
     """
     if len(row) % fingers_per_unit:
         raise ReadError(f"a row of {len(row)} fingers is not made of {fingers_per_unit}-finger units")
     pattern = []
     for start in range(0, len(row), fingers_per_unit):
         unit = row[start:start + fingers_per_unit]
+        nets = {lettered_net(finger, letters, terminal) for finger in unit}
         if all(is_dummy(finger, rail) for finger in unit):
             pattern.append("D")
-        elif len({finger.gate for finger in unit}) == 1 and unit[0].gate in letters:
-            pattern.append(letters[unit[0].gate])
+        elif len(nets) == 1 and None not in nets:
+            pattern.append(letters[nets.pop()])
         else:
             pattern.append("?")
     return "".join(pattern)
 
 
-def centroid(found, gate):
-    """Width-weighted centre of the fingers on one gate net, in um."""
-    chosen = [finger for finger in found if finger.gate == gate]
+def lettered_net(finger, letters, terminal="gate"):
+    """The finger's net on the terminal that tells devices apart, or None if it has no letter."""
+    if terminal == "gate":
+        return finger.gate if finger.gate in letters else None
+    if terminal != "drain":
+        raise ReadError(f"devices are told apart by their gate or drain, not by {terminal!r}")
+    found = [net for net in (finger.source, finger.drain) if net in letters]
+    return found[0] if len(found) == 1 else None
+
+
+def centroid(found, net, terminal="gate"):
+    """Width-weighted centre, in um, of the fingers with the net on the gate or on a diffusion ("drain")."""
+    if terminal == "gate":
+        chosen = [finger for finger in found if finger.gate == net]
+    elif terminal == "drain":
+        chosen = [finger for finger in found if net in (finger.source, finger.drain)]
+    else:
+        raise ReadError(f"devices are told apart by their gate or drain, not by {terminal!r}")
     if not chosen:
-        raise ReadError(f"no finger has its gate on {gate}")
+        raise ReadError(f"no finger has its {terminal} on {net}")
     total = sum(finger.width for finger in chosen)
     return (sum(finger.x * finger.width for finger in chosen) / total,
             sum(finger.y * finger.width for finger in chosen) / total)

@@ -1,5 +1,6 @@
-"""Steps shared by the primitives: checked sizes, rows with end dummies, and the guard ring."""
+"""Steps shared by the primitives: rows with end dummies, common-centroid orders, unit routing and the guard ring."""
 
+from fractions import Fraction
 from math import ceil
 
 import laygo2.object as lo
@@ -7,6 +8,7 @@ import laygo2.object as lo
 from .. import tech, templates
 
 DUMMY_FINGERS = 2
+UNIT_FINGERS = 2           # fingers of a unit in a matched row
 RING_CLEARANCE = 500       # device Activ to the ring's inner edge, sides
 RING_MARGIN = 355          # outermost track edge to the ring's inner edge, top and bottom
 
@@ -29,9 +31,10 @@ def right_dummy(pitch, count):
 def place_row(design, placement, geometry, row, name):
     """Place a row at placement row `row` with a tied dummy unit at each end."""
     params = {"kind": geometry.kind, "width": geometry.width, "length": geometry.length,
-              "fingers": geometry.fingers, "gates": geometry.gates, "strap": geometry.strap}
+              "fingers": geometry.fingers, "gates": geometry.gates, "strap": geometry.strap, "pitch": geometry.pitch}
     design.place(templates.mos_row.generate(name=name, params=params), placement, [0, row])
-    dummy = templates.dummy_params(geometry.kind, geometry.width, geometry.length, DUMMY_FINGERS, geometry.strap)
+    dummy = templates.dummy_params(geometry.kind, geometry.width, geometry.length, DUMMY_FINGERS, geometry.strap,
+                                   geometry.pitch)
     for side, column in (("left", left_dummy(geometry.pitch)), ("right", right_dummy(geometry.pitch, geometry.count))):
         design.place(templates.mos_row.generate(name=f"{name}_dummy_{side}", params=dummy), placement, [column, row])
 
@@ -49,15 +52,19 @@ def ring_inner(geometry, bottom_track, top_track):
 def tie_dummies(design, geometry, row_y, inner):
     """Join each dummy's gate piece to the ring's Metal1 with a bar."""
     pitch = geometry.pitch
+    tie_dummy_pair(design, geometry, left_dummy(pitch) * pitch, right_dummy(pitch, geometry.count) * pitch,
+                   row_y, inner)
+
+
+def tie_dummy_pair(design, geometry, left_x, right_x, row_y, inner):
+    """Bars from the ring's Metal1 to the gate pieces of dummies of this row placed at left_x and right_x."""
     dummy = templates.RowGeometry(geometry.kind, geometry.width, geometry.length, DUMMY_FINGERS, ["dummy"],
-                                  strap=geometry.strap, tie=True)
+                                  strap=geometry.strap, tie=True, pitch=geometry.pitch)
     x0, y0, x1, y1 = dummy.gate_metal(0, 0)
     y0, y1 = y0 + row_y, y1 + row_y
     into_ring = tech.TIE_WIDTH // 2
-    left_end = left_dummy(pitch) * pitch + x0
-    right_end = right_dummy(pitch, geometry.count) * pitch + x1
-    design.append(lo.Rect(xy=[[inner[0][0] - into_ring, y0], [left_end, y1]], layer=["Metal1", "drawing"]))
-    design.append(lo.Rect(xy=[[right_end, y0], [inner[1][0] + into_ring, y1]], layer=["Metal1", "drawing"]))
+    design.append(lo.Rect(xy=[[inner[0][0] - into_ring, y0], [left_x + x0, y1]], layer=["Metal1", "drawing"]))
+    design.append(lo.Rect(xy=[[right_x + x1, y0], [inner[1][0] + into_ring, y1]], layer=["Metal1", "drawing"]))
 
 
 def add_ring(design, kind, inner, net):
@@ -65,3 +72,65 @@ def add_ring(design, kind, inner, net):
     design.append(templates.guard_ring.generate(name="ring", params={"kind": kind, "inner": inner, "net": net}))
     ox0, oy0, ox1, _ = templates.ring_box({"inner": inner})
     design.append(lo.Pin(xy=[[ox0, oy0], [ox1, inner[0][1]]], layer=["Metal1", "pin"], netname=net, name=net))
+
+
+def join_rail(design, inner, y):
+    """Join a Metal2 rail track at height y to the Metal1 of both sides of the ring through Via1."""
+    half_cut = tech.RULES["V1.a"] // 2
+    half_track = tech.TRACK_WIDTH // 2
+    end = tech.RULES["Vn.c1"] + half_cut
+    left = inner[0][0] - tech.TIE_WIDTH // 2
+    right = inner[1][0] + tech.TIE_WIDTH // 2
+    design.append(lo.Rect(xy=[[left - end, y - half_track], [right + end, y + half_track]],
+                          layer=["Metal2", "drawing"]))
+    for x in (left, right):
+        design.append(lo.Rect(xy=[[x - half_cut, y - half_cut], [x + half_cut, y + half_cut]],
+                              layer=["Via1", "drawing"]))
+
+
+# Common-centroid orders
+def centroid_order(counts):
+    """The branch of each unit of a palindromic row, from one end to the other.
+
+    counts maps each branch to its number of units, the branch that wins a tie first. A branch with an
+    odd count puts one unit at the centre, so at most one branch may have one. Each half spreads the
+    rest evenly: unit j of a branch with h units in the half goes (j + 1/2) / h of the way from the
+    row's end to its centre.
+    """
+    odd = [branch for branch, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        listing = ", ".join(f"{count} {branch}" for branch, count in counts.items())
+        raise ValueError(f"units per branch ({listing}) cannot form a common-centroid row: "
+                         "a palindrome holds at most one branch with an odd unit count")
+    ranked = []
+    for rank, (branch, count) in enumerate(counts.items()):
+        half = count // 2
+        ranked += [(Fraction(2 * unit + 1, 2 * half), rank, branch) for unit in range(half)]
+    outer = [branch for _, _, branch in sorted(ranked)]
+    return outer + odd + outer[::-1]
+
+
+def route_unit_row(design, grid, index, geometry, rail, nodes, gates, row="row", strap="strap"):
+    """Join a row of two-finger units on shared sources to its tracks.
+
+    Unit boundary columns are sources and reach the rail track. Each unit's middle column reaches the
+    track named in nodes and its gate piece reaches the track named in gates, one name a unit; index
+    maps track names to the grid's rows, including the row's centre and its strap.
+    """
+    for column in range(0, geometry.count + 1, UNIT_FINGERS):
+        design.route(grid=grid, mn=[[column, index[row]], [column, index[rail]]])
+        design.via(grid=grid, mn=[column, index[rail]])
+    for unit, (node, gate) in enumerate(zip(nodes, gates, strict=True)):
+        column = UNIT_FINGERS * unit + 1
+        design.route(grid=grid, mn=[[column, index[row]], [column, index[node]]])
+        design.via(grid=grid, mn=[column, index[node]])
+        design.route(grid=grid, mn=[[column, index[strap]], [column, index[gate]]])
+        design.via(grid=grid, mn=[column, index[gate]])
+
+
+def draw_tracks(design, grid, index, tracks, left, right, pins=()):
+    """Horizontal Metal2 tracks from column left to column right, with a pin on those named in pins."""
+    for track in tracks:
+        design.route(grid=grid, mn=[[left, index[track]], [right, index[track]]])
+        if track in pins:
+            design.pin(name=track, grid=grid, mn=[[left, index[track]], [right, index[track]]], netname=track)
