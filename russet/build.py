@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import cells, export, netlist
 from .primitives.diff_pair import diff_pair
+from .primitives.mirror_stack import mirror_stack
 from .primitives.mos_row import mos_row
 from .primitives.tail_source import tail_source
 
@@ -18,6 +19,8 @@ def build_layouts(folder):
         export.write_gds(mos_row(name, **params), folder / f"{name}.gds")
     for name, params in cells.TAILS.items():
         export.write_gds(tail_source(name, **params).design, folder / f"{name}.gds")
+    for name, params in cells.MIRRORS.items():
+        export.write_gds(mirror_stack(name, **params).design, folder / f"{name}.gds")
 
 
 def main(argv=None):

@@ -16,8 +16,20 @@ TAILS = {
     "tail_ota": {"width": 3.0, "length": 0.5, "reference_units": 1, "ratio": 22},
 }
 
-# Intended unit patterns of the primitives' matched rows (two-finger units, D a dummy unit), bottom row
-# first, for the layout check. Each pattern is written out from the catalogue parameters above.
+# mirror_small is the 1:1 PMOS stack of the ratio bench, sized for 10 uA with low Vdsat. mirror_ota is the
+# PMOS load: 110 uA sources of 70.4 um by 0.5 um with their cascodes, mirrored 1:11 from a 10 uA bias branch,
+# the output sources on cmfb and each output's cascode gate on its own auxiliary amplifier.
+MIRRORS = {
+    "mirror_small": {"kind": "pmos", "source_width": 6.0, "source_length": 1.0, "cascode_width": 6.0,
+                     "cascode_length": 0.3, "reference_units": 4, "ratio": 1},
+    "mirror_ota": {"kind": "pmos", "source_width": 1.6, "source_length": 0.5, "cascode_width": 1.6,
+                   "cascode_length": 0.3, "reference_units": 2, "ratio": 11, "outputs": 2,
+                   "source_gates": ("vbp", "cmfb", "cmfb"), "cascode_gates": ("gc_ref", "gc1", "gc2")},
+}
+
+# Intended unit patterns of the primitives' matched rows (two-finger units, D a dummy unit) for the layout
+# check, written out from the catalogue parameters above. The groups' rows, taken in order, are the cell's
+# rows from the bottom: a mirror stack's source row, then its cascode row.
 LAYOUT_INTENT_PRIMITIVES = {
     "tail_small": {
         "ring": "ptap",
@@ -36,6 +48,36 @@ LAYOUT_INTENT_PRIMITIVES = {
             "terminal": "drain",
             "letters": {"d_ref": "R", "d_tail": "A"},
             "rows": ["DAAAAAAAAAAARAAAAAAAAAAAD"],
+            "columns": False,
+        }],
+    },
+    "mirror_small": {
+        "ring": "ntap",
+        "rail": "vdd",
+        "groups": [{
+            "terminal": "drain",
+            "letters": {"m_ref": "R", "m1": "A"},
+            "rows": ["DARARRARAD"],
+            "columns": False,
+        }, {
+            "terminal": "drain",
+            "letters": {"d_ref": "R", "d1": "A"},
+            "rows": ["DARARRARAD"],
+            "columns": False,
+        }],
+    },
+    "mirror_ota": {
+        "ring": "ntap",
+        "rail": "vdd",
+        "groups": [{
+            "terminal": "drain",
+            "letters": {"m_ref": "R", "m1": "A", "m2": "B"},
+            "rows": ["DABABABABABABRABABABABABBABABABABARBABABABABABAD"],
+            "columns": False,
+        }, {
+            "terminal": "drain",
+            "letters": {"d_ref": "R", "d1": "A", "d2": "B"},
+            "rows": ["DABABABABABABRABABABABABBABABABABARBABABABABABAD"],
             "columns": False,
         }],
     },

@@ -1,5 +1,6 @@
 """The single-device row: ports, its ring of the right kind, fingers and tied dummies."""
 
+import klayout.db as kdb
 import pytest
 
 from russet import cells, export, netlist
@@ -57,3 +58,13 @@ def test_bad_input_is_refused(tmp_path, params, message):
     with pytest.raises(ValueError, match=message):
         export.write_gds(mos_row("refused", **params), path)
     assert not path.exists()
+
+
+@pytest.mark.parametrize("length", [0.3, 0.6, 1.0])
+def test_a_pmos_row_and_its_dummies_lie_under_one_psd(tmp_path, length):
+    # At L = 0.6 um the dummies stand 0.7 um from the row, which left a pSD notch of 0.1 um before
+    # the row was covered as a whole.
+    path = export.write_gds(mos_row("row", "pmos", 1.0, length, 4), tmp_path / "row.gds")
+    layout, top = readback.load(path)
+    implant = kdb.Region(top.begin_shapes_rec(layout.find_layer(14, 0))).merged()
+    assert implant.count() == 1

@@ -37,6 +37,23 @@ def place_row(design, placement, geometry, row, name):
                                    geometry.pitch)
     for side, column in (("left", left_dummy(geometry.pitch)), ("right", right_dummy(geometry.pitch, geometry.count))):
         design.place(templates.mos_row.generate(name=f"{name}_dummy_{side}", params=dummy), placement, [column, row])
+    if geometry.kind == "pmos":
+        pitch = geometry.pitch
+        right = right_dummy(pitch, geometry.count) * pitch + dummy_width(pitch)
+        cover_psd(design, geometry, left_dummy(pitch) * pitch, right, placement.hgrid.elements[row])
+
+
+def cover_psd(design, geometry, left, right, row_y):
+    """One pSD over a PMOS row's Activ from x = left to right, so that no pSD notch opens between its parts.
+
+    A row's dummies stand Act.b or more from it, and where that gap is a little over two pSD margins, the
+    pSD of each part would leave a notch below pSD.b.
+    """
+    margin = templates.PSD_MARGIN
+    strap_low, strap_high = geometry.strap_y()
+    low = min(-margin, strap_low - tech.RULES["Cnt.d"])
+    high = max(geometry.width + margin, strap_high + tech.RULES["Cnt.d"])
+    design.append(lo.Rect(xy=[[left - margin, row_y + low], [right + margin, row_y + high]], layer=["pSD", "drawing"]))
 
 
 def ring_inner(geometry, bottom_track, top_track):

@@ -1,0 +1,180 @@
+"""The cascode mirror stack as drawn: ports, ring and well, unit order against the intent, stacking and refusals."""
+
+import klayout.db as kdb
+import pytest
+from intent_reading import centroid_spread, drawn_patterns, intended_patterns
+
+from russet import cells, export, netlist
+from russet.checks import readback
+from russet.primitives import mirror_stack as module
+from russet.primitives.mirror_stack import mirror_stack
+
+SMALL = cells.MIRRORS["mirror_small"]
+NMOS = {"kind": "nmos", "source_width": 1.0, "source_length": 0.5, "cascode_width": 1.0, "cascode_length": 0.3,
+        "reference_units": 1, "ratio": 2, "outputs": 2, "source_gates": ("gs", "gs", "cmfb"),
+        "cascode_gates": ("gc", "gc1", "gc2")}
+
+
+def files_in(folder):
+    return sorted(path.name for path in folder.rglob("*"))
+
+
+def expected_ports(params):
+    branches = ["ref", "1", "2"][:1 + params.get("outputs", 1)]
+    gates = set()
+    for key, default in (("source_gates", "gs"), ("cascode_gates", "gc")):
+        nets = params.get(key, default)
+        gates |= {nets} if isinstance(nets, str) else set(nets)
+    rail = "vdd" if params["kind"] == "pmos" else "vss"
+    return gates | {f"m{'_' if b == 'ref' else ''}{b}" for b in branches} | {f"d{'_' if b == 'ref' else ''}{b}" for b in branches} | {rail}
+
+
+@pytest.fixture(scope="module", params=sorted(cells.MIRRORS))
+def drawn(request, tmp_path_factory):
+    name = request.param
+    path = tmp_path_factory.mktemp(name) / f"{name}.gds"
+    export.write_gds(mirror_stack(name, **cells.MIRRORS[name]).design, path)
+    return name, cells.MIRRORS[name], path
+
+
+def test_every_port_is_labelled_in_the_top_cell(drawn):
+    _, params, path = drawn
+    assert set(readback.labels(*readback.load(path))) == expected_ports(params)
+
+
+def test_one_closed_ring_of_the_intended_kind_holds_every_device(drawn):
+    name, _, path = drawn
+    layout, top = readback.load(path)
+    ring = cells.LAYOUT_INTENT_PRIMITIVES[name]["ring"]
+    other = "ptap" if ring == "ntap" else "ntap"
+    rings = readback.tie_rings(layout, top, ring)
+    assert len(rings) == 1 and not readback.tie_rings(layout, top, other)
+    assert (readback.device_area(layout, top) - rings[0]).is_empty()
+
+
+def test_a_pmos_stack_sits_in_one_n_well(drawn):
+    _, params, path = drawn
+    assert params["kind"] == "pmos"
+    layout, top = readback.load(path)
+    well = kdb.Region(top.begin_shapes_rec(layout.find_layer(31, 0))).merged()
+    assert well.count() == 1
+    assert (readback.device_area(layout, top) - well).is_empty()
+
+
+def test_the_drawn_units_follow_the_intent(drawn):
+    name, _, path = drawn
+    intent = cells.LAYOUT_INTENT_PRIMITIVES[name]
+    assert drawn_patterns(readback.read(path), intent) == intended_patterns(intent)
+
+
+def test_the_branch_centroids_of_each_row_agree_within_10_nm(drawn):
+    name, _, path = drawn
+    assert centroid_spread(readback.read(path), cells.LAYOUT_INTENT_PRIMITIVES[name]) <= 0.010
+
+
+def test_each_cascode_unit_stands_over_its_own_source_unit(drawn):
+    _, params, path = drawn
+    rail = "vdd" if params["kind"] == "pmos" else "vss"
+    sources, cascodes = readback.rows(readback.read(path))
+    assert len(sources) == len(cascodes)
+    for start in range(2, len(sources) - 2, 2):
+        below, above = sources[start:start + 2], cascodes[start:start + 2]
+        assert sum(f.x for f in below) / 2 == pytest.approx(sum(f.x for f in above) / 2, abs=0.001)
+        middle = ({below[0].source, below[0].drain} - {rail}).pop()
+        assert {above[0].source, above[0].drain} == {middle, "d" + middle[1:]}
+        assert [finger.length for finger in above] == pytest.approx([params["cascode_length"]] * 2, abs=1e-4)
+        assert [finger.length for finger in below] == pytest.approx([params["source_length"]] * 2, abs=1e-4)
+
+
+def test_the_dummies_of_both_rows_have_every_terminal_on_the_rail(drawn):
+    _, params, path = drawn
+    rail = "vdd" if params["kind"] == "pmos" else "vss"
+    for row in readback.rows(readback.read(path)):
+        assert all(readback.is_dummy(finger, rail) for finger in row[:2] + row[-2:])
+        assert not any(readback.is_dummy(finger, rail) for finger in row[2:-2])
+
+
+def test_identical_input_gives_an_identical_gds(tmp_path):
+    params = cells.MIRRORS["mirror_ota"]
+    first = export.write_gds(mirror_stack("mirror_ota", **params).design, tmp_path / "first.gds")
+    second = export.write_gds(mirror_stack("mirror_ota", **params).design, tmp_path / "second.gds")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_an_nmos_stack_with_a_long_cascode_widens_the_source_pitch_and_keeps_its_order(tmp_path):
+    plan = module.check(**NMOS)
+    # the cascode's gate pitch of 680 nm plus 255 nm, rounded up to keep the gates centred
+    assert module.source_pitch(plan) == 940
+    path = export.write_gds(mirror_stack("nmos_stack", **NMOS).design, tmp_path / "nmos_stack.gds")
+    layout, top = readback.load(path)
+    assert len(readback.tie_rings(layout, top, "ptap")) == 1 and not readback.tie_rings(layout, top, "ntap")
+    assert set(readback.labels(layout, top)) == expected_ports(NMOS)
+    intent = {"rail": "vss", "groups": [
+        {"terminal": "drain", "letters": {"m_ref": "R", "m1": "A", "m2": "B"}, "rows": ["DABRBAD"]},
+        {"terminal": "drain", "letters": {"d_ref": "R", "d1": "A", "d2": "B"}, "rows": ["DABRBAD"]}]}
+    found = readback.read(path)
+    assert drawn_patterns(found, intent) == intended_patterns(intent)
+    assert centroid_spread(found, intent) <= 0.010
+    sources, cascodes = readback.rows(found)
+    assert [finger.gate for finger in sources[2:-2:2]] == ["gs", "cmfb", "gs", "cmfb", "gs"]
+    assert [finger.gate for finger in cascodes[2:-2:2]] == ["gc1", "gc2", "gc", "gc2", "gc1"]
+
+
+def test_the_schematic_holds_each_device_with_all_its_fingers():
+    text = netlist.mirror_netlist("mirror_small", **SMALL)
+    assert ".subckt mirror_small gs gc m_ref m1 d_ref d1 vdd" in text
+    assert "XMSREF m_ref gs vdd vdd sg13_lv_pmos w=48u l=1u ng=8" in text
+    assert "XMC1 d1 gc m1 vdd sg13_lv_pmos w=48u l=0.3u ng=8" in text
+
+
+def test_the_ota_size_carries_the_architectures_load():
+    params = cells.MIRRORS["mirror_ota"]
+    assert params["kind"] == "pmos" and params["outputs"] == 2 and params["ratio"] == 11
+    fingers = 2 * params["reference_units"] * params["ratio"]
+    assert fingers * params["source_width"] == pytest.approx(70, abs=1) and params["source_length"] == 0.5
+    assert 0.13 <= params["cascode_length"] <= 0.3
+
+
+REFUSED = [
+    ({"ratio": 0}, "ratio N must be a whole number from 1 to 100, not 0"),
+    ({"reference_units": 0}, "reference units must be a whole number from 1 to 100, not 0"),
+    ({"reference_units": 1}, r"units per branch \(1 first output, 1 reference\) cannot form a common-centroid row"),
+    ({"reference_units": 1, "ratio": 11, "outputs": 2}, "at most one branch with an odd unit count"),
+    ({"outputs": 3}, "outputs must be 1 or 2, not 3"),
+    ({"outputs": 0}, "outputs must be 1 or 2, not 0"),
+    ({"kind": "resistor"}, "device kind must be nmos or pmos, not 'resistor'"),
+    ({"reference_units": 2, "ratio": 50}, "fingers per row \\(reference and outputs\\) must be a whole number from 1 to 200, not 204"),
+    ({"kit": "nokit"}, "unknown process kit 'nokit'"),
+    ({"cascode_length": 0.12}, "below the kit's minimum of 0.13 um"),
+    ({"source_width": 10.005}, "above the kit's maximum of 10 um"),
+    ({"cascode_gates": ("gc", "d1")}, "cascode gate net 'd1' is already a port of the stack"),
+    ({"source_gates": ("gs", "gs", "gs")}, "source gate nets must be one name or 2 names"),
+    ({"source_gates": "g s"}, "source gate net 'g s' is not a plain net name"),
+    ({"source_gates": "g", "cascode_gates": ("gc", "g")}, "gate net 'g' cannot drive both a source row and a cascode row"),
+]
+
+
+@pytest.mark.parametrize("params, message", REFUSED)
+def test_bad_input_is_refused_in_one_line_and_no_file_is_written(tmp_path, params, message):
+    arguments = {**SMALL, **params}
+    with pytest.raises(ValueError, match=message) as refusal:
+        export.write_gds(mirror_stack("refused", **arguments).design, tmp_path / "refused.gds")
+    assert "\n" not in str(refusal.value)
+    with pytest.raises(ValueError, match=message):
+        netlist.mirror_netlist("refused", **arguments)
+    assert files_in(tmp_path) == []
+
+
+def test_the_longest_row_within_the_bound_is_drawn(tmp_path):
+    arguments = {**SMALL, "reference_units": 2, "ratio": 49}
+    path = export.write_gds(mirror_stack("longest", **arguments).design, tmp_path / "longest.gds")
+    assert [len(row) for row in readback.rows(readback.read(path))] == [200 + 4, 200 + 4]
+
+
+def test_a_reference_moved_to_the_end_fails_the_intent_and_the_centroid(tmp_path, monkeypatch):
+    moved = ["first output"] * 4 + ["reference"] * 4
+    monkeypatch.setattr(module.common, "centroid_order", lambda counts: moved)
+    path = export.write_gds(mirror_stack("moved", **SMALL).design, tmp_path / "moved.gds")
+    intent = cells.LAYOUT_INTENT_PRIMITIVES["mirror_small"]
+    assert drawn_patterns(readback.read(path), intent) == ["DAAAARRRRD", "DAAAARRRRD"]
+    assert centroid_spread(readback.read(path), intent) > 0.010
