@@ -79,7 +79,8 @@ def mirror_netlist(name, kind, source_width, source_length, cascode_width, casco
         for role, (width, length), nets in (
                 ("S", plan.source, f"{middle} {plan.source_gates[branch]} {rail}"),
                 ("C", plan.cascode, f"{drain} {plan.cascode_gates[branch]} {middle}")):
-            devices.append(f"XM{role}{device} {nets} {rail} {model} w={_um(fingers * width)} l={_um(length)} ng={fingers}")
+            size = f"w={_um(fingers * width)} l={_um(length)} ng={fingers}"
+            devices.append(f"XM{role}{device} {nets} {rail} {model} {size}")
     return "\n".join([
         f"* {name}: {kind.upper()} cascode mirror stack of ratio 1:{ratio} with {outputs} output"
         f"{'s' if outputs > 1 else ''}, {reference_units} reference units of 2 fingers in common centroid",

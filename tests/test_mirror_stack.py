@@ -20,13 +20,13 @@ def files_in(folder):
 
 
 def expected_ports(params):
-    branches = ["ref", "1", "2"][:1 + params.get("outputs", 1)]
-    gates = set()
+    """Gate nets, middle nodes, drains and the rail, from the catalogue's parameters."""
+    branches = [("m_ref", "d_ref"), ("m1", "d1"), ("m2", "d2")][:1 + params.get("outputs", 1)]
+    ports = {net for branch in branches for net in branch}
     for key, default in (("source_gates", "gs"), ("cascode_gates", "gc")):
         nets = params.get(key, default)
-        gates |= {nets} if isinstance(nets, str) else set(nets)
-    rail = "vdd" if params["kind"] == "pmos" else "vss"
-    return gates | {f"m{'_' if b == 'ref' else ''}{b}" for b in branches} | {f"d{'_' if b == 'ref' else ''}{b}" for b in branches} | {rail}
+        ports |= {nets} if isinstance(nets, str) else set(nets)
+    return ports | {"vdd" if params["kind"] == "pmos" else "vss"}
 
 
 @pytest.fixture(scope="module", params=sorted(cells.MIRRORS))
@@ -140,17 +140,18 @@ REFUSED = [
     ({"reference_units": 0}, "reference units must be a whole number from 1 to 100, not 0"),
     ({"reference_units": 1}, r"units per branch \(1 first output, 1 reference\) cannot form a common-centroid row"),
     ({"reference_units": 1, "ratio": 11, "outputs": 2}, "at most one branch with an odd unit count"),
-    ({"outputs": 3}, "outputs must be 1 or 2, not 3"),
-    ({"outputs": 0}, "outputs must be 1 or 2, not 0"),
+    ({"outputs": 3}, "outputs must be a whole number from 1 to 2, not 3"),
+    ({"outputs": 0}, "outputs must be a whole number from 1 to 2, not 0"),
+    ({"outputs": True}, "outputs must be a whole number from 1 to 2, not True"),
     ({"kind": "resistor"}, "device kind must be nmos or pmos, not 'resistor'"),
-    ({"reference_units": 2, "ratio": 50}, "fingers per row \\(reference and outputs\\) must be a whole number from 1 to 200, not 204"),
+    ({"reference_units": 2, "ratio": 50}, r"fingers per row \(reference and outputs\) must be .* from 1 to 200, not 204"),
     ({"kit": "nokit"}, "unknown process kit 'nokit'"),
     ({"cascode_length": 0.12}, "below the kit's minimum of 0.13 um"),
     ({"source_width": 10.005}, "above the kit's maximum of 10 um"),
     ({"cascode_gates": ("gc", "d1")}, "cascode gate net 'd1' is already a port of the stack"),
     ({"source_gates": ("gs", "gs", "gs")}, "source gate nets must be one name or 2 names"),
     ({"source_gates": "g s"}, "source gate net 'g s' is not a plain net name"),
-    ({"source_gates": "g", "cascode_gates": ("gc", "g")}, "gate net 'g' cannot drive both a source row and a cascode row"),
+    ({"source_gates": "g", "cascode_gates": ("gc", "g")}, "gate net 'g' cannot drive both a source and a cascode row"),
 ]
 
 

@@ -1,16 +1,16 @@
 """Cascode mirror stack: current sources in one row and their cascodes in a row above, NMOS or PMOS, 1:N.
 
-Both rows hold the same common-centroid order of two-finger units, and each cascode unit stands centred
-over its branch's source unit, so the column between a unit's two source fingers and the one between
-its two cascode fingers lie on one Metal1 line, the branch's middle node. The source row is one Activ
-strip on shared rail columns. Cascode units of different branches share no diffusion, so each has its
-own Activ, and both rows step by one unit pitch of two source gate pitches; the source pitch widens
-where a long cascode would leave less than Act.b between cascode units.
+Columns line up by units. Both rows hold one common-centroid order of two-finger units, and each cascode
+unit stands centred over its branch's source unit, so that the middle columns of the two lie on one
+Metal1 line, the branch's middle node. The source row is one Activ strip on shared rail columns, while
+each cascode unit has an Activ of its own, because cascodes of different branches share no diffusion;
+both rows therefore step by two source gate pitches, and the source pitch widens where a long cascode
+would leave less than Act.b between cascode units.
 """
 
 import re
-from math import ceil
 from dataclasses import dataclass
+from math import ceil
 
 import laygo2.object as lo
 
@@ -26,11 +26,10 @@ RAIL = {"nmos": ("ptap", "vss"), "pmos": ("ntap", "vdd")}
 BRANCHES = ("reference", "first output", "second output")
 MIDDLE = {"reference": "m_ref", "first output": "m1", "second output": "m2"}
 DRAIN = {"reference": "d_ref", "first output": "d1", "second output": "d2"}
-LETTER = {"reference": "R", "first output": "A", "second output": "B"}
 DEVICE = {"reference": "REF", "first output": "1", "second output": "2"}
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
-# A cascode unit's Activ is its two gate pitches plus this much, and needs Act.b to the next one.
+# Room that a cascode unit takes beyond its two gate pitches: the ends of its Activ and Act.b to the next unit.
 CASCODE_SPREAD = 2 * tech.DIFFUSION_END - tech.DIFFUSION_COLUMN + tech.RULES["Act.b"]
 
 
@@ -95,8 +94,7 @@ def check(kind, source_width, source_length, cascode_width, cascode_length, refe
     cascode = device_size(cascode_width, cascode_length, kit)
     whole_number(reference_units, "reference units", MOST_UNITS)
     whole_number(ratio, "ratio N", MOST_UNITS)
-    if isinstance(outputs, bool) or outputs not in (1, 2):
-        raise ValueError(f"outputs must be 1 or 2, not {outputs!r}")
+    whole_number(outputs, "outputs", 2)
     branches = BRANCHES[:1 + outputs]
     fingers = UNIT * reference_units * (1 + outputs * ratio)
     whole_number(fingers, "fingers per row (reference and outputs)", tech.MAX_ROW_FINGERS)
@@ -111,7 +109,7 @@ def check(kind, source_width, source_length, cascode_width, cascode_length, refe
     cascode_nets = _branch_nets(cascode_gates, branches, "cascode", reserved)
     shared = sorted(set(source_nets.values()) & set(cascode_nets.values()))
     if shared:
-        raise ValueError(f"gate net {shared[0]!r} cannot drive both a source row and a cascode row")
+        raise ValueError(f"gate net {shared[0]!r} cannot drive both a source and a cascode row")
     return Plan(kind, source, cascode, reference_units, ratio, branches, tuple(order), source_nets, cascode_nets)
 
 
@@ -142,15 +140,15 @@ def mirror_stack(name, kind, source_width, source_length, cascode_width, cascode
                  outputs, source_gates, cascode_gates, kit)
     (source_w, source_l), (cascode_w, cascode_l) = plan.source, plan.cascode
     order, rail = plan.order, plan.rail
-    source = templates.RowGeometry(kind, source_w, source_l, UNIT, [plan.source_gates[b] for b in order],
+    source = templates.RowGeometry(kind, source_w, source_l, UNIT, [plan.source_gates[branch] for branch in order],
                                    strap="bottom", pitch=source_pitch(plan))
     cascode = templates.RowGeometry(kind, cascode_w, cascode_l, UNIT, ["cascode"], strap="top")
     pitch, cascode_pitch, units = source.pitch, cascode.pitch, len(order)
 
     # tracks: source gates below, rail, middle nodes and drains between the rows, cascode gates above
-    source_nets = list(dict.fromkeys(plan.source_gates[b] for b in plan.branches))
-    cascode_nets = list(dict.fromkeys(plan.cascode_gates[b] for b in plan.branches))
-    between = [rail] + [MIDDLE[b] for b in plan.branches] + [DRAIN[b] for b in plan.branches]
+    source_nets = list(dict.fromkeys(plan.source_gates[branch] for branch in plan.branches))
+    cascode_nets = list(dict.fromkeys(plan.cascode_gates[branch] for branch in plan.branches))
+    between = [rail] + [MIDDLE[branch] for branch in plan.branches] + [DRAIN[branch] for branch in plan.branches]
     rows_y = [ROW0_Y, ROW0_Y + source_w + (len(between) + 1) * STEP]
     tracks = {net: rows_y[0] - (3 + 2 * number) * STEP // 2 for number, net in enumerate(source_nets)}
     tracks["strap 0"] = rows_y[0] + sum(source.strap_y()) // 2
@@ -158,7 +156,8 @@ def mirror_stack(name, kind, source_width, source_length, cascode_width, cascode
     tracks.update({net: rows_y[0] + source_w + (number + 1) * STEP for number, net in enumerate(between)})
     tracks["row 1"] = rows_y[1] + cascode_w // 2
     tracks["strap 1"] = rows_y[1] + sum(cascode.strap_y()) // 2
-    tracks.update({net: rows_y[1] + cascode_w + (3 + 2 * number) * STEP // 2 for number, net in enumerate(cascode_nets)})
+    tracks.update({net: rows_y[1] + cascode_w + (3 + 2 * number) * STEP // 2
+                   for number, net in enumerate(cascode_nets)})
     heights = sorted(tracks.values())
     index = {track: heights.index(y) for track, y in tracks.items()}
     total_height = max(heights) + 2 * STEP
@@ -166,14 +165,16 @@ def mirror_stack(name, kind, source_width, source_length, cascode_width, cascode
     # source columns, and the two drain columns of the cascode unit over each source unit
     offset = templates.COLUMN_OFFSET
     m1 = tech.routing_grid("Metal1", "Metal2", (pitch, [offset]), (total_height, heights), name="stack_m1_m2")
-    drains = tech.routing_grid("Metal1", "Metal2", (2 * pitch, [offset + pitch - cascode_pitch, offset + pitch + cascode_pitch]),
-                               (total_height, heights), name="stack_drains_m1_m2")
+    drain_columns = [offset + pitch - cascode_pitch, offset + pitch + cascode_pitch]
+    drains = tech.routing_grid("Metal1", "Metal2", (2 * pitch, drain_columns), (total_height, heights),
+                               name="stack_drains_m1_m2")
     placement = tech.placement_grid(pitch, total_height, rows=rows_y, name="stack_placement")
     over_units = lo.PlacementGrid(
         name="stack_cascodes",
         vgrid=lo.OneDimGrid(name="stack_cascodes_v", scope=[0, pitch], elements=[pitch - cascode_pitch]),
         hgrid=lo.OneDimGrid(name="stack_cascodes_h", scope=[0, total_height], elements=rows_y))
 
+    # cascode units over the source units, with a dummy one unit pitch beyond each end
     design = lo.Design(name=name, libname="russet")
     common.place_row(design, placement, source, 0, "sources")
     for unit, branch in enumerate(order):
@@ -189,24 +190,23 @@ def mirror_stack(name, kind, source_width, source_length, cascode_width, cascode
         common.cover_psd(design, cascode, centre - pitch - half, centre + (2 * units + 1) * pitch + half, rows_y[1])
 
     # source row to the rail, middle nodes and source gates; each middle line goes on up to its cascode unit
-    common.route_unit_row(design, m1, index, source, rail, [MIDDLE[b] for b in order],
-                          [plan.source_gates[b] for b in order], row="row 0", strap="strap 0")
+    common.route_unit_row(design, m1, index, source, rail, [MIDDLE[branch] for branch in order],
+                          [plan.source_gates[branch] for branch in order], row="row 0", strap="strap 0")
     for unit, branch in enumerate(order):
         column = UNIT * unit + 1
         design.route(grid=m1, mn=[[column, index["row 0"]], [column, index["row 1"]]])
         design.route(grid=m1, mn=[[column, index["strap 1"]], [column, index[plan.cascode_gates[branch]]]])
         design.via(grid=m1, mn=[column, index[plan.cascode_gates[branch]]])
-        for column in (2 * unit, 2 * unit + 1):
-            design.route(grid=drains, mn=[[column, index["row 1"]], [column, index[DRAIN[branch]]]])
-            design.via(grid=drains, mn=[column, index[DRAIN[branch]]])
+        for side in (2 * unit, 2 * unit + 1):
+            design.route(grid=drains, mn=[[side, index["row 1"]], [side, index[DRAIN[branch]]]])
+            design.via(grid=drains, mn=[side, index[DRAIN[branch]]])
 
     left, right = common.left_dummy(pitch), common.right_dummy(pitch, source.count) + common.DUMMY_FINGERS
     nets = source_nets + between + cascode_nets
     common.draw_tracks(design, m1, index, nets, left, right, pins=[net for net in nets if net != rail])
 
-    ring, _ = RAIL[kind]
     inner = common.ring_inner(source, tracks[source_nets[-1]], tracks[cascode_nets[-1]])
-    common.add_ring(design, ring, inner, rail)
+    common.add_ring(design, plan.ring, inner, rail)
     common.join_rail(design, inner, tracks[rail])
     common.tie_dummies(design, source, rows_y[0], inner)
     common.tie_dummy_pair(design, cascode, -pitch - cascode_pitch, (2 * units + 1) * pitch - cascode_pitch,
