@@ -32,6 +32,7 @@ LAYERS = {
     "Metal5": (67, {"drawing": 0, "pin": 2, "text": 25}),
     "TopVia1": (125, {"drawing": 0}),
     "TopMetal1": (126, {"drawing": 0, "pin": 2, "text": 25}),
+    "Vmim": (129, {"drawing": 0}),
     "prBoundary": (189, {"drawing": 0}),
 }
 
@@ -77,6 +78,19 @@ RULES = {
     "NW.d": 310,     # NWell space to N+ Activ outside it
     "NW.e": 240,     # NWell enclosure of an NWell tie
     "NW.f": 240,     # NWell space to a substrate tie
+    "Mn.f": 600,     # Metal2 to Metal5 space beside a line wider than 10 um
+    "TV1.a": 420,    # TopVia1 size
+    "TV1.c": 100,    # Metal5 enclosure of TopVia1
+    "TV1.d": 420,    # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,   # TopMetal1 width
+    "TM1.b": 1640,   # TopMetal1 space
+    "Mim.a": 1140,   # MIM width
+    "Mim.b": 600,    # MIM space
+    "Mim.c": 600,    # Metal5 enclosure of MIM
+    "Mim.d": 360,    # MIM enclosure of Vmim
+    "Mim.e": 600,    # TopMetal1 space to MIM
+    "Mim.f": 1300000,      # MIM area of a device, nm2 (1.3 um2)
+    "Mim.g": 5625000000,   # largest MIM area of a device, nm2 (5625 um2)
 }
 
 # Derived pitches
