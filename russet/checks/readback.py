@@ -1,8 +1,8 @@
-"""Reads MOS fingers and their nets back from a drawn GDS with KLayout's own device extraction.
+"""Reads MOS fingers, MIM units and their nets back from a drawn GDS with KLayout's own extraction.
 
 Nothing here uses the generator's data: the layout is read as the kit's layers, fingers are extracted as
-four-terminal MOS devices, and nets take their names from the labels in the top cell. The checks and
-tests compare what was drawn with what was meant.
+four-terminal MOS devices, MIM units as boxes with the nets of their plates, and nets take their names
+from the labels in the top cell. The checks and tests compare what was drawn with what was meant.
 """
 
 from dataclasses import dataclass
@@ -195,3 +195,60 @@ def device_area(layout, top):
 
     activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
     return (activ - psd - nwell) + ((activ & psd) & nwell)
+
+
+# MIM capacitors
+MIM_CONDUCTORS = ["Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+
+
+@dataclass(frozen=True)
+class MimUnit:
+    x: float          # centre of the MIM, um
+    y: float
+    width: float      # um
+    height: float
+    top: str
+    bottom: str
+
+
+def mim_units(layout, top):
+    """Every MIM box with the nets of its plates, named by the top cell's labels.
+
+    The top plate is the MIM itself, reached from TopMetal1 through Vmim; the bottom plate is the Metal5
+    under it. Metal3 to TopMetal1 are joined through their vias, which is all that our arrays use.
+    """
+    iterator = kdb.RecursiveShapeIterator(layout, top, [])
+    extractor = kdb.LayoutToNetlist(iterator)
+    extractor.threads = 1
+
+    def polygons(name):
+        index = layout.find_layer(*tech.layer(name))
+        return extractor.make_polygon_layer(index if index is not None else layout.layer(*tech.layer(name)), name)
+
+    conductors = {name: polygons(name) for name in MIM_CONDUCTORS}
+    mim, vmim = polygons("MIM"), polygons("Vmim")
+    for layer in (*conductors.values(), mim, vmim):
+        extractor.connect(layer)
+    for lower, upper in zip(MIM_CONDUCTORS, MIM_CONDUCTORS[1:]):
+        extractor.connect(conductors[lower], conductors[upper])
+    extractor.connect(conductors["TopMetal1"], vmim)
+    extractor.connect(vmim, mim)
+    for name in LABELLED + ["TopMetal1"]:
+        index = layout.find_layer(*tech.layer(name, "text"))
+        if index is not None and name in conductors:
+            extractor.connect(conductors[name], extractor.make_text_layer(index, name + "_text"))
+    extractor.extract_netlist()
+
+    index = layout.find_layer(*tech.layer("MIM"))
+    if index is None:
+        return []
+    found = []
+    for polygon in kdb.Region(top.begin_shapes_rec(index)).merged().each():
+        box = polygon.bbox()
+        centre = box.center()
+        found.append(MimUnit(
+            x=round(centre.x * layout.dbu, 4), y=round(centre.y * layout.dbu, 4),
+            width=round(box.width() * layout.dbu, 4), height=round(box.height() * layout.dbu, 4),
+            top=_net_name(extractor.probe_net(mim, centre)),
+            bottom=_net_name(extractor.probe_net(conductors["Metal5"], centre))))
+    return sorted(found, key=lambda unit: (unit.y, unit.x))
