@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cells, export, netlist
+from .primitives.cap_array import cap_array
 from .primitives.diff_pair import diff_pair
 from .primitives.mos_row import mos_row
 
@@ -15,6 +16,8 @@ def build_layouts(folder):
         export.write_gds(diff_pair(name, **params).design, folder / f"{name}.gds")
     for name, params in cells.ROWS.items():
         export.write_gds(mos_row(name, **params), folder / f"{name}.gds")
+    for name, params in cells.CAPS.items():
+        export.write_gds(cap_array(name, **params).design, folder / f"{name}.gds")
 
 
 def main(argv=None):
