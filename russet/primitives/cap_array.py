@@ -25,11 +25,12 @@ TRACK_HALF = tech.TRACK_WIDTH // 2
 VIA4_END = R["Vn.c1"] + R["Vn.a"] // 2         # Metal5 tab end past its Via4 centre
 ISLAND = R["TV1.a"] + 2 * R["TV1.c"]            # Metal5 square under a TopVia1
 TAB_WIDTH = R["TM1.a"]
-PLATE_SPACE = R["Mn.f"]                         # Metal5 space around plates, islands and tabs
 
+# Plates are wide Metal5, so every Metal5 space around them is the widest-line space, at any unit size.
+PLATE_SPACE = R["Mn.f"]
 # Vmim cuts are spaced as in the kit's cmim cell; Magic grows each cut by 0.42 um and closes gaps up to this.
 VMIM_SPACE = 840
-# Magic's deck keeps a TopVia1 1.17 um from the Vmim area of a MIM (MIM.c + MIM.d + M5.b).
+# Magic's rules keep a TopVia1 1.17 um from the Vmim area of a MIM (MIM.c + MIM.d + M5.b).
 TOPVIA_TO_MIM = 1170
 NET_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
