@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cells, export, netlist
+from .primitives.cap_array import cap_array
 from .primitives.diff_pair import diff_pair
 from .primitives.mirror_stack import mirror_stack
 from .primitives.mos_row import mos_row
@@ -21,6 +22,8 @@ def build_layouts(folder):
         export.write_gds(tail_source(name, **params).design, folder / f"{name}.gds")
     for name, params in cells.MIRRORS.items():
         export.write_gds(mirror_stack(name, **params).design, folder / f"{name}.gds")
+    for name, params in cells.CAPS.items():
+        export.write_gds(cap_array(name, **params).design, folder / f"{name}.gds")
 
 
 def main(argv=None):

@@ -28,6 +28,11 @@ MIRRORS = {
 }
 
 
+CAPS = {
+    "cap_small": {"caps": {"ca": 1, "cb": 2}, "unit": 4.0},
+    "cap_ota": {"caps": {"cc_p": 2, "cc_n": 2, "cs_p": 2, "cs_n": 2}, "unit": 6.4},
+}
+
 def _pair_rows(units):
     return ["D" + "AB" * units + "D", "D" + "BA" * units + "D"]
 
@@ -132,3 +137,7 @@ LAYOUT_INTENT = {
         }],
     },
 }
+
+# A capacitor array's intent names its capacitors with their unit counts and the net of its dummy units.
+LAYOUT_INTENT.update({name: {"capacitors": dict(params["caps"]), "dummy": params.get("dummy_net", "vss")}
+                      for name, params in CAPS.items()})

@@ -35,6 +35,7 @@ LAYERS = {
     "TopVia1": (125, {"drawing": 0}),
     "TopMetal1": (126, {"drawing": 0, "pin": 2, "text": 25}),
     "TopMetal2": (134, {"drawing": 0, "pin": 2, "text": 25}),
+    "Vmim": (129, {"drawing": 0}),
     "prBoundary": (189, {"drawing": 0}),
 }
 
@@ -86,6 +87,18 @@ RULES = {
     "Mn.f": 600,     # Metal2 to Metal5 space beside a very wide line
     "TM2.bR": 5000,  # TopMetal2 space beside a wide line
     "LU.b": 20000,   # N+ Activ in PWell to the nearest substrate tie, at most
+    "TV1.a": 420,    # TopVia1 size
+    "TV1.c": 100,    # Metal5 enclosure of TopVia1
+    "TV1.d": 420,    # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,   # TopMetal1 width
+    "TM1.b": 1640,   # TopMetal1 space
+    "Mim.a": 1140,   # MIM width
+    "Mim.b": 600,    # MIM space
+    "Mim.c": 600,    # Metal5 enclosure of MIM
+    "Mim.d": 360,    # MIM enclosure of Vmim
+    "Mim.e": 600,    # TopMetal1 space to MIM
+    "Mim.f": 1300000,      # MIM area of a device, nm2 (1.3 um2)
+    "Mim.g": 5625000000,   # largest MIM area of a device, nm2 (5625 um2)
 }
 
 # Width and parallel run, in nm, that a line must exceed for its wide-metal spacing rule to apply

@@ -9,6 +9,7 @@ from russet import cells, export, tech
 from russet.checks import layout as check
 from russet.checks import readback
 from russet.checks.readback import Finger
+from russet.primitives.cap_array import cap_array
 from russet.primitives.diff_pair import diff_pair
 from russet.primitives.mos_row import mos_row
 
@@ -294,3 +295,55 @@ def test_no_layout_at_all_fails():
     with pytest.raises(SystemExit) as stop:
         check.main([])
     assert stop.value.code != 0
+
+
+# capacitor arrays
+
+@pytest.fixture(scope="module")
+def cap_small(tmp_path_factory):
+    path = tmp_path_factory.mktemp("cap_small") / "cap_small.gds"
+    export.write_gds(cap_array("cap_small", **cells.CAPS["cap_small"]).design, path)
+    return path
+
+
+def array_flags(path, **intent):
+    entry = {**cells.LAYOUT_INTENT["cap_small"], **intent}
+    return [item.name for item in check.check_file(path, {"cap_small": entry}) if item.flagged]
+
+
+def test_the_built_array_matches_its_intent(cap_small):
+    items = check.check_file(cap_small)
+    assert [item.name for item in items] == ["units", "centroid", "centroid", "dummies"]
+    assert flagged(items) == set()
+
+
+@pytest.mark.parametrize("counts", [{"ca": 2, "cb": 1}, {"ca": 1, "cb": 2, "cc": 1}, {"ca": 1}])
+def test_other_unit_counts_are_flagged(cap_small, counts):
+    assert array_flags(cap_small, capacitors=counts) == ["units"]
+
+
+def test_dummies_on_another_net_are_flagged(cap_small):
+    assert "dummies" in array_flags(cap_small, dummy="vdd")
+
+
+def test_a_capacitor_moved_off_the_centre_is_flagged(tmp_path, monkeypatch):
+    from russet.primitives import cap_array as module
+    # cb on the left and ca at the right end: no longer mirrored through the centre
+    monkeypatch.setattr(module, "placement", lambda caps: [["cb", "cb", "ca"]])
+    path = export.write_gds(module.cap_array("cap_small", **cells.CAPS["cap_small"]).design, tmp_path / "moved.gds")
+    items = check.check_file(path)
+    moved = [item for item in items if item.flagged]
+    assert [item.name for item in moved] == ["centroid", "centroid"]
+    assert "more than 10 nm" in moved[0].text
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"capacitors": {}, "dummy": "vss"}, "unit count of at least 1"),
+    ({"capacitors": {"ca": 0}, "dummy": "vss"}, "unit count of at least 1"),
+    ({"capacitors": {"ca": True}, "dummy": "vss"}, "unit count of at least 1"),
+    ({"capacitors": {"ca": 1}, "dummy": ""}, "dummy must name a net"),
+    ({"capacitors": {"ca": 1}}, "exactly the keys"),
+])
+def test_a_malformed_array_entry_is_flagged(cap_small, entry, message):
+    (item,) = check.check_file(cap_small, {"cap_small": entry})
+    assert item.flagged and item.name == "intent" and message in item.text

@@ -1,8 +1,10 @@
 """Compares each drawn layout with its intent: guard rings, centroids, columns, unit order and end dummies.
 
 The fingers and their nets are read from the GDS by KLayout (readback), never from the generator, and
-compared with the cell's entry in russet.cells.LAYOUT_INTENT. Every item prints one line, starting with
-FLAG or ok, and the command exits with 1 when any item is flagged or a layout cannot be read.
+compared with the cell's entry in russet.cells.LAYOUT_INTENT. A capacitor array is read as MIM units with
+their plate nets, and its items are the unit counts, the centroids and the ring of dummy units. Every item
+prints one line, starting with FLAG or ok, and the command exits with 1 when any item is flagged or a
+layout cannot be read.
 """
 
 import argparse
@@ -22,6 +24,7 @@ SHOWN_COLUMNS = 4
 RING_OF_KIND = {"nmos": "ptap", "pmos": "ntap"}
 INTENT_KEYS = {"ring", "rail", "groups"}
 GROUP_KEYS = {"terminal", "letters", "rows", "columns"}
+ARRAY_KEYS = {"capacitors", "dummy"}
 
 
 class IntentError(Exception):
@@ -315,6 +318,55 @@ def _inside(finger, region, dbu):
     return (kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1)) - region).is_empty()
 
 
+# Capacitor arrays
+def validate_array(intent):
+    if not isinstance(intent, dict) or set(intent) != ARRAY_KEYS:
+        raise IntentError(f"an array entry needs exactly the keys {sorted(ARRAY_KEYS)}")
+    capacitors = intent["capacitors"]
+    if not isinstance(capacitors, dict) or not capacitors or not all(
+            isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in capacitors.values()):
+        raise IntentError("capacitors must map each capacitor to a unit count of at least 1")
+    if not isinstance(intent["dummy"], str) or not intent["dummy"]:
+        raise IntentError("dummy must name a net")
+
+
+def array_items(cell, layout, top, intent):
+    """Unit counts, each capacitor's centroid at the array's centre, and a closed ring of dummy units."""
+    units = readback.mim_units(layout, top)
+    if not units:
+        return [Item(cell, "units", "no MIM unit to compare", True)]
+    items = []
+
+    # unit counts by top plate
+    dummy = intent["dummy"]
+    drawn = {}
+    for unit in units:
+        if unit.top == unit.bottom == dummy:
+            continue
+        drawn.setdefault(unit.top.removesuffix("_top"), []).append(unit)
+    counts = {name: len(found) for name, found in drawn.items()}
+    wanted = intent["capacitors"]
+    items.append(Item(cell, "units", f"drawn {counts}, intended {wanted}", counts != wanted))
+
+    # centroids against the array's centre
+    xs, ys = [unit.x for unit in units], [unit.y for unit in units]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    for name, found in sorted(drawn.items()):
+        point = (sum(unit.x for unit in found) / len(found), sum(unit.y for unit in found) / len(found))
+        apart = math.dist(point, centre) * 1000
+        flagged = apart > CENTROID_LIMIT_NM
+        items.append(Item(cell, "centroid", f"{name} at {_point(point)} lies {apart:.2f} nm from the array centre "
+                                            f"{_point(centre)}, {'more than' if flagged else 'within'} "
+                                            f"{CENTROID_LIMIT_NM:g} nm", flagged))
+
+    # dummy ring on the outer border
+    border = [unit for unit in units if unit.x in (min(xs), max(xs)) or unit.y in (min(ys), max(ys))]
+    live = [unit for unit in border if not unit.top == unit.bottom == dummy]
+    items.append(Item(cell, "dummies", f"{len(border) - len(live)} of {len(border)} border units have both plates "
+                                       f"on {dummy}", bool(live) or len(border) == len(units)))
+    return items
+
+
 # One layout
 def check_layout(layout, top, intents=None):
     """Every item of one loaded layout, looked up in the intents by its top cell's name."""
@@ -324,6 +376,9 @@ def check_layout(layout, top, intents=None):
         return [Item(cell, "intent", "no entry in russet.cells.LAYOUT_INTENT, so nothing can be compared", True)]
     intent = intents[cell]
     try:
+        if isinstance(intent, dict) and "capacitors" in intent:
+            validate_array(intent)
+            return array_items(cell, layout, top, intent)
         validate_intent(intent)
         found = readback.fingers(layout, top)
         return ring_items(cell, layout, top, found, intent) + check_fingers(cell, found, intent)
