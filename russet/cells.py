@@ -18,13 +18,16 @@ TAILS = {
 
 # mirror_small is the 1:1 PMOS stack of the ratio bench, sized for 10 uA with low Vdsat. mirror_ota is the
 # PMOS load: 110 uA sources of 70.4 um by 0.5 um with their cascodes, mirrored 1:11 from a 10 uA bias branch,
-# the output sources on cmfb and each output's cascode gate on its own auxiliary amplifier.
+# the output sources on cmfb and each output's cascode gate on its own auxiliary amplifier. mirror_nmos is a
+# small NMOS stack with two outputs, so that the NMOS variant is signed off too.
 MIRRORS = {
     "mirror_small": {"kind": "pmos", "source_width": 6.0, "source_length": 1.0, "cascode_width": 6.0,
                      "cascode_length": 0.3, "reference_units": 4, "ratio": 1},
     "mirror_ota": {"kind": "pmos", "source_width": 1.6, "source_length": 0.5, "cascode_width": 1.6,
                    "cascode_length": 0.3, "reference_units": 2, "ratio": 11, "outputs": 2,
                    "source_gates": ("vbp", "cmfb", "cmfb"), "cascode_gates": ("gc_ref", "gc1", "gc2")},
+    "mirror_nmos": {"kind": "nmos", "source_width": 1.0, "source_length": 0.5, "cascode_width": 1.0,
+                    "cascode_length": 0.3, "reference_units": 1, "ratio": 2, "outputs": 2},
 }
 
 
@@ -133,6 +136,21 @@ LAYOUT_INTENT = {
             "terminal": "drain",
             "letters": {"d_ref": "R", "d1": "A", "d2": "B"},
             "rows": ["DABABABABABABRABABABABABBABABABABARBABABABABABAD"],
+            "columns": False,
+        }],
+    },
+    "mirror_nmos": {
+        "ring": "ptap",
+        "rail": "vss",
+        "groups": [{
+            "terminal": "drain",
+            "letters": {"m_ref": "R", "m1": "A", "m2": "B"},
+            "rows": ["DABRBAD"],
+            "columns": False,
+        }, {
+            "terminal": "drain",
+            "letters": {"d_ref": "R", "d1": "A", "d2": "B"},
+            "rows": ["DABRBAD"],
             "columns": False,
         }],
     },

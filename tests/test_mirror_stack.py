@@ -3,7 +3,7 @@
 import klayout.db as kdb
 import pytest
 
-from russet import cells, export, netlist
+from russet import cells, export, netlist, tech
 from russet.checks import layout as layout_check
 from russet.checks import readback
 from russet.primitives import mirror_stack as module
@@ -52,13 +52,16 @@ def test_one_closed_ring_of_the_intended_kind_holds_every_device(drawn):
     assert (readback.device_area(layout, top) - rings[0]).is_empty()
 
 
-def test_a_pmos_stack_sits_in_one_n_well(drawn):
+def test_a_pmos_stack_sits_in_one_n_well_and_an_nmos_stack_in_none(drawn):
     _, params, path = drawn
-    assert params["kind"] == "pmos"
     layout, top = readback.load(path)
-    well = kdb.Region(top.begin_shapes_rec(layout.find_layer(31, 0))).merged()
-    assert well.count() == 1
-    assert (readback.device_area(layout, top) - well).is_empty()
+    index = layout.find_layer(*tech.layer("NWell"))
+    well = kdb.Region(top.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
+    if params["kind"] == "pmos":
+        assert well.count() == 1
+        assert (readback.device_area(layout, top) - well).is_empty()
+    else:
+        assert well.is_empty()
 
 
 def flagged(path, intents=None):
