@@ -13,7 +13,7 @@ operation, one at limits and mode changes, and one at the budgets. They worked
 concrete cases by hand from the kit's device data. Nothing was simulated in the
 review, so every number below is a hand estimate. Findings made by more than
 one reviewer are merged into one row, and every fix is already written into the
-architecture. We are at release step 1, so the last column says which tests
+architecture. Release step 2 is done, so the last column says which tests
 exist now and, for the others, which step of the release plan (the
 architecture, section Release plan) builds them.
 
