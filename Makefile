@@ -19,6 +19,11 @@ cells:
 schematics: cells
 	cp build/cells/*.spice cells/
 
+# The gm/Id tables in data/gmid, swept from the kit's models with ngspice; CI does not run it.
+.PHONY: gmid
+gmid:
+	$(PYTHON) data/make_gmid.py
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
