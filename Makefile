@@ -31,3 +31,8 @@ unit:
 	$(PYTHON) -m pytest -q
 
 test: unit signoff
+
+# The OTA's sizes and predictions in design/telescopic_ota.yaml, from the gm/Id tables and the limits.
+.PHONY: sizing
+sizing:
+	$(PYTHON) -m russet.sizing.telescopic
