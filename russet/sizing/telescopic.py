@@ -51,11 +51,12 @@ LEAST_GAIN_DB = 60.0
 AVT_MV_UM = {NMOS: 3.9, PMOS: 2.2}
 
 # The tables hold devices with source on bulk. A source above its bulk raises |Vgs| at a fixed current
-# by about these fractions of Vsb (one device at tt_27c, 0 V to 0.3 V); tests/test_sizing.py compares.
-BODY = {NMOS: 0.17, PMOS: 0.19}
+# by about these fractions of Vsb (diode-connected devices of the OTA's sizes at 110 uA and tt_27c,
+# Vsb of 0 V to 0.3 V); tests/test_sizing.py compares a cascode at its bias with ngspice.
+BODY = {NMOS: 0.11, PMOS: 0.14}
 
 # Parasitics that the tables do not hold, per um of width: the drain junction of a single finger and
-# the gate-drain overlap, read from the kit's models at tt_27c (tests/test_sizing.py compares).
+# the gate-drain overlap, read from the kit's models in one-device runs at tt_27c.
 JUNCTION_FF_UM = {NMOS: 0.36, PMOS: 0.33}
 OVERLAP_FF_UM = {NMOS: 0.45, PMOS: 0.45}
 WIRING_FF = 5.0           # each small internal node
@@ -551,6 +552,17 @@ def _size_capacitors(result):
 
 # Predictions at one corner
 
+def quarter_circuit_gain(gm1, go1, gm3, go3, aux_n, go5, gm7, go7, aux_p):
+    """A0 = Gm / G with G = go1 go3 / (gm3 (1 + Aaux,n)) + go5 go7 / (gm7 (1 + Aaux,p)), in V/V."""
+    conductance = go1 * go3 / (gm3 * (1 + aux_n)) + go5 * go7 / (gm7 * (1 + aux_p))
+    return gm1 / conductance
+
+
+def unity_gain_frequency(gm1, ceff):
+    """GB = gm1 / (2 pi Ceff), in Hz."""
+    return gm1 / (2 * math.pi * ceff)
+
+
 @dataclass
 class CornerResult:
     corner: Corner
@@ -660,11 +672,9 @@ def evaluate(tables, result, corner, vout_offset=0.0):
         """The gain of one half with its output at vcm + offset, its aux gains held."""
         q3, q7 = cascodes(ch.vcm + offset)
         gm3 = q3["gm_id"] * half * 1e-6
-        go3 = gm3 / q3["gm_gds"]
         gm7 = q7["gm_id"] * half * 1e-6
-        go7 = gm7 / q7["gm_gds"]
-        conductance = go1 * go3 / (gm3 * (1 + aux_n["gain"])) + go5 * go7 / (gm7 * (1 + aux_p["gain"]))
-        return gm1 / conductance
+        return quarter_circuit_gain(gm1, go1, gm3, gm3 / q3["gm_gds"], aux_n["gain"],
+                                    go5, gm7, gm7 / q7["gm_gds"], aux_p["gain"])
 
     figures["gm1_ms"] = gm1 * 1e3
     figures["pair_gm_id"] = p1["gm_id"]
@@ -676,7 +686,7 @@ def evaluate(tables, result, corner, vout_offset=0.0):
             + OVERLAP_FF_UM[NMOS] * m3w + OVERLAP_FF_UM[PMOS] * m7w + OUTPUT_WIRING_FF)
     figures["cpar_ff"] = cpar
     ceff = LOAD_PF * 1e-12 + cpar * 1e-15
-    ugbw = gm1 / (2 * math.pi * ceff)
+    ugbw = unity_gain_frequency(gm1, ceff)
     figures["ugbw_mhz"] = ugbw / 1e6
     cgg1 = p1["cgg_wl"] * m1.width * m1.length * 1e-15
     beta = FEEDBACK_PF * 1e-12 / (FEEDBACK_PF * 1e-12 + cgg1)
@@ -757,7 +767,7 @@ def _aux_n(tables, result, corner, x, gate, vbp, pmos_mirror, m3, p3, half):
     pm_dm = 90 - math.degrees(math.atan(f_unity / node_pole) + math.atan(f_unity / mirror_pole))
 
     # common mode through the CMFB sense pairs and the diode
-    cm = _aux_cm(tables, c, dev, "AN", NMOS, PMOS, c_out, node_pole, gate, vdd)
+    cm = _aux_cm(tables, c, dev, "AN", NMOS, PMOS, c_out, node_pole)
     low = p5["vdsat_mv"] / 1000
     high = vdd - p7["vdsat_mv"] / 1000
     current = tail + 2 * out + 2 * dev["AN13"].current_ua
@@ -804,7 +814,7 @@ def _aux_p(tables, result, corner, y, gate, nmos_mirror, tr, m7, p7, half):
     mirror_pole = gm_m / (2 * math.pi * c_m)
     pm_dm = 90 - math.degrees(math.atan(f_unity / node_pole) + math.atan(f_unity / mirror_pole))
 
-    cm = _aux_cm(tables, c, dev, "AP", PMOS, NMOS, c_out, node_pole, vdd - gate, vdd)
+    cm = _aux_cm(tables, c, dev, "AP", PMOS, NMOS, c_out, node_pole)
     low = p7o["vdsat_mv"] / 1000
     high = vdd - p5["vdsat_mv"] / 1000
     current = tail + 2 * out + 2 * dev["AP13"].current_ua
@@ -813,7 +823,7 @@ def _aux_p(tables, result, corner, y, gate, nmos_mirror, tr, m7, p7, half):
             "current": current, "tail_ua": tail, "gm_in_us": gm_in * 1e6}
 
 
-def _aux_cm(tables, c, dev, prefix, sense_kind, diode_kind, c_out, node_pole, sense_vgs_hint, vdd):
+def _aux_cm(tables, c, dev, prefix, sense_kind, diode_kind, c_out, node_pole):
     """The common-mode loop of a fully differential auxiliary amplifier through its CMFB."""
     sense, cm_diode, load = dev[f"{prefix}9"], dev[f"{prefix}15"], dev[f"{prefix}7"]
     p_s = at_density(tables, sense_kind, c, sense.length, 0.3, sense.current_ua / sense.width, what=sense.name)

@@ -1,0 +1,385 @@
+"""The sizing of the telescopic OTA: its rules, its worst-corner picks, its equations and one device."""
+
+import math
+import os
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from russet.benchread import read_figures
+from russet.sizing import gmid
+from russet.sizing import telescopic as sizing
+from russet.sizing.telescopic import Choices, Corner, CornerResult, SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = "ihp-sg13g2"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return gmid.load(KIT)
+
+
+@pytest.fixture(scope="module")
+def sized(tables):
+    corners, rows = sizing.read_spec()
+    result = sizing.design(tables)
+    return result, sizing.evaluate_all(tables, result, corners), rows
+
+
+# Rules, each on a case just past its limit and just inside it
+
+def passing(name="tt_27c_1v20", vdd=1.2, temp=27):
+    """A corner result whose every figure sits well inside the rules."""
+    figures = {
+        "total_current_ua": 280.0, "pair_gm_id": 22.0, "gm1_ms": 2.4, "ugbw_mhz": 160.0,
+        "aux_n_f_unity": 200e6, "aux_p_f_unity": 200e6, "aux_n_node_pole": 1.5e9, "aux_p_node_pole": 1.5e9,
+        "aux_n_range_low": 0.15, "aux_n_range_high": 0.95, "aux_p_range_low": 0.15, "aux_p_range_high": 0.95,
+        "leak_shift_mv": 0.01,
+    }
+    nodes = {"vgn": 0.7, "vgn_high": 0.7, "vgn_low": 0.7, "vgp": 0.4, "vgp_high": 0.4, "vgp_low": 0.4}
+    process = name.split("_")[0]
+    return CornerResult(Corner(name, process, vdd, temp), nodes, {}, figures)
+
+
+def results(**changes):
+    """The three corners that the rules need, with figures of one corner changed."""
+    corners = {"ff_85c_1v32": passing("ff_85c_1v32", 1.32, 85),
+               "ss_85c_1v08": passing("ss_85c_1v08", 1.08, 85),
+               "tt_27c_1v20": passing()}
+    for key, value in changes.items():
+        corner, figure = key.split("__")
+        target = corners[corner].nodes if figure in corners[corner].nodes else corners[corner].figures
+        target[figure] = value
+    return corners
+
+
+def errors(choices=None, **changes):
+    return sizing.rule_errors(choices or Choices(), results(**changes))
+
+
+def test_a_design_inside_every_rule_passes():
+    assert errors() == []
+    sizing.check(Choices(), results())
+
+
+@pytest.mark.parametrize("total, broken", [(290.01, True), (289.99, False)])
+def test_the_current_budget_closes_at_290_ua_at_ff_85c_1v32(total, broken):
+    found = errors(ff_85c_1v32__total_current_ua=total)
+    assert bool(found) == broken
+    if broken:
+        assert "total current of 290.0 uA at ff_85c_1v32 is above 290 uA" in found[0]
+        with pytest.raises(SizingError, match="total current"):
+            sizing.check(Choices(), results(ff_85c_1v32__total_current_ua=total))
+
+
+def test_the_current_budget_is_read_at_ff_85c_1v32_only():
+    assert errors(tt_27c_1v20__total_current_ua=299.0) == []
+
+
+@pytest.mark.parametrize("corner", ["ss_85c_1v08", "ff_85c_1v32"])
+@pytest.mark.parametrize("gm_id, broken", [(19.99, True), (20.01, False)])
+def test_the_pair_keeps_gm_id_of_20_at_every_85c_corner(corner, gm_id, broken):
+    found = errors(**{f"{corner}__pair_gm_id": gm_id})
+    assert bool(found) == broken
+    if broken:
+        assert f"pair gm/Id of 19.99 at {corner} is below 20" in found[0]
+
+
+@pytest.mark.parametrize("corner", ["ss_85c_1v08", "ff_85c_1v32"])
+@pytest.mark.parametrize("gm1, broken", [(2.199, True), (2.201, False)])
+def test_gm1_holds_2_2_ms_at_every_85c_corner(corner, gm1, broken):
+    found = errors(**{f"{corner}__gm1_ms": gm1})
+    assert bool(found) == broken
+    if broken:
+        assert f"gm1 of 2.199 mS at {corner} is below 2.2 mS" in found[0]
+
+
+def test_gm1_is_not_bound_at_27c():
+    assert errors(tt_27c_1v20__gm1_ms=1.5, tt_27c_1v20__pair_gm_id=15.0) == []
+
+
+@pytest.mark.parametrize("vcm, broken", [(0.499, True), (0.501, False), (0.599, False), (0.601, True)])
+def test_vcm_lies_from_0_5_v_to_0_6_v(vcm, broken):
+    found = errors(Choices(vcm=vcm))
+    assert bool(found) == broken
+    if broken:
+        assert f"vcm of {vcm} V is outside 0.5 V to 0.6 V" in found[0]
+
+
+@pytest.mark.parametrize("length, broken", [(0.13, False), (0.3, False), (0.31, True), (0.12, True)])
+def test_the_pmos_cascode_length_lies_from_0_13_um_to_0_3_um(length, broken):
+    found = errors(Choices(pmos_cascode_length=length))
+    assert bool(found) == broken
+
+
+@pytest.mark.parametrize("length, broken", [(0.29, True), (0.3, False), (0.5, False)])
+def test_the_nmos_cascode_length_is_at_least_0_3_um(length, broken):
+    found = errors(Choices(nmos_cascode_length=length))
+    assert bool(found) == broken
+    if broken:
+        assert "NMOS cascode L of 0.29 um is below 0.3 um" in found[0]
+
+
+@pytest.mark.parametrize("side, gate", [("n", "vgn"), ("p", "vgp")])
+@pytest.mark.parametrize("edge, spare, broken", [
+    ("high", 0.049, True), ("high", 0.051, False), ("low", 0.049, True), ("low", 0.051, False)])
+def test_each_cascode_gate_keeps_50_mv_inside_its_amplifier_range_at_1v08(side, gate, edge, spare, broken):
+    range_low, range_high = 0.15, 0.95
+    value = range_high - spare if edge == "high" else range_low + spare
+    found = errors(**{f"ss_85c_1v08__{gate}": value})
+    assert bool(found) == broken
+    if broken:
+        assert f"cascode gate {gate} at {value:.3f} V at ss_85c_1v08 is not 50 mV inside" in found[0]
+
+
+@pytest.mark.parametrize("key", ["vgn_high", "vgn_low", "vgp_high", "vgp_low"])
+def test_the_gates_at_the_swing_edges_are_checked_too(key):
+    assert errors(**{f"ss_85c_1v08__{key}": 0.94}) != []
+    assert errors(**{f"ss_85c_1v08__{key}": 0.5}) == []
+
+
+def test_the_gate_range_is_not_bound_above_1v08():
+    assert errors(ff_85c_1v32__vgn=0.94) == []
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+@pytest.mark.parametrize("factor, broken", [(0.999, True), (1.001, False)])
+def test_f_aux_stays_above_0_8_times_ugbw_at_every_corner(side, factor, broken):
+    found = errors(**{f"tt_27c_1v20__aux_{side}_f_unity": 0.8 * 160e6 * factor})
+    assert bool(found) == broken
+    if broken:
+        assert "is not above 0.8 x ugbw = 128.0 MHz" in found[0]
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+@pytest.mark.parametrize("factor, broken", [(1.001, True), (0.999, False)])
+def test_f_aux_stays_below_0_4_times_its_node_pole_at_every_corner(side, factor, broken):
+    found = errors(**{f"ff_85c_1v32__aux_{side}_f_unity": 0.4 * 1.5e9 * factor})
+    assert bool(found) == broken
+    if broken:
+        assert "is not below 0.4 x the" in found[0]
+
+
+@pytest.mark.parametrize("shift, broken", [(5.001, True), (4.999, False)])
+def test_the_leakage_shift_stays_under_5_mv_at_ff_85c_1v32(shift, broken):
+    found = errors(ff_85c_1v32__leak_shift_mv=shift)
+    assert bool(found) == broken
+    if broken:
+        assert "CMFB shift from gate leakage of 5.001 mV at ff_85c_1v32 is not under 5 mV" in found[0]
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("ff_85c_1v32", "ff_85c_1v32, where the current budget closes, was not evaluated"),
+    ("ss_85c_1v08", "no 1.08 V corner was evaluated"),
+])
+def test_a_rule_that_cannot_be_read_fails(missing, message):
+    corners = results()
+    del corners[missing]
+    assert message in "\n".join(sizing.rule_errors(Choices(), corners))
+
+
+def test_no_85c_corner_fails():
+    corners = {"tt_27c_1v20": passing(), "ss_27c_1v08": passing("ss_27c_1v08", 1.08, 27)}
+    assert "no 85 C corner was evaluated" in sizing.rule_errors(Choices(), corners)
+
+
+def test_every_broken_rule_is_named_at_once():
+    found = errors(Choices(vcm=0.45), ff_85c_1v32__total_current_ua=295, ss_85c_1v08__gm1_ms=2.0)
+    assert len(found) == 3
+    with pytest.raises(SizingError) as error:
+        sizing.check(Choices(vcm=0.45), results(ff_85c_1v32__total_current_ua=295, ss_85c_1v08__gm1_ms=2.0))
+    assert str(error.value).count("\n  ") == 3
+
+
+# Worst corners and the weaker half, in both orders
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+def test_the_worst_corner_in_either_order(order):
+    values = {"a": 61.0, "b": 63.0}
+    ordered = {name: values[name] for name in order}
+    assert sizing.worst(ordered) == (61.0, "a")
+    assert sizing.worst(ordered, max) == (63.0, "b")
+
+
+def test_a_tie_goes_to_the_first_corner_and_no_corner_fails():
+    assert sizing.worst({"b": 1.0, "a": 1.0}) == (1.0, "b")
+    with pytest.raises(SizingError, match="no corners"):
+        sizing.worst({})
+
+
+@pytest.mark.parametrize("first, second", [(1000.0, 3000.0), (3000.0, 1000.0)])
+def test_the_weaker_half_sets_the_differential_gain(first, second):
+    assert sizing.harmonic(first, second) == pytest.approx(1500.0)
+
+
+@pytest.mark.parametrize("rising, falling", [(3000.0, 1000.0), (1000.0, 3000.0)])
+def test_the_edge_gain_takes_the_weaker_half_on_either_side(rising, falling):
+    point = passing()
+    point.half_gain = lambda offset: rising if offset > 0 else falling
+    assert sizing.edge_gain_db(point) == pytest.approx(20 * math.log10(1500.0))
+
+
+def test_a_half_without_gain_fails():
+    with pytest.raises(SizingError, match="above zero"):
+        sizing.harmonic(0.0, 1000.0)
+
+
+@pytest.mark.parametrize("weak", ["rising", "falling"])
+def test_the_swing_ends_where_the_weaker_half_pulls_the_gain_under_60_db(weak):
+    # one half loses gain linearly with its offset, the other stays at 3000
+    def half(offset):
+        moving = offset > 0 if weak == "rising" else offset < 0
+        return 3000.0 - 8000.0 * abs(offset) if moving else 3000.0
+    point = passing()
+    point.half_gain = half
+    # 2 a 3000 / (a + 3000) = 1000 at a = 600, that is at an offset of 0.3 V; 0.5 V of headroom is asked
+    assert sizing.swing(point, most=0.5) == pytest.approx(4 * 0.3, abs=4 * 0.005)
+
+
+def test_the_swing_ends_where_a_device_leaves_the_tables():
+    def half(offset):
+        if abs(offset) > 0.1:
+            raise SizingError("M3: below the tables' 0.1 V")
+        return 3000.0
+    point = passing()
+    point.half_gain = half
+    assert sizing.swing(point) == pytest.approx(0.4)
+
+
+# The quarter-circuit equations against a hand calculation
+
+def test_a0_and_gb_against_a_hand_calculation():
+    # G = 0.24m 0.15m / (1.5m 21) + 0.05m 0.13m / (1.3m 21) = 1.1429e-6 + 2.381e-7 = 1.381e-6 S
+    a0 = sizing.quarter_circuit_gain(gm1=2.4e-3, go1=0.24e-3, gm3=1.5e-3, go3=0.15e-3, aux_n=20,
+                                     go5=0.05e-3, gm7=1.3e-3, go7=0.13e-3, aux_p=20)
+    assert a0 == pytest.approx(2.4e-3 / 1.381e-6, rel=1e-3)
+    assert 20 * math.log10(a0) == pytest.approx(64.80, abs=0.01)
+    # GB = 2.4 mS / (2 pi 2.35 pF) = 162.5 MHz
+    assert sizing.unity_gain_frequency(2.4e-3, 2.35e-12) == pytest.approx(162.54e6, rel=1e-3)
+
+
+def test_without_boost_the_gain_is_the_plain_telescopic_cascode():
+    a0 = sizing.quarter_circuit_gain(1e-3, 0.1e-3, 1e-3, 0.1e-3, 0, 0.1e-3, 1e-3, 0.1e-3, 0)
+    assert a0 == pytest.approx(50.0)
+
+
+# The sized design
+
+def test_the_sized_design_passes_its_rules(sized):
+    result, corners, _ = sized
+    sizing.check(result.choices, corners)
+    assert len(corners) == 45
+
+
+def test_every_transistor_has_fingers_of_at_most_10_um_on_its_nets(sized):
+    result, _, _ = sized
+    for device in result.devices.values():
+        if device.kind in (sizing.NMOS, sizing.PMOS):
+            assert 0.15 <= device.finger_width <= 10.0 and device.fingers >= 1, device.name
+            assert set(device.nets) == {"d", "g", "s", "b"}, device.name
+
+
+def test_the_tail_is_22_times_its_reference_finger_for_finger(sized):
+    result, _, _ = sized
+    tail, reference = result["M11"], result["MB1"]
+    assert (tail.length, tail.finger_width) == (reference.length, reference.finger_width)
+    assert tail.fingers == 22 * reference.fingers
+
+
+def test_the_cheaper_auxiliary_style_is_taken(sized):
+    result, _, _ = sized
+    costs = result.aux_costs_ua
+    assert result.aux_style == "fully_differential"
+    assert costs["two_fully_differential"] < costs["four_single_ended"]
+
+
+def test_a_share_of_the_sources_beyond_their_fingers_is_refused(tables):
+    with pytest.raises(SizingError, match="1 to 44 can sit on cmfb, not 45"):
+        sizing.design(tables, Choices(source_fingers_on_cmfb=45))
+
+
+def test_the_committed_design_file_is_what_make_sizing_writes(tmp_path):
+    out = tmp_path / "telescopic_ota.yaml"
+    assert sizing.main(["--out", str(out)]) == 0
+    committed = ROOT / "design/telescopic_ota.yaml"
+    assert out.read_text() == committed.read_text()
+    assert committed.read_text().splitlines()[0].startswith("# Generated by russet/sizing/telescopic.py")
+
+
+# Refused inputs
+
+def test_the_kit_nokit_is_refused(tmp_path, capsys):
+    with pytest.raises(ValueError, match="unknown process kit 'nokit'"):
+        sizing.design(gmid.load("nokit"))
+    assert sizing.main(["--kit", "nokit", "--out", str(tmp_path / "design.yaml")]) == 1
+    assert "unknown process kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "design.yaml").exists()
+
+
+def test_a_missing_limits_file_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="no limits file"):
+        sizing.read_spec(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]]\nname = \"tt_27c_1v20\"\nprocess = \"tt\"\ntemp = 27\n", "a corner without name, process, vdd"),
+    ("[[corner]\nname = 1\n", "Expected"),
+    ("kind = \"analog\"\n", "no corners"),
+    ("[[corner]]\nname = \"xx_27c_1v20\"\nprocess = \"xx\"\nvdd = 1.2\ntemp = 27\n", "unknown corner"),
+])
+def test_a_garbled_limits_file_is_refused(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        sizing.read_spec(path)
+
+
+def test_a_device_below_the_tables_vds_is_refused(tables):
+    with pytest.raises(SizingError, match="M3: Vds of 90 mV is below the tables' 0.1 V"):
+        sizing.at_density(tables, sizing.NMOS, "tt_27c", 0.3, 0.09, 5.0, what="M3")
+
+
+# One sized device against ngspice at its predicted bias
+
+def simulate(tmp_path, device, values):
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT
+    assert (kit / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {kit}"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (ROOT / "tests/cases/sizing_point.cir").read_text()
+    values = dict(values, gate_low=values["gate"] - 1e-3, gate_high=values["gate"] + 1e-3)
+    for key, value in values.items():
+        deck = deck.replace("{" + key + "}", f"{value:.6g}" if isinstance(value, float) else str(value))
+    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    (tmp_path / "point.cir").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "point.cir"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"), timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return read_figures(run.stdout, ["id_ua", "gm_us"])
+
+
+@pytest.mark.parametrize("name", ["M3", "M1"])
+def test_a_sized_device_carries_the_predicted_current_and_gm(tmp_path, tables, sized, name):
+    result, corners, _ = sized
+    point = corners["tt_27c_1v20"]
+    device = result[name]
+    half = point.currents["tail"] / 2
+    nodes = point.nodes
+    if name == "M3":
+        source, drain, gate = nodes["x"], result.choices.vcm, nodes["vgn"]
+    else:
+        source, drain, gate = nodes["tail"], nodes["x"], nodes["vcmi"]
+    predicted = sizing.at_density(tables, sizing.NMOS, "tt_27c", device.length, drain - source,
+                                  half / device.width, vsb=source, what=name)
+    assert predicted["vgs"] == pytest.approx(gate - source, abs=1e-3)
+
+    figures = simulate(tmp_path, device, {
+        "device": device.kind, "process": "tt", "temperature": 27, "width": f"{device.width:g}u",
+        "length": f"{device.length:g}u", "fingers": device.fingers,
+        "source": source, "bulk": 0.0, "drain": drain, "gate": gate})
+    # within 25 %, which a factor of two in current or gm cannot pass
+    assert figures["id_ua"] == pytest.approx(half, rel=0.25)
+    assert figures["gm_us"] == pytest.approx(predicted["gm_id"] * half, rel=0.25)
