@@ -1124,6 +1124,8 @@ def design_document(tables, result, results, rows):
                        "clock_ns": CLOCK_NS, "load": "1 pF between outp and outn"},
         "auxiliary_amplifiers": {"style": result.aux_style,
                                  "current_ua": {key: round(value, 2) for key, value in result.aux_costs_ua.items()}},
+        "jumpers": {f"{gate}_gate_{side}": f"the cascode side of {gate}_{side}; the block joins the two, the probe "
+                    "variant brings both out" for gate in ("vgn", "vgp") for side in ("p", "n")},
         "devices": devices,
         "voltages_v": voltages,
         "currents_ua_tt_27c_1v20": {key: round(value, 2) for key, value in nominal.currents.items()},
@@ -1137,12 +1139,76 @@ def design_document(tables, result, results, rows):
     }
 
 
+def sweep(tables, corners, pair_lengths=(0.13, 0.2), pair_gm_ids=(20.0, 21.0, 22.0), cascode_lengths=(0.3, 0.5)):
+    """The design space around the design point: pair L and gm/Id at 85 C against NMOS cascode L."""
+    rows = []
+    for pair_length in pair_lengths:
+        for gm_id in pair_gm_ids:
+            for cascode_length in cascode_lengths:
+                choices = replace(Choices(), pair_length=pair_length, pair_gm_id_85c=gm_id,
+                                  nmos_cascode_length=cascode_length)
+                entry = {"pair_l": pair_length, "pair_gm_id_85c": gm_id, "cascode_l": cascode_length}
+                try:
+                    result = design(tables, choices)
+                    results = evaluate_all(tables, result, corners)
+                except SizingError as error:
+                    entry["refused"] = str(error).splitlines()[0]
+                    rows.append(entry)
+                    continue
+                figures = {key: {name: r.figures[key] for name, r in results.items()
+                                 if not math.isnan(r.figures[key])}
+                           for key in ("total_current_ua", "a0_db", "edge_gain_db", "ugbw_mhz")}
+                entry.update(pair_w=result["M1"].width, cascode_w=result["M3"].width,
+                             current=worst(figures["total_current_ua"], max), gain=worst(figures["a0_db"]),
+                             edge=worst(figures["edge_gain_db"]), ugbw=worst(figures["ugbw_mhz"]),
+                             broken=_rule_names(rule_errors(choices, results)))
+                rows.append(entry)
+    return rows
+
+
+def _rule_names(errors):
+    """The kinds of rule that errors break, in a few words each."""
+    kinds = {"total current": "current budget", "pair gm/Id": "pair gm/Id", "gm1 of": "gm1",
+             "vcm of": "vcm", "cascode L": "cascode length", "cascode gate": "gate range",
+             "f_aux": "f_aux window", "CMFB shift": "leakage shift"}
+    found = [name for key, name in kinds.items() if any(key in error for error in errors)]
+    if any(not any(key in error for key in kinds) for error in errors):
+        found.append("device out of the tables")
+    return ", ".join(found) or "none"
+
+
+def sweep_table(rows):
+    """The sweep as a reStructuredText list table."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - pair L (um)", "     - pair gm/Id at 85 C", "     - pair W (um)", "     - NMOS cascode L (um)",
+             "     - total current (uA)", "     - gain at balance (dB)", "     - gain at the swing edges (dB)",
+             "     - ugbw (MHz)", "     - rules broken"]
+    for row in rows:
+        head = [f"{row['pair_l']:g}", f"{row['pair_gm_id_85c']:g}", f"{row.get('pair_w', 0):g}",
+                f"{row['cascode_l']:g}"]
+        if "refused" in row:
+            cells = head[:2] + ["", head[3], f"refused: {row['refused']}", "", "", "", ""]
+        else:
+            cells = head + [f"{row['current'][0]:.1f} at {row['current'][1]}", f"{row['gain'][0]:.1f} at {row['gain'][1]}",
+                            f"{row['edge'][0]:.1f} at {row['edge'][1]}", f"{row['ugbw'][0]:.0f} at {row['ugbw'][1]}",
+                            row["broken"]]
+        lines.append("   * - " + cells[0])
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the telescopic OTA and write its design file.")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default=str(DESIGN_FILE))
+    parser.add_argument("--sweep", action="store_true", help="print the design-space table and write nothing")
     args = parser.parse_args(argv)
+    if args.sweep:
+        tables = gmid.load(args.kit)
+        corners, _ = read_spec(args.limits)
+        print(sweep_table(sweep(tables, corners)))
+        return 0
     try:
         tables = gmid.load(args.kit)
         corners, rows = read_spec(args.limits)

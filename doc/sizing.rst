@@ -1,0 +1,369 @@
+Sizing of the telescopic cascode OTA
+====================================
+
+This note explains where each device of the gain-boosted telescopic cascode
+OTA sits and what the sizing code predicts for every row of the
+specification. The code is ``russet/sizing/telescopic.py``. It reads the gm/Id
+tables in ``data/gmid`` and the corners and rows of
+``signoff/telescopic_ota.limits.toml``, and ``make sizing`` writes the sizes,
+nets, bias voltages and predictions to ``design/telescopic_ota.yaml``, from
+which the schematic is written. Every figure below comes from ``make sizing``
+or from ``python -m russet.sizing.telescopic --sweep``. No circuit simulation
+of the OTA has been run yet, so these are predictions, to be compared with the
+schematic benches at release step 3.
+
+Method
+------
+
+We follow the {P, V_EB} style of the lecture "Design Space Exploration". We
+fix the current of every branch and the inversion level (gm/Id) of every
+device, and take each width from the current density in the tables. The
+quarter circuit of the lecture "High Gain Single-Stage Op Amps" (section
+Telescopic Cascode Op Amp), with both cascodes boosted as in the architecture
+(section Sizing), then gives
+
+* A0 = gm1 / G with G = go1 go3 / (gm3 (1 + Aaux,n)) + go5 go7 / (gm7 (1 + Aaux,p)),
+* GB = gm1 / (2 pi Ceff) with Ceff = 2 pF + Cpar,
+* the cascode node poles gm3 / (2 pi Cx) and gm7 / (2 pi Cy).
+
+The code solves the bias network at each of the 45 corners of the limits file,
+so every device is read at its own Vds, current density and corner. The tail
+current at a corner is the mirror ratio times the reference current, corrected
+by the tables for the difference in Vds between the tail and its reference, and
+gm1 follows from that current. The gain at the swing edges uses the harmonic
+mean 2 Aa Ab / (Aa + Ab) of the two halves, each at its own output voltage.
+
+Design point
+------------
+
+The pair runs at gm/Id of 21 at its worst 85 °C corner, the current budget is
+220 uA in the tail, 39 uA in the auxiliary amplifiers and 22 uA in the bias,
+and the output common mode ``vcm`` is 0.58 V. The main devices are these (each
+side has the same devices, M2, M4, M6, M8 and M10 mirror M1, M3, M5, M7 and
+M9).
+
+.. list-table:: Main devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - fingers
+     - current (uA)
+     - why it sits there
+   * - M1, M2
+     - NMOS
+     - 160 / 0.2
+     - 16 of 10 um
+     - 110
+     - gm/Id of at least 20 at every 85 °C corner with that corner's tail
+       current, and W L of 32 um2 for offset
+   * - M11
+     - NMOS
+     - 352 / 0.5
+     - 88 of 4 um
+     - 220
+     - 22 times the reference MB1 (4 fingers), finger for finger, at the Vds
+       that the replica sets
+   * - M3, M4
+     - NMOS
+     - 20 / 0.3
+     - 2 of 10 um
+     - 110
+     - the shortest allowed NMOS cascode at gm/Id of 15, a small load for the
+       auxiliary amplifier
+   * - M5 and M9
+     - PMOS
+     - 44 / 0.5 each
+     - 22 of 2 um each
+     - 55 each
+     - the PMOS source in 44 fingers that each carry one unit of 2.5 uA, half
+       on ``cmfb`` (M5) and half on ``vbp`` (M9)
+   * - M7, M8
+     - PMOS
+     - 30 / 0.13
+     - 3 of 10 um
+     - 110
+     - the shortest PMOS cascode at gm/Id of 13
+
+The pair and the cascodes use the tables' own 10 um fingers, so the tables
+describe them without a margin. The tail, its reference and every NMOS current
+sink share 4 um fingers, and the PMOS sources, the ``vbp`` reference and every
+PMOS current source share 2 um fingers. Within each family the ratios are
+ratios of finger counts, so the narrow-finger shifts cancel in every mirror and
+move only the absolute gate voltages ``vbn`` and ``vbp``. The small devices of
+the auxiliary amplifiers and the replicas use fingers of 0.7 um to 4 um. One-device
+runs at tt_27c show an NMOS of 2 um fingers carrying about 28 % less than the
+tables at the same Vgs and a PMOS of 2 um fingers about 9 % more, so these
+devices carry that margin. For the replicas MND and MPD it is at most about
+10 mV on X and Y.
+
+Bias and references
+-------------------
+
+The bias block takes the 10 uA on ``iref`` through the pair replica MB2 (gate
+on ``vcmi``) into the tail reference MB1, so MB1 works at nearly the tail's
+own Vds. The follower MBF, loaded by MBS, moves the gate from ``iref`` down to
+``vbn``. A PMOS branch (MPB over the cascode replica MPC over a cascoded unit
+sink) makes ``vbp`` at the Vsd of the sources. Three replicas on ``rppd``
+resistors fix the three heights of the stack. MR1 over RT (72 kOhm) makes
+``vcmi`` one replica Vgs above 0.21 V, so the tail keeps 0.16 V to 0.18 V at
+every corner. MND over RX (139 kOhm) makes ``vgn_ref``, so X sits at 0.30 V to
+0.34 V. MPD under RY (80 kOhm) makes ``vpc_ref``, so Y sits 0.17 V to 0.19 V
+below vdd. The ``rppd`` sheet varies little with temperature, which keeps these
+drops flat from -40 °C to 85 °C, but it moves by ±10 % at the resistor corners,
+which the crossing study (the architecture, section Verification) still has to
+cover.
+
+The auxiliary amplifiers are two fully differential current-mirror amplifiers,
+one for each cascode pair. They cost 37.5 uA against 50 uA for four single-ended
+ones of the same gm per output, so the code takes them. Each has its own CMFB of
+two differential pairs that compare the gate nets, on the cascode side of the
+probe jumpers, with ``vgn_ref`` or ``vpc_ref``. The amplifier of the NMOS
+cascodes has a PMOS input on ``xp`` and ``xn``, a 7.5 uA tail and 5 uA in each
+CMFB pair. The amplifier of the PMOS cascodes has an NMOS input on ``yp`` and
+``yn``, a 5 uA tail and 1.25 uA in each CMFB pair.
+
+The CMFB capacitors Cc and Cs are two ``cap_cmim`` units of 7 um by 7 um each,
+149 fF per capacitor. The gate leakage of the PMOS sources on ``cmfb`` comes to
+236 pA at ff_85c_1v32, and I T / (2 Cs) is then 8 uV, far below the 5 mV bound.
+The figure of 5 mV at tt and 18 mV at ff_85c_1v32 in the architecture (section
+Circuit) and in finding R14 of the design review is a thousand times too large:
+68 pA for 10 ns is 0.68 aC, which moves 250 fF by 2.7 uV. The leakage therefore
+sets no bound on the share of the sources on ``cmfb``. We put half of them
+there, which keeps the systematic common-mode error of the ``vbp`` reference
+under 4 mV while holding down the gain of the CMFB loop.
+
+Design space
+------------
+
+The table shows the space around the design point, made by
+``python -m russet.sizing.telescopic --sweep``. Each figure is the worst over
+the 45 corners, with its corner. A longer NMOS cascode adds about 1.3 dB of
+gain but closes the window of the auxiliary amplifier, because its larger gate
+needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
+360 um and breaks the current budget, and one at 20 leaves the ugbw at its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair L (um)
+     - pair gm/Id at 85 C
+     - pair W (um)
+     - NMOS cascode L (um)
+     - total current (uA)
+     - gain at balance (dB)
+     - gain at the swing edges (dB)
+     - ugbw (MHz)
+     - rules broken
+   * - 0.13
+     - 20
+     - 120
+     - 0.3
+     - 282.4 at ff_85c_1v32
+     - 64.1 at tt_85c_1v08
+     - 61.0 at fs_85c_1v08
+     - 150 at ff_85c_1v08
+     - none
+   * - 0.13
+     - 20
+     - 120
+     - 0.5
+     - 282.4 at ff_85c_1v32
+     - 65.4 at fs_85c_1v08
+     - 62.2 at fs_85c_1v08
+     - 149 at ff_85c_1v08
+     - f_aux window
+   * - 0.13
+     - 21
+     - 200
+     - 0.3
+     - 289.0 at ff_85c_1v32
+     - 63.6 at fs_85c_1v08
+     - 60.5 at fs_85c_1v08
+     - 162 at ff_85c_1v08
+     - none
+   * - 0.13
+     - 21
+     - 200
+     - 0.5
+     - 289.0 at ff_85c_1v32
+     - 64.9 at fs_85c_1v08
+     - 61.8 at fs_85c_1v08
+     - 161 at ff_85c_1v08
+     - f_aux window
+   * - 0.13
+     - 22
+     - 360
+     - 0.3
+     - 296.5 at ff_85c_1v32
+     - 62.9 at fs_85c_1v08
+     - 59.9 at fs_85c_1v08
+     - 173 at ff_85c_1v08
+     - current budget
+   * - 0.13
+     - 22
+     - 360
+     - 0.5
+     - 296.6 at ff_85c_1v32
+     - 64.3 at fs_85c_1v08
+     - 61.1 at fs_85c_1v08
+     - 173 at ff_85c_1v08
+     - current budget, f_aux window
+   * - 0.2
+     - 20
+     - 120
+     - 0.3
+     - 284.2 at ff_85c_1v32
+     - 64.3 at ss_85c_1v08
+     - 61.6 at tt_85c_1v08
+     - 151 at tt_85c_1v08
+     - none
+   * - 0.2
+     - 20
+     - 120
+     - 0.5
+     - 284.3 at ff_85c_1v32
+     - 65.6 at ss_85c_1v08
+     - 62.7 at fs_85c_1v08
+     - 150 at tt_85c_1v08
+     - f_aux window
+   * - 0.2
+     - 21
+     - 160
+     - 0.3
+     - 288.0 at ff_85c_1v32
+     - 64.1 at ss_85c_1v08
+     - 61.3 at tt_85c_1v08
+     - 159 at tt_85c_1v08
+     - none
+   * - 0.2
+     - 21
+     - 160
+     - 0.5
+     - 288.1 at ff_85c_1v32
+     - 65.4 at ss_85c_1v08
+     - 62.5 at fs_85c_1v08
+     - 159 at tt_85c_1v08
+     - f_aux window
+   * - 0.2
+     - 22
+     - 240
+     - 0.3
+     - 293.3 at ff_85c_1v32
+     - 63.8 at ss_85c_1v08
+     - 60.9 at tt_85c_1v08
+     - 170 at tt_85c_1v08
+     - current budget
+   * - 0.2
+     - 22
+     - 240
+     - 0.5
+     - 293.3 at ff_85c_1v32
+     - 65.1 at ss_85c_1v08
+     - 62.2 at fs_85c_1v08
+     - 169 at tt_85c_1v08
+     - current budget, f_aux window
+
+
+Predictions
+-----------
+
+``make sizing`` prints this table and writes it to the design file. The
+predicted figure is the worst over the 45 corners.
+
+.. list-table:: Predicted worst figure of each row
+   :header-rows: 1
+
+   * - row
+     - predicted
+     - corner
+     - limit
+   * - op.total_current_ua
+     - 288.0 uA
+     - ff_85c_1v32
+     - at most 300 uA (our bound 290 uA)
+   * - ac.dc_gain_db
+     - 64.1 dB
+     - ss_85c_1v08
+     - at least 60 dB
+   * - gain at the swing edges, 1.08 V
+     - 61.3 dB
+     - tt_85c_1v08
+     - at least 60 dB
+   * - ac.ugbw_mhz
+     - 159 MHz
+     - tt_85c_1v08
+     - at least 150 MHz
+   * - loop.pm_deg
+     - 84.5°
+     - ss_m40c_1v32
+     - at least 60°
+   * - boost.boost_pm_deg
+     - 60.7°
+     - ss_85c_1v32
+     - at least 60°
+   * - swing.swing_vpp
+     - 0.56 Vpp
+     - tt_85c_1v08
+     - at least 0.5 Vpp
+   * - cmfb.cm_error_mv
+     - 3.7 mV
+     - ss_27c_1v32
+     - at most 20 mV
+   * - offset.vos_mv (sigma)
+     - 1.08 mV
+     - tt_27c_1v20
+     - at most 2 mV
+   * - telescopic_ota.area_um2 (stretch)
+     - 6000 um2
+     - layout estimate
+     - at most 5000 um2
+   * - CMFB shift from gate leakage
+     - 0.008 mV
+     - ff_85c_1v32
+     - under 5 mV
+   * - f_aux over 0.8 x ugbw
+     - 1.12
+     - ff_m40c_1v08
+     - above 1
+   * - f_aux over 0.4 x the sensed node pole
+     - 0.34
+     - ss_85c_1v32
+     - below 1
+
+One prediction misses its row: the area estimate of 6000 um2 is 1000 um2 over
+the stretch row of 5000 um2. The estimate counts each device row with two
+dummies, doubles it for routing and guard rings, and adds the capacitor array
+and the three ``rppd`` resistors. The resistors hold 1100 squares, about
+840 um2 at 0.5 um width with spacing, so a narrower resistor or a higher
+replica current would be the first place to look.
+
+Two other predictions pass with little margin. The gain at the swing edges is
+61.3 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only about
+0.15 V at the bottom of the swing, and the boost loop margin is 60.7° against
+60° at ss_85c_1v32, set by the common-mode loop of the NMOS-side auxiliary
+amplifier through its CMFB diode. The gain at balance, 64 dB at its worst,
+is below the 70 dB of the plan, because the auxiliary gains come to 14 to 21
+rather than 20 or more.
+
+The code does not predict ``loop.cm_pm_deg``, ``settle.settle_ns`` or
+``yield.pass``. The phase margin of the main loop counts only the pole at X
+and leaves out the boost doublet. The offset sigma adds the pair (0.98 mV), the
+PMOS sources (0.24 mV) and the input pairs of the two auxiliary amplifiers
+(0.34 mV and 0.18 mV), and leaves out the tail and the boosted cascodes.
+
+Models and their limits
+-----------------------
+
+The tables hold devices with the source on the bulk. For the cascodes, the
+pair and the replicas the code adds 0.11 (NMOS) or 0.14 (PMOS) of the
+source-bulk voltage to Vgs, a factor read from diode-connected devices of the
+OTA's sizes at tt_27c. A device whose Vds lies above the tables' top of 0.5 V,
+such as a follower or a current source near a rail, is carried on along the
+table's own gm/gds at 0.5 V, and a device below 0.1 V is refused as out of
+saturation. The junction and overlap capacitances that the tables do not hold
+are per-width constants from one-device runs. The test of one sized device
+against ngspice (``tests/test_sizing.py``) places M3 with its source at X and
+M1 with its source on the tail, at the bias the code predicts at tt_27c_1v20,
+and requires the simulated current and gm within 25 % of the prediction.

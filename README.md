@@ -44,3 +44,5 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 After a change to a generator's parameters, `make schematics` refreshes the committed netlists in `cells/`.
 
 `make gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` with ngspice at every process and temperature and rewrites the gm/Id tables in `data/gmid/`, which `russet.sizing.gmid` reads. It takes a few seconds. CI does not run it, but a unit test remakes every table in a temporary folder and fails if one differs from the committed table, so after a change to the kit or to `data/make_gmid.py` we run `make gmid` and commit the tables with the change.
+
+`make sizing` sizes the telescopic OTA from those tables and the limits in `signoff/`, refuses a design that breaks a sizing rule, and writes the sizes, nets, bias voltages and predicted worst figures to `design/telescopic_ota.yaml`, which is committed and from which the schematic is written. `doc/sizing.rst` explains the design point.
