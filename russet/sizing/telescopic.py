@@ -23,7 +23,6 @@ from . import gmid
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "telescopic_ota.limits.toml"
 DESIGN_FILE = ROOT / "design" / "telescopic_ota.yaml"
-COMMAND = "make sizing"
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -582,7 +581,7 @@ def evaluate(tables, result, corner, vout_offset=0.0):
 
     # references, solved by a few passes since each depends weakly on the others
     vcm = ch.vcm + vout_offset
-    m1, m3, m7, m11 = dev["M1"], dev["M3"], dev["M7"], dev["M11"]
+    m1, m3, m7 = dev["M1"], dev["M3"], dev["M7"]
     mb1, mb2, mbf = dev["MB1"], dev["MB2"], dev["MBF"]
     mpb, mpc, mpd, mnd, mr1, mpr = dev["MPB"], dev["MPC"], dev["MPD"], dev["MND"], dev["MR1"], dev["MPR"]
     v_t, x, y, tr, yr, vcmi, vbp = 0.18, 0.31, vdd - 0.2, 0.18, vdd - 0.2, 0.5, vdd - 0.45
@@ -637,8 +636,7 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     nodes.update(vbn=vbn, vbp=vbp, vpc_ref=vpc_ref, yr=yr, vcmi=vcmi, rt=v_rt, vgn_ref=vgn_ref,
                  iref=v_iref, tr=tr, tail=v_t, x=x, y=y)
 
-    # main devices at balance and at the output given
-    m1, m3, m7 = dev["M1"], dev["M3"], dev["M7"]
+    # main devices at balance
     p1 = at_density(tables, NMOS, c, m1.length, x - v_t, half / m1.width, vsb=v_t, what="M1")
     gm1 = p1["gm_id"] * half * 1e-6
     go1 = gm1 / p1["gm_gds"]
