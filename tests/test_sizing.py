@@ -38,7 +38,7 @@ def passing(name="tt_27c_1v20", vdd=1.2, temp=27):
         "total_current_ua": 280.0, "pair_gm_id": 22.0, "gm1_ms": 2.4, "ugbw_mhz": 160.0,
         "aux_n_f_unity": 200e6, "aux_p_f_unity": 200e6, "aux_n_node_pole": 1.5e9, "aux_p_node_pole": 1.5e9,
         "aux_n_range_low": 0.15, "aux_n_range_high": 0.95, "aux_p_range_low": 0.15, "aux_p_range_high": 0.95,
-        "leak_shift_mv": 0.01,
+        "leak_shift_mv": 0.01, "cm_pm_deg": 80.0,
     }
     nodes = {"vgn": 0.7, "vgn_high": 0.7, "vgn_low": 0.7, "vgp": 0.4, "vgp_high": 0.4, "vgp_low": 0.4}
     process = name.split("_")[0]
@@ -172,6 +172,21 @@ def test_the_leakage_shift_stays_under_5_mv_at_ff_85c_1v32(shift, broken):
         assert "CMFB shift from gate leakage of 5.001 mV at ff_85c_1v32 is not under 5 mV" in found[0]
 
 
+@pytest.mark.parametrize("corner", ["tt_27c_1v20", "ss_85c_1v08"])
+@pytest.mark.parametrize("margin, broken", [(59.99, True), (60.01, False)])
+def test_the_cmfb_loop_keeps_60_degrees_at_every_corner(corner, margin, broken):
+    found = errors(**{f"{corner}__cm_pm_deg": margin})
+    assert bool(found) == broken
+    if broken:
+        assert f"CMFB loop margin of 59.99 deg at {corner} is below 60 deg" in found[0]
+        with pytest.raises(SizingError, match="CMFB loop margin"):
+            sizing.check(Choices(), results(**{f"{corner}__cm_pm_deg": margin}))
+
+
+def test_a_cmfb_margin_that_is_not_a_number_is_refused():
+    assert "CMFB loop margin of nan deg" in errors(tt_27c_1v20__cm_pm_deg=math.nan)[0]
+
+
 @pytest.mark.parametrize("missing, message", [
     ("ff_85c_1v32", "ff_85c_1v32, where the current budget closes, was not evaluated"),
     ("ss_85c_1v08", "no 1.08 V corner was evaluated"),
@@ -250,6 +265,134 @@ def test_the_swing_ends_where_a_device_leaves_the_tables():
     assert sizing.swing(point) == pytest.approx(0.4)
 
 
+# The CMFB loop: the lower of its two runs, in both orders
+
+WITH, WITHOUT = sizing.CM_CASES
+
+
+@pytest.mark.parametrize("with_network, without_network, lower", [
+    (62.0, 55.0, (55.0, WITHOUT)), (55.0, 62.0, (55.0, WITH))])
+@pytest.mark.parametrize("first", [WITH, WITHOUT])
+def test_the_cmfb_margin_is_the_lower_of_the_two_runs(with_network, without_network, lower, first):
+    margins = {WITH: with_network, WITHOUT: without_network}
+    ordered = {first: margins[first]} | margins
+    assert sizing.lower_cm_margin(ordered) == lower
+
+
+@pytest.mark.parametrize("margins, message", [
+    ({WITH: 70.0}, "needs the two runs"),
+    ({WITH: 70.0, WITHOUT: 65.0, "third": 50.0}, "needs the two runs"),
+    ({WITH: 70.0, WITHOUT: math.nan}, "not a number"),
+    ({WITH: "70", WITHOUT: 65.0}, "not a number"),
+])
+def test_a_missing_or_garbled_cmfb_run_is_refused(margins, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.lower_cm_margin(margins)
+
+
+def test_the_cmfb_margin_against_a_hand_calculation():
+    # divider 300 / (300 + 200) = 0.6, load 60 fF + 300 fF in series with 200 fF = 180 fF,
+    # unity 1 mS 0.6 / (2 pi 180 fF) = 530.5 MHz; with the pole at 2 GHz the gain crosses 0 dB where
+    # f^2 (1 + f^2 / fp^2) = unity^2, at 513.8 MHz, and the margin is 90 - atan(513.8 / 2000) = 75.59 deg
+    margin, crossover = sizing.cm_loop_margin(1e-3, 300e-15, 200e-15, 60e-15, 2e9)
+    assert crossover == pytest.approx(513.8e6, rel=1e-3)
+    assert margin == pytest.approx(75.59, abs=0.01)
+
+
+def test_a_lighter_output_load_lowers_the_cmfb_margin():
+    heavy, _ = sizing.cm_loop_margin(1e-3, 300e-15, 200e-15, 250e-15, 2e9)
+    light, _ = sizing.cm_loop_margin(1e-3, 300e-15, 200e-15, 60e-15, 2e9)
+    assert light < heavy
+
+
+@pytest.mark.parametrize("gm, control, message", [
+    (0.0, 200e-15, "never crosses 0 dB"), (1e-3, -1e-15, "control must be"), (1e-3, math.nan, "control must be")])
+def test_a_cmfb_loop_without_gain_or_with_a_garbled_capacitance_is_refused(gm, control, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.cm_loop_margin(gm, 300e-15, control, 60e-15, 2e9)
+
+
+def test_a_capacitor_on_cmfb_raises_the_cmfb_margin(tables, sized):
+    result, corners, _ = sized
+    corner = corners["tt_27c_1v20"].corner
+    loaded = replace(result, devices=dict(result.devices))
+    loaded.add(sizing.Device("CM", "cap_cmim", {"p": "cmfb", "n": "vdd"}, "CMFB loop capacitor",
+                             fingers=2, finger_width=7.0, value=149.2))
+    sources = {"cgg_wl": 0.0}
+    assert sizing._cmfb_capacitance(loaded, sources) == pytest.approx(sizing._cmfb_capacitance(result, sources) + 149.2)
+    before = sizing.evaluate(tables, result, corner).figures["cm_pm_deg"]
+    after = sizing.evaluate(tables, loaded, corner).figures["cm_pm_deg"]
+    assert after > before + 1
+
+
+# Settling and yield against a hand calculation
+
+def test_a_step_that_does_not_slew_settles_in_ln_1000_time_constants():
+    # tau = 2 ns, and a slew rate so high that the step stays linear: 2 ns ln(1000) = 13.816 ns
+    assert sizing.settling_time(2e-9, 0.5, 1e12) == pytest.approx(13.8155e-9, rel=1e-4)
+
+
+def test_a_step_that_slews_adds_its_slewing_time():
+    # at 0.1 V/ns and tau = 2 ns the output slews down to an error of 0.2 V, for 3 ns, then settles
+    # from 0.2 V to 0.5 mV in 2 ns ln(400) = 11.983 ns
+    assert sizing.settling_time(2e-9, 0.5, 1e8) == pytest.approx(14.983e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("step", [0.1999, 0.2001])
+def test_the_slewing_part_starts_where_the_linear_range_ends(step):
+    one_pole = 2e-9 * math.log(1000)
+    assert sizing.settling_time(2e-9, step, 1e8) == pytest.approx(one_pole, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau, step, slew, accuracy, message", [
+    (0.0, 0.5, 1e8, 1e-3, "tau must be"), (math.nan, 0.5, 1e8, 1e-3, "tau must be"),
+    (2e-9, 0.5, -1e8, 1e-3, "slew_rate must be"), (2e-9, 0.5, 1e8, 1.0, "accuracy must be below 1")])
+def test_a_garbled_settling_input_is_refused(tau, step, slew, accuracy, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.settling_time(tau, step, slew, accuracy)
+
+
+def test_the_offset_yield_against_a_hand_calculation():
+    # sigma 2 mV puts 6 mV at three sigma: P(|x| <= 3 sigma) = erf(3 / sqrt 2) = 0.99730
+    assert sizing.offset_yield(2.0) == pytest.approx(0.99730, abs=1e-5)
+    # a mean at the bound leaves half of the samples inside
+    assert sizing.offset_yield(2.0, mean_mv=6.0) == pytest.approx(0.5, abs=1e-6)
+    assert sizing.offset_yield(2.0, mean_mv=-6.0) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("sigma, mean", [(0.0, 0.0), (-1.0, 0.0), (math.nan, 0.0), (2.0, math.inf)])
+def test_a_garbled_offset_spread_is_refused(sigma, mean):
+    with pytest.raises(SizingError, match="must be a finite number"):
+        sizing.offset_yield(sigma, mean)
+
+
+YIELD_ROWS = {"ac.dc_gain_db": {"min": 60}, "cmfb.cm_error_mv": {"max": 20},
+              "settle.settle_ns": {"max": 20, "stretch": True}}
+
+
+@pytest.mark.parametrize("gain, error, passes", [
+    (60.01, 19.99, True), (59.99, 19.99, False), (60.01, 20.01, False)])
+def test_a_binding_row_that_misses_at_the_yield_corner_fails_every_sample(gain, error, passes):
+    figures = {"a0_db": gain, "cm_error_mv": error, "settle_ns": 30.0}
+    share, met = sizing.mc_yield(2.0, figures, YIELD_ROWS)
+    assert share == pytest.approx(0.99730 if passes else 0.0, abs=1e-5)
+    assert set(met) == {"ac.dc_gain_db", "cmfb.cm_error_mv"}
+
+
+def test_a_binding_row_without_a_prediction_at_the_yield_corner_fails():
+    with pytest.raises(SizingError, match="no prediction of cmfb.cm_error_mv"):
+        sizing.mc_yield(2.0, {"a0_db": 65.0}, YIELD_ROWS)
+
+
+def test_the_yield_runs_at_the_nominal_corner_at_1v08():
+    corners, rows = sizing.read_spec()
+    assert sizing.yield_corner(rows["yield.pass"], corners).name == "tt_27c_1v08"
+    with pytest.raises(SizingError, match="not a corner of the limits"):
+        sizing.yield_corner({"corners": ["tt_27c_1v20"]}, corners[1:])
+    with pytest.raises(SizingError, match="names 0 corners"):
+        sizing.yield_corner({}, corners)
+
+
 # The quarter-circuit equations against a hand calculation
 
 def test_a0_and_gb_against_a_hand_calculation():
@@ -300,6 +443,14 @@ def test_the_cheaper_auxiliary_style_is_taken(sized):
 def test_a_share_of_the_sources_beyond_their_fingers_is_refused(tables):
     with pytest.raises(SizingError, match="1 to 44 can sit on cmfb, not 45"):
         sizing.design(tables, Choices(source_fingers_on_cmfb=45))
+
+
+def test_the_predictions_hold_the_cmfb_margin_the_settling_and_the_yield(tables, sized):
+    result, corners, rows = sized
+    table = {entry["row"]: entry for entry in sizing.predictions(tables, result, corners, rows)}
+    assert table["loop.cm_pm_deg"]["min"] == 60 and table["loop.cm_pm_deg"]["case"] in sizing.CM_CASES
+    assert table["settle.settle_ns"]["max"] == 20 and table["settle.settle_ns"]["stretch"]
+    assert table["yield.pass"]["min"] == 0.95 and table["yield.pass"]["corner"] == "tt_27c_1v08"
 
 
 def test_the_committed_design_file_is_what_make_sizing_writes(tmp_path):

@@ -33,6 +33,11 @@ LOAD_PF = 2.0             # each output sees the 1 pF load twice in differential
 FEEDBACK_PF = 1.0         # loop bench feedback capacitor
 CLOCK_NS = 10.0
 SWING_HALF_V = 0.125      # 0.5 Vpp differential is 0.125 V each way at each output
+SETTLE_CS_PF = 0.5        # settle bench: gain of two, sampling and feedback capacitor per side
+SETTLE_CF_PF = 0.5
+SETTLE_STEP_V = 0.5       # differential output step
+SETTLE_ACCURACY = 1e-3
+YIELD_OFFSET_MV = 6.0     # a mismatch sample passes with |offset| at most this
 
 # Sizing rules
 MOST_CURRENT_UA = 290.0
@@ -45,6 +50,7 @@ GATE_MARGIN_V = 0.05
 AUX_WINDOW = (0.8, 0.4)   # f_aux above 0.8 x ugbw, below 0.4 x the sensed node pole
 MOST_LEAK_SHIFT_MV = 5.0
 LEAST_GAIN_DB = 60.0
+LEAST_CM_MARGIN_DEG = 60.0
 
 # Mismatch coefficients of the kit's models, per device
 AVT_MV_UM = {NMOS: 3.9, PMOS: 2.2}
@@ -562,6 +568,74 @@ def unity_gain_frequency(gm1, ceff):
     return gm1 / (2 * math.pi * ceff)
 
 
+def _positive(**values):
+    for name, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SizingError(f"{name} must be a finite number above zero, not {value!r}")
+
+
+def cm_loop_margin(gm, couple, control, output, node_pole):
+    """Phase margin in degrees and crossover in Hz of the CMFB loop in phase 2, one side of it.
+
+    The sources on cmfb (gm) drive the output through the PMOS cascode, whose pole at Y is node_pole.
+    The output holds the capacitance output to ground and returns to cmfb through Cc and Cs in
+    parallel (couple), and control is this side's share of the capacitance on cmfb. The loop is taken
+    as an integrator, since the output resistance puts its pole far below the crossover.
+    """
+    if gm == 0:
+        raise SizingError("the CMFB loop has no gain on cmfb, so it never crosses 0 dB and has no margin")
+    _positive(gm=gm, couple=couple, control=control, output=output, node_pole=node_pole)
+    divider = couple / (couple + control)
+    load = output + couple * control / (couple + control)
+    unity = gm * divider / (2 * math.pi * load)
+
+    # crossover with the pole at Y, from f^2 (1 + f^2 / fp^2) = unity^2
+    crossover = node_pole * math.sqrt((math.sqrt(1 + 4 * (unity / node_pole) ** 2) - 1) / 2)
+    return 90 - math.degrees(math.atan(crossover / node_pole)), crossover
+
+
+CM_CASES = ("with the feedback network", "without the feedback network")
+
+
+def lower_cm_margin(margins):
+    """The lower of the CMFB margins of the two loop runs, and the run that sets it."""
+    if set(margins) != set(CM_CASES):
+        raise SizingError(f"the CMFB margin needs the two runs {', '.join(CM_CASES)}, "
+                          f"not {', '.join(margins) or 'none'}")
+    for case, value in margins.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise SizingError(f"the CMFB margin {case} is {value!r}, not a number")
+    return worst(margins)
+
+
+def settling_time(tau, step, slew_rate, accuracy=SETTLE_ACCURACY):
+    """Time for an output step to settle within a fraction accuracy of itself, in seconds.
+
+    The output slews until its error has fallen to slew_rate tau, where the one-pole slope no longer
+    exceeds the slew rate, and settles on one pole with time constant tau from there. A step that
+    never slews takes tau ln(1 / accuracy).
+    """
+    _positive(tau=tau, step=step, slew_rate=slew_rate, accuracy=accuracy)
+    if accuracy >= 1:
+        raise SizingError(f"the settling accuracy must be below 1, not {accuracy}")
+    linear = slew_rate * tau
+    if step <= linear:
+        return tau * math.log(1 / accuracy)
+    return (step - linear) / slew_rate + tau * math.log(linear / (accuracy * step))
+
+
+def offset_yield(sigma_mv, mean_mv=0.0, bound_mv=YIELD_OFFSET_MV):
+    """The share of a normal offset of a mean and sigma that lies within plus and minus the bound."""
+    _positive(sigma_mv=sigma_mv, bound_mv=bound_mv)
+    if not (isinstance(mean_mv, (int, float)) and math.isfinite(mean_mv)):
+        raise SizingError(f"the mean offset must be a finite number, not {mean_mv!r}")
+
+    def below(value):
+        return 0.5 * (1 + math.erf((value - mean_mv) / (sigma_mv * math.sqrt(2))))
+
+    return below(bound_mv) - below(-bound_mv)
+
+
 @dataclass
 class CornerResult:
     corner: Corner
@@ -696,6 +770,26 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     figures["f_aux_mhz"] = min(aux_n["f_unity"], aux_p["f_unity"]) / 1e6
     figures["boost_pm_deg"] = min(aux_n["pm_dm"], aux_n["pm_cm"], aux_p["pm_dm"], aux_p["pm_cm"])
     figures["aux_low_mhz"] = AUX_WINDOW[0] * ugbw / 1e6
+
+    # CMFB loop in phase 2: the outputs see Cc and Cs in series with cmfb, and in one of the two runs
+    # the feedback network too (1 pF to the opposite input, in series with that input's gate)
+    couple = (dev["CCP"].value + dev["CSP"].value) * 1e-15
+    fixed = cpar * 1e-15 - couple
+    control = _cmfb_capacitance(result, p5) * 1e-15 / 2
+    network = FEEDBACK_PF * 1e-12 * cgg1 / (FEEDBACK_PF * 1e-12 + cgg1)
+    gm_cmfb = gm5 * share
+    margins = {case: cm_loop_margin(gm_cmfb, couple, control, fixed + extra, aux_p["node_pole"])[0]
+               for case, extra in zip(CM_CASES, (network, 0.0))}
+    figures["cm_pm_with_network_deg"] = margins[CM_CASES[0]]
+    figures["cm_pm_without_network_deg"] = margins[CM_CASES[1]]
+    figures["cm_pm_deg"], _ = lower_cm_margin(margins)
+
+    # settle bench: gain of two; fully steered, the tail moves the differential output at I / C
+    sample, feedback = SETTLE_CS_PF * 1e-12, SETTLE_CF_PF * 1e-12
+    beta_settle = feedback / (sample + feedback + cgg1)
+    c_settle = LOAD_PF * 1e-12 + cpar * 1e-15 + feedback * (sample + cgg1) / (sample + feedback + cgg1)
+    tau = c_settle / (beta_settle * gm1)
+    figures["settle_ns"] = settling_time(tau, SETTLE_STEP_V, i_tail * 1e-6 / c_settle) * 1e9
 
     # currents drawn from vdd
     currents["iref"] = IREF_UA
@@ -843,6 +937,26 @@ def _cgg(tables, kind, corner, device):
     return figures["cgg_wl"] * device.width * device.length
 
 
+# Nets that form cmfb in phase 2: the control node and the bottom plates of the two Cs
+CMFB_NETS = ("cmfb", "csp_bottom", "csn_bottom")
+
+
+def _cmfb_capacitance(result, sources):
+    """The capacitance on cmfb in phase 2 in fF: the gates of the PMOS sources at their bias (sources),
+    any capacitor from cmfb to a rail, the switch junctions and the wiring of each side."""
+    total = 2 * WIRING_FF
+    for device in result.devices.values():
+        if device.nets.get("g") == "cmfb":
+            total += sources["cgg_wl"] * device.width * device.length
+        if device.kind in (NMOS, PMOS):
+            total += JUNCTION_FF_UM[device.kind] * device.width * sum(
+                device.nets[end] in CMFB_NETS for end in ("d", "s"))
+        elif device.kind == "cap_cmim" and "cmfb" in device.nets.values() and \
+                set(device.nets.values()) & {"vdd", "vss"}:
+            total += device.value
+    return total
+
+
 # Swing at one corner
 
 def swing(result_corner, step=0.005, most=0.3):
@@ -955,6 +1069,12 @@ def rule_errors(choices, results):
                 errors.append(f"f_aux of the {node} amplifier, {unity / 1e6:.1f} MHz at {name}, is not below "
                               f"0.4 x the {node} pole = {high / 1e6:.1f} MHz")
 
+    # CMFB loop margin at every corner, the lower of the two loop runs
+    for name, r in results.items():
+        margin = r.figures["cm_pm_deg"]
+        if not margin >= LEAST_CM_MARGIN_DEG:
+            errors.append(f"CMFB loop margin of {margin:.2f} deg at {name} is below {LEAST_CM_MARGIN_DEG:g} deg")
+
     # leakage shift of the CMFB at the fast hot high corner
     for r in budget:
         if r.figures["leak_shift_mv"] >= MOST_LEAK_SHIFT_MV:
@@ -1036,10 +1156,50 @@ ROWS = (
     ("ac.dc_gain_db", "a0_db", min),
     ("ac.ugbw_mhz", "ugbw_mhz", min),
     ("loop.pm_deg", "pm_deg", min),
+    ("loop.cm_pm_deg", "cm_pm_deg", min),
     ("boost.boost_pm_deg", "boost_pm_deg", min),
     ("swing.swing_vpp", "swing_vpp", min),
     ("cmfb.cm_error_mv", "cm_error_mv", max),
+    ("settle.settle_ns", "settle_ns", max),
 )
+
+
+def yield_corner(row, corners):
+    """The corner where a mismatch row runs: its named corner, at the supply that the row sets."""
+    named = (row or {}).get("corners") or []
+    if len(named) != 1:
+        raise SizingError(f"the yield row names {len(named)} corners, not one")
+    base = next((corner for corner in corners if corner.name == named[0]), None)
+    if base is None:
+        raise SizingError(f"the yield row runs at {named[0]}, which is not a corner of the limits")
+    vdd = (row.get("at") or {}).get("vdd", base.vdd)
+    found = [corner for corner in corners if corner.process == base.process and corner.temp == base.temp
+             and math.isclose(corner.vdd, vdd)]
+    if not found:
+        raise SizingError(f"no corner of the limits holds {named[0]} at {vdd} V")
+    return found[0]
+
+
+def binding_rows_met(figures, rows):
+    """Each binding row with a prediction at one corner, as {row: (figure, meets)}."""
+    met = {}
+    for figure, ours, _ in ROWS:
+        row = rows.get(figure)
+        if not row or row.get("stretch") or not ("min" in row or "max" in row):
+            continue
+        value = figures.get(ours, math.nan)
+        if not math.isfinite(value):
+            raise SizingError(f"no prediction of {figure} at the yield corner")
+        met[figure] = (value, value >= row["min"] if "min" in row else value <= row["max"])
+    return met
+
+
+def mc_yield(sigma_mv, figures, rows, mean_mv=0.0):
+    """The share of mismatch samples that pass: P(|offset| <= 6 mV), or none when a binding row
+    misses at the yield corner, where the other figures are taken as unmoved by mismatch."""
+    share = offset_yield(sigma_mv, mean_mv)
+    met = binding_rows_met(figures, rows)
+    return (share if all(meets for _, meets in met.values()) else 0.0), met
 
 
 def predictions(tables, result, results, rows):
@@ -1048,11 +1208,20 @@ def predictions(tables, result, results, rows):
     for figure, ours, pick in ROWS:
         value, corner = worst({name: r.figures[ours] for name, r in results.items()}, pick)
         table.append(_row(figure, value, corner, rows.get(figure)))
+        if ours == "cm_pm_deg":
+            f = results[corner].figures
+            _, case = lower_cm_margin({CM_CASES[0]: f["cm_pm_with_network_deg"],
+                                       CM_CASES[1]: f["cm_pm_without_network_deg"]})
+            table[-1]["case"] = case
     low = {name: r.figures["edge_gain_db"] for name, r in results.items() if not math.isnan(r.figures["edge_gain_db"])}
     value, corner = worst(low)
     table.append(_row("dc_gain at the swing edges, 1.08 V", value, corner, {"min": LEAST_GAIN_DB, "unit": "dB"}))
     sigma, _ = offset_sigma_mv(tables, result)
     table.append(_row("offset.vos_mv", sigma, "tt_27c_1v20", rows.get("offset.vos_mv"), statistic="sigma"))
+    corner = yield_corner(rows.get("yield.pass"), [r.corner for r in results.values()])
+    # the two halves are alike, so the offset has no systematic part
+    share, _ = mc_yield(sigma, results[corner.name].figures, rows)
+    table.append(_row("yield.pass", share, corner.name, rows.get("yield.pass"), statistic="mean"))
     table.append(_row("telescopic_ota.area_um2", area_um2(result), "layout", rows.get("telescopic_ota.area_um2")))
     leak = results["ff_85c_1v32"].figures["leak_shift_mv"]
     table.append(_row("CMFB shift from gate leakage", leak, "ff_85c_1v32", {"max": MOST_LEAK_SHIFT_MV, "unit": "mV"}))
@@ -1131,8 +1300,8 @@ def design_document(tables, result, results, rows):
         "predictions": predictions(tables, result, results, rows),
         "corners": {name: {key: round(value, 3) for key, value in r.figures.items()
                            if key in ("total_current_ua", "a0_db", "edge_gain_db", "ugbw_mhz", "pm_deg",
-                                      "boost_pm_deg", "swing_vpp", "cm_error_mv", "gm1_ms", "pair_gm_id",
-                                      "f_aux_mhz") and not math.isnan(value)}
+                                      "cm_pm_deg", "boost_pm_deg", "swing_vpp", "cm_error_mv", "settle_ns",
+                                      "gm1_ms", "pair_gm_id", "f_aux_mhz") and not math.isnan(value)}
                     for name, r in results.items()},
     }
 
@@ -1168,7 +1337,7 @@ def _rule_names(errors):
     """The kinds of rule that errors break, in a few words each."""
     kinds = {"total current": "current budget", "pair gm/Id": "pair gm/Id", "gm1 of": "gm1",
              "vcm of": "vcm", "cascode L": "cascode length", "cascode gate": "gate range",
-             "f_aux": "f_aux window", "CMFB shift": "leakage shift"}
+             "f_aux": "f_aux window", "CMFB loop margin": "CMFB margin", "CMFB shift": "leakage shift"}
     found = [name for key, name in kinds.items() if any(key in error for error in errors)]
     if any(not any(key in error for key in kinds) for error in errors):
         found.append("device out of the tables")
@@ -1221,7 +1390,8 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(HEADER + yaml.safe_dump(document, sort_keys=False, width=110))
     for entry in document["predictions"]:
-        print(f"{entry['row']:<40} {entry['predicted']:>10} {entry['unit']:<4} {entry['corner']}")
+        case = f", {entry['case']}" if "case" in entry else ""
+        print(f"{entry['row']:<40} {entry['predicted']:>10} {entry['unit']:<4} {entry['corner']}{case}")
     return 0
 
 
