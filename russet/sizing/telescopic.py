@@ -775,20 +775,23 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     # the feedback network too (1 pF to the opposite input, in series with that input's gate)
     couple = (dev["CCP"].value + dev["CSP"].value) * 1e-15
     fixed = cpar * 1e-15 - couple
-    control = _cmfb_capacitance(result, p5) * 1e-15 / 2
+    figures["cmfb_ff"] = _cmfb_capacitance(result, p5)
+    control = figures["cmfb_ff"] * 1e-15 / 2
     network = FEEDBACK_PF * 1e-12 * cgg1 / (FEEDBACK_PF * 1e-12 + cgg1)
     gm_cmfb = gm5 * share
-    margins = {case: cm_loop_margin(gm_cmfb, couple, control, fixed + extra, aux_p["node_pole"])[0]
-               for case, extra in zip(CM_CASES, (network, 0.0))}
-    figures["cm_pm_with_network_deg"] = margins[CM_CASES[0]]
-    figures["cm_pm_without_network_deg"] = margins[CM_CASES[1]]
-    figures["cm_pm_deg"], _ = lower_cm_margin(margins)
+    loops = {case: cm_loop_margin(gm_cmfb, couple, control, fixed + extra, aux_p["node_pole"])
+             for case, extra in zip(CM_CASES, (network, 0.0))}
+    figures["cm_pm_with_network_deg"] = loops[CM_CASES[0]][0]
+    figures["cm_pm_without_network_deg"] = loops[CM_CASES[1]][0]
+    figures["cm_pm_deg"], case = lower_cm_margin({case: loop[0] for case, loop in loops.items()})
+    figures["cm_crossover_mhz"] = loops[case][1] / 1e6
 
     # settle bench: gain of two; fully steered, the tail moves the differential output at I / C
     sample, feedback = SETTLE_CS_PF * 1e-12, SETTLE_CF_PF * 1e-12
     beta_settle = feedback / (sample + feedback + cgg1)
     c_settle = LOAD_PF * 1e-12 + cpar * 1e-15 + feedback * (sample + cgg1) / (sample + feedback + cgg1)
     tau = c_settle / (beta_settle * gm1)
+    figures["settle_tau_ns"] = tau * 1e9
     figures["settle_ns"] = settling_time(tau, SETTLE_STEP_V, i_tail * 1e-6 / c_settle) * 1e9
 
     # currents drawn from vdd
@@ -1300,8 +1303,9 @@ def design_document(tables, result, results, rows):
         "predictions": predictions(tables, result, results, rows),
         "corners": {name: {key: round(value, 3) for key, value in r.figures.items()
                            if key in ("total_current_ua", "a0_db", "edge_gain_db", "ugbw_mhz", "pm_deg",
-                                      "cm_pm_deg", "boost_pm_deg", "swing_vpp", "cm_error_mv", "settle_ns",
-                                      "gm1_ms", "pair_gm_id", "f_aux_mhz") and not math.isnan(value)}
+                                      "cm_pm_deg", "cm_crossover_mhz", "cmfb_ff", "boost_pm_deg", "swing_vpp",
+                                      "cm_error_mv", "settle_ns", "settle_tau_ns", "gm1_ms", "pair_gm_id",
+                                      "f_aux_mhz") and not math.isnan(value)}
                     for name, r in results.items()},
     }
 
