@@ -270,7 +270,8 @@ Predictions
 -----------
 
 ``make sizing`` prints this table and writes it to the design file. The
-predicted figure is the worst over the 45 corners.
+predicted figure is the worst over the 45 corners, except for the offset and
+the yield, which the specification reads at one corner.
 
 .. list-table:: Predicted worst figure of each row
    :header-rows: 1
@@ -299,6 +300,10 @@ predicted figure is the worst over the 45 corners.
      - 84.5°
      - ss_m40c_1v32
      - at least 60°
+   * - loop.cm_pm_deg
+     - 81.2°
+     - ff_m40c_1v08, without the feedback network
+     - at least 60°
    * - boost.boost_pm_deg
      - 60.7°
      - ss_85c_1v32
@@ -311,10 +316,18 @@ predicted figure is the worst over the 45 corners.
      - 3.7 mV
      - ss_27c_1v32
      - at most 20 mV
+   * - settle.settle_ns (stretch)
+     - 19.7 ns
+     - tt_85c_1v08
+     - at most 20 ns
    * - offset.vos_mv (sigma)
      - 1.08 mV
      - tt_27c_1v20
      - at most 2 mV
+   * - yield.pass (stretch)
+     - 1.0
+     - tt_27c_1v08
+     - at least 0.95
    * - telescopic_ota.area_um2 (stretch)
      - 6000 um2
      - layout estimate
@@ -339,19 +352,81 @@ and the three ``rppd`` resistors. The resistors hold 1100 squares, about
 840 um2 at 0.5 um width with spacing, so a narrower resistor or a higher
 replica current would be the first place to look.
 
-Two other predictions pass with little margin. The gain at the swing edges is
-61.3 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only about
-0.15 V at the bottom of the swing, and the boost loop margin is 60.7° against
-60° at ss_85c_1v32, set by the common-mode loop of the NMOS-side auxiliary
-amplifier through its CMFB diode. The gain at balance, 64 dB at its worst,
-is below the 70 dB of the plan, because the auxiliary gains come to 14 to 21
-rather than 20 or more.
+Three other predictions pass with little margin. The gain at the swing edges
+is 61.3 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only
+about 0.15 V at the bottom of the swing, and the boost loop margin is 60.7°
+against 60° at ss_85c_1v32, set by the common-mode loop of the NMOS-side
+auxiliary amplifier through its CMFB diode. The settling estimate leaves
+0.3 ns to its stretch row at tt_85c_1v08 (see below). The gain at balance,
+64 dB at its worst, is below the 70 dB of the plan, because the auxiliary
+gains come to 14 to 21 rather than 20 or more.
 
-The code does not predict ``loop.cm_pm_deg``, ``settle.settle_ns`` or
-``yield.pass``. The phase margin of the main loop counts only the pole at X
-and leaves out the boost doublet. The offset sigma adds the pair (0.98 mV), the
-PMOS sources (0.24 mV) and the input pairs of the two auxiliary amplifiers
-(0.34 mV and 0.18 mV), and leaves out the tail and the boosted cascodes.
+The phase margin of the main loop counts only the pole at X and leaves out
+the boost doublet. The offset sigma adds the pair (0.98 mV), the PMOS sources
+(0.24 mV) and the input pairs of the two auxiliary amplifiers (0.34 mV and
+0.18 mV), and leaves out the tail and the boosted cascodes.
+
+The CMFB loop
+~~~~~~~~~~~~~
+
+We read the CMFB loop in phase 2, as the loop bench does. The sources on
+``cmfb`` (M5 and M6) drive each output through its PMOS cascode, which adds
+one pole at Y (gm7 / (2 pi Cy)), and each output returns to ``cmfb`` through
+Cc and Cs in parallel. ``cmfb`` itself holds about 0.4 pF, almost all of it
+the gates of M5 and M6 (``cmfb_ff`` in the design file). The outputs
+therefore see Cc and Cs in series with that node, not to ground. At
+ff_m40c_1v08 a hand calculation from the design file gives 61 fF of junctions
+and wiring plus 298 fF in series with 202 fF, about 0.18 pF per output without
+the feedback network and 0.36 pF with it, where the 1 pF to the opposite input
+lies in series with that input's gate. Finding R10 of the design review, which
+counts Cc and Cs as grounded, has 0.35 pF and 0.55 pF.
+
+The code takes the loop as an integrator with the pole at Y, finds where its
+gain crosses 0 dB, computes the margin at every corner for both runs and keeps
+the lower, as ``cm_pm_deg`` is the lower of the two loop runs. The run without
+the feedback network is the lower one at every corner. At ff_m40c_1v08 it
+crosses at 413 MHz (``cm_crossover_mhz``) against a pole at Y of 2.7 GHz. The
+margin is well above the 60° to 70° that the architecture (section Sizing)
+expected, so the design puts no capacitor on ``cmfb``. The sizing rules refuse
+any design whose CMFB margin falls below 60° at a corner. The remedy is then a
+``cap_cmim`` unit from ``cmfb`` to a rail, which the code counts in the
+capacitance of ``cmfb``. The estimate leaves out the resistance of the
+switches in series with Cs, the common-mode response of the auxiliary
+amplifiers and the zero through the gate-drain capacitance of the sources, so
+the loop bench decides.
+
+Settling
+~~~~~~~~
+
+The settle bench closes the OTA in a gain of two with Cs = Cf = 0.5 pF per
+side and steps the differential output by 0.5 V. The feedback factor is
+Cf / (Cs + Cf + Cin), with Cin the gate capacitance of M1, and the closed loop
+has the time constant Ceff / (beta gm1), where Ceff holds the 2 pF of the load,
+the output parasitics and Cf in series with Cs + Cin. While the pair is fully
+steered the differential output moves at the tail current over Ceff. The
+estimate lets the step slew until its error has fallen to where the one-pole
+slope no longer exceeds that rate, and settles on the one pole from there, so
+a step that never slews takes ln(1000) time constants. At tt_85c_1v08 the time
+constant is 2.68 ns (``settle_tau_ns``), the step slews for about 3.3 ns and
+then needs 16.4 ns to come within 0.1 %. The estimate leaves out the boost
+doublet, whose slow tail can easily take what is left to the row, so the row
+is at risk until the settle bench has run.
+
+Yield
+~~~~~
+
+The yield row counts the mismatch samples at tt_27c_1v08 with an offset of at
+most 6 mV that meet every binding row. We take the offset as normal with the
+sigma above and a mean of zero, because the two halves are alike and the code
+predicts no systematic offset, and give the share within 6 mV. At 5.6 sigma
+only about two samples in a hundred million fall outside, so the share rounds
+to 1. The other
+binding rows are taken as met in every sample, because each passes at
+tt_27c_1v08 with margin and mismatch is taken to move only the offset. The
+least margin there is the boost loop's, 62.3° against 60°, and the gain at
+balance (67.0 dB), the ugbw (182 MHz), the swing (0.66 Vpp) and the current
+(281 uA) pass more widely. If any binding row missed at that corner, the
+estimate would be zero.
 
 Models and their limits
 -----------------------
