@@ -19,6 +19,11 @@ cells:
 schematics: cells
 	cp build/cells/*.spice cells/
 
+# The gm/Id tables in data/gmid, swept from the kit's models with ngspice; CI does not run it.
+.PHONY: gmid
+gmid:
+	$(PYTHON) data/make_gmid.py
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -35,3 +40,8 @@ check-layout: layouts
 	exit $$status
 
 test: unit check-layout signoff
+
+# The OTA's sizes and predictions in design/telescopic_ota.yaml, from the gm/Id tables and the limits.
+.PHONY: sizing
+sizing:
+	$(PYTHON) -m russet.sizing.telescopic
