@@ -10,10 +10,11 @@ import argparse
 import math
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from russet import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "data" / "gmid"
@@ -81,29 +82,23 @@ def deck(device, process, temperature):
     return "\n".join(lines)
 
 
-def simulate(device, process, temperature, kit_folder, runs):
+def simulate(device, process, temperature, runs):
     """Run one deck in a fresh folder under runs and return its sweeps, keyed by drain voltage."""
     corner = corner_name(process, temperature)
     folder = runs / f"{device}_{corner}"
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_folder / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "sweep.cir").write_text(deck(device, process, temperature))
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=folder, capture_output=True, text=True,
-                         env=environment)
-    (folder / "ngspice.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} with code {run.returncode}, see ngspice.out")
+    try:
+        spice.run(folder, deck(device, process, temperature), "sweep.cir")
+    except spice.SpiceError as error:
+        raise RuntimeError(str(error)) from None
     return {vds: read_sweep(folder / f"sweep_vds{vds}.txt", device) for vds in DRAIN_VOLTAGES}
 
 
 def read_sweep(path, device):
     """The rows of one wrdata file as {length: [values per gate voltage]}, checked against the grid."""
     if not path.is_file():
-        raise RuntimeError(f"{path} was not written, see ngspice.out beside it")
+        raise RuntimeError(f"{path} was not written, see sweep.cir.out beside it")
     lines = path.read_text().splitlines()
     names = lines[0].split() if lines else []
     wanted = [f"@{instance(device, index)}[{read}]"
@@ -202,14 +197,6 @@ def table_path(device, process, temperature, tables=TABLES):
     return Path(tables) / f"{device}_{corner_name(process, temperature)}.tsv"
 
 
-def make_table(device, process, temperature, kit_folder, tables=TABLES, runs=RUNS):
-    """Simulate one device at one process and temperature and write its table; returns the table's path."""
-    sweeps = simulate(device, process, temperature, kit_folder, Path(runs))
-    path = table_path(device, process, temperature, tables)
-    path.write_text(table_text(device, process, temperature, sweeps))
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="data/make_gmid.py", description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=min(MOST_WORKERS, len(os.sched_getaffinity(0))),
@@ -220,9 +207,10 @@ def main(argv=None):
     if not 1 <= args.jobs <= MOST_WORKERS:
         parser.error(f"--jobs must be from 1 to {MOST_WORKERS}, not {args.jobs}")
 
-    kit_folder = Path(os.environ.get("PDK_ROOT", "")) / KIT
-    if not (kit_folder / "libs.tech/ngspice/.spiceinit").is_file():
-        print(f"{parser.prog}: no ngspice set-up of the kit under {kit_folder}", file=sys.stderr)
+    try:
+        spice.kit_folder()
+    except spice.SpiceError as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
         return 2
     if not shutil.which("ngspice"):
         print(f"{parser.prog}: ngspice is not on PATH", file=sys.stderr)
@@ -232,7 +220,7 @@ def main(argv=None):
     runs = [(device, process, temperature)
             for device in DEVICES for process in PROCESSES for temperature in TEMPERATURES]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(simulate, *run, kit_folder, args.runs) for run in runs]
+        futures = [pool.submit(simulate, *run, args.runs) for run in runs]
         try:
             texts = [table_text(*run, future.result()) for run, future in zip(runs, futures)]
         except RuntimeError as error:

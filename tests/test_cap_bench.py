@@ -1,22 +1,17 @@
 """The cap bench: its unit value against a hand calculation, its counts, and its worst ratio error."""
 
 import json
-import os
 import re
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from russet import cells
+from russet import cells, spice
 from russet.benchread import FigureError, read_figures
 from russet.checks import readback
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 CORNER = "tt_27c_1v20"
 PREFIX = {"cap_small": "small", "cap_ota": "ota"}
 FIGURES = [f"{PREFIX[cell]}_{cap}_ff" for cell in PREFIX for cap in cells.CAPS[cell]["caps"]] + \
@@ -28,7 +23,7 @@ PERIMETER_AF_PER_UM = 40
 
 def kit_density_ff_per_um2():
     """cmim_caspec of the kit's technology file, given in F/m2 with an SI prefix."""
-    path = KIT / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+    path = spice.kit_folder() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
     assert path.is_file(), f"no technology file of the kit at {path}"
     text = json.loads(path.read_text())["pcells"]["cmim_caspec"]
     match = re.fullmatch(r"([0-9.]+)(m|u)?", text)
@@ -38,23 +33,8 @@ def kit_density_ff_per_um2():
 
 
 @pytest.fixture(scope="module")
-def project(tmp_path_factory):
-    # signoff empties its build folder on every run, so the bench runs in a copy of the project.
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    copy = tmp_path_factory.mktemp("cap_bench") / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", "build"))
-    subprocess.run([sys.executable, "-m", "russet.build", "all"], cwd=copy, check=True, timeout=300)
-    return copy
-
-
-@pytest.fixture(scope="module")
-def schematic(project):
-    command = ["signoff", "sim", "signoff/primitives.toml", "cap", "--corner", CORNER, "--schematic"]
-    run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    logs = sorted(project.glob(f"build/signoff/*/spec/cap/{CORNER}/run.log"))
-    assert len(logs) == 1, f"expected one run log of bench cap at {CORNER}, found {logs}"
-    return read_figures(logs[0].read_text(), FIGURES)
+def schematic(bench_figures):
+    return bench_figures("signoff/primitives.toml", "cap", CORNER, FIGURES, "--schematic")
 
 
 @pytest.mark.parametrize("cell", sorted(PREFIX))
@@ -101,17 +81,11 @@ def unit_ff(side):
 
 
 def run_stand_in(tmp_path, larger):
-    assert (KIT / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {KIT}"
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     sides = {cap: cells.CAPS[cell]["unit"] * 1.01 for cell in PREFIX for cap in cells.CAPS[cell]["caps"]}
     parts = ["cap bench on stand-ins", ".lib cornerCAP.lib cap_typ"]
     parts += [stand_in(cell, larger, sides) for cell in PREFIX]
-    (tmp_path / "deck.sp").write_text("\n".join(parts) + "\n" + (ROOT / "benches/cap.sp").read_text())
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120, env=environment)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout, sides
+    deck = "\n".join(parts) + "\n" + (ROOT / "benches/cap.sp").read_text()
+    return spice.run(tmp_path, deck, "deck.sp"), sides
 
 
 @pytest.mark.parametrize("cell, larger, worst", [

@@ -2,13 +2,11 @@
 
 import importlib.util
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from russet import spice
 from russet.benchread import read_figures
 from russet.sizing import gmid
 from russet.sizing.gmid import TableError
@@ -41,13 +39,6 @@ def generator():
     return module
 
 
-def kit_folder():
-    folder = Path(os.environ.get("PDK_ROOT", "")) / KIT
-    assert (folder / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {folder}"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    return folder
-
-
 def simulate_point(folder, device, width, fingers):
     """One device of the given width and finger count at the device's point, simulated alone."""
     point = POINTS[device]
@@ -60,18 +51,8 @@ def simulate_point(folder, device, width, fingers):
         "source": source, "drain": source + sign * point["vds"],
         "gate": gate, "gate_low": gate - 1e-3, "gate_high": gate + 1e-3,
     }
-    deck = (CASES / "gmid_point.cir").read_text()
-    for key, value in values.items():
-        deck = deck.replace("{" + key + "}", f"{value:.6g}" if isinstance(value, float) else str(value))
-
-    folder.mkdir(parents=True)
-    shutil.copy(kit_folder() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "point.cir").write_text(deck)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "point.cir"], cwd=folder, capture_output=True, text=True,
-                         env=environment)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return read_figures(run.stdout, ["id_ua", "ig_pa", "gm_model_us", "cgg_model_ff", "cgg_ff", "gm_us"])
+    deck = spice.fill((CASES / "gmid_point.cir").read_text(), values)
+    return read_figures(spice.run(folder, deck, "point.cir"), ["id_ua", "ig_pa", "gm_model_us", "cgg_model_ff", "cgg_ff", "gm_us"])
 
 
 @pytest.fixture(scope="module")
@@ -150,7 +131,7 @@ def test_every_table_says_it_is_generated_and_by_what():
 
 
 def test_the_generator_remakes_every_committed_table_byte_for_byte(tmp_path):
-    kit_folder()
+    spice.kit_folder()
     make = generator()
     assert make.main(["--jobs", "4", "--tables", str(tmp_path / "tables"), "--runs", str(tmp_path / "runs")]) == 0
     made = sorted((tmp_path / "tables").iterdir())

@@ -1,14 +1,10 @@
 """The mirror bench: its reference device against one device simulated alone, and its worst-error logic."""
 
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from russet import cells
+from russet import cells, spice
 from russet.benchread import FigureError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,43 +13,18 @@ CORNER = "tt_27c_1v20"
 FIGURES = ["worst_error_pct", "ref_ua", "ref_vsg_mv", "ref_vsd_mv"]
 
 
-def ngspice(folder, text, name="deck.cir"):
-    (folder / name).write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120,
-                         env=environment)
-    return run
-
-
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    # signoff empties its build folder on every run, so the bench runs in a copy of the project.
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    project = tmp_path_factory.mktemp("mirror_bench") / "project"
-    shutil.copytree(ROOT, project, ignore=shutil.ignore_patterns(".venv", "build"))
-    subprocess.run([sys.executable, "-m", "russet.build", "all"], cwd=project, check=True, timeout=300)
-    command = ["signoff", "sim", "signoff/primitives.toml", "mirror", "--corner", CORNER, "--schematic"]
-    run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    logs = sorted(project.glob(f"build/signoff/*/spec/mirror/{CORNER}/run.log"))
-    assert len(logs) == 1, f"expected one run log of bench mirror at {CORNER}, found {logs}"
-    return read_figures(logs[0].read_text(), FIGURES)
+def figures(bench_figures):
+    return bench_figures("signoff/primitives.toml", "mirror", CORNER, FIGURES, "--schematic")
 
 
 def one_device_current_ua(folder, vsg_mv, vsd_mv):
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
-    assert (kit / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {kit}"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     params = cells.MIRRORS["mirror_small"]
     fingers = 2 * params["reference_units"]
     values = {"width": f"{fingers * params['source_width']:g}u", "length": f"{params['source_length']:g}u",
               "fingers": fingers, "vsg": f"{vsg_mv:.4f}m", "vsd": f"{vsd_mv:.4f}m"}
-    deck = (ROOT / "tests/cases/pmos_current_point.cir").read_text()
-    for key, value in values.items():
-        deck = deck.replace("{" + key + "}", str(value))
-    run = ngspice(folder, deck, "point.cir")
-    assert run.returncode == 0, run.stdout + run.stderr
-    return read_figures(run.stdout, ["id_ua"])["id_ua"]
+    deck = spice.fill((ROOT / "tests/cases/pmos_current_point.cir").read_text(), values)
+    return read_figures(spice.run(folder, deck, "point.cir"), ["id_ua"])["id_ua"]
 
 
 def test_the_reference_source_carries_the_reference_current_as_one_device_alone(figures, tmp_path):
@@ -82,8 +53,7 @@ Boutput vdd d1 I = 10u * (1 + ({low} + ({high} - {low}) * (V(vdd, d1) - 0.2) / 0
 
 def bench_with(stand_in, tmp_path):
     title, body = DECK.read_text().split("\n", 1)
-    run = ngspice(tmp_path, "\n".join([title, ".param vdd=1.2", stand_in, body]))
-    return run.stdout
+    return spice.run(tmp_path, "\n".join([title, ".param vdd=1.2", stand_in, body]))
 
 
 @pytest.mark.parametrize("low, high, worst", [
@@ -98,10 +68,9 @@ def test_the_worst_error_is_the_largest_magnitude_over_the_range(tmp_path, low, 
     assert found["worst_error_pct"] == pytest.approx(worst, abs=1e-3)
 
 
-def test_a_bench_without_its_cell_prints_no_figure_that_can_be_read(tmp_path):
-    log = bench_with("", tmp_path)
-    with pytest.raises(FigureError, match="figures not printed: worst_error_pct"):
-        read_figures(log, FIGURES)
+def test_a_bench_without_its_cell_fails(tmp_path):
+    with pytest.raises((spice.SpiceError, FigureError)):
+        read_figures(bench_with("", tmp_path), FIGURES)
 
 
 def test_a_garbled_worst_error_line_is_refused(tmp_path):

@@ -1,14 +1,10 @@
 """The pair bench on the schematic at the typical corner, and the reader of its figures."""
 
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from russet import cells
+from russet import cells, spice
 from russet.benchread import FigureError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,51 +19,26 @@ WEAK_INVERSION_GM_MS = 2.1
 
 
 def one_device_gm(tmp_path, pair):
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
-    assert (kit / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {kit}"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     # one device of the pair at the bench's balance point, simulated alone as a second simulation
     params = cells.PAIRS[f"pair_{pair}"]
     fingers = 2 * 2 * params["units"]
     device = {"width": f"{fingers * params['width']:g}u", "length": f"{params['length']:g}u", "fingers": fingers}
-    deck = (ROOT / "tests/cases/nmos_gm_point.cir").read_text()
-    for key, value in device.items():
-        deck = deck.replace("{" + key + "}", str(value))
-    (tmp_path / "point.cir").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "point.cir"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120, env=environment)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return read_figures(run.stdout, ["gm_ms"])["gm_ms"]
+    deck = spice.fill((ROOT / "tests/cases/nmos_gm_point.cir").read_text(), device)
+    return read_figures(spice.run(tmp_path, deck, "point.cir"), ["gm_ms"])["gm_ms"]
+
+
+def simulate(bench_figures, *options):
+    return bench_figures("signoff/primitives.toml", "pair", CORNER, FIGURES, "--samples", "0", *options)
 
 
 @pytest.fixture(scope="module")
-def project(tmp_path_factory):
-    # signoff empties its build folder on every run, so the bench runs in a copy of the project.
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    copy = tmp_path_factory.mktemp("pair_bench") / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", "build"))
-    subprocess.run([sys.executable, "-m", "russet.build", "all"], cwd=copy, check=True, timeout=300)
-    return copy
-
-
-def simulate(project, *options):
-    command = ["signoff", "sim", "signoff/primitives.toml", "pair", "--corner", CORNER, "--samples", "0", *options]
-    run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    logs = sorted(project.glob(f"build/signoff/*/spec/pair/{CORNER}/run.log"))
-    assert len(logs) == 1, f"expected one run log of bench pair at {CORNER}, found {logs}"
-    return read_figures(logs[0].read_text(), FIGURES)
+def figures(bench_figures):
+    return simulate(bench_figures, "--schematic")
 
 
 @pytest.fixture(scope="module")
-def figures(project):
-    return simulate(project, "--schematic")
-
-
-@pytest.fixture(scope="module")
-def extracted(project, figures):
-    return simulate(project)
+def extracted(bench_figures, figures):
+    return simulate(bench_figures)
 
 
 @pytest.mark.parametrize("pair", ["small", "ota"])

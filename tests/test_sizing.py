@@ -1,14 +1,12 @@
 """The sizing of the telescopic OTA: its rules, its worst-corner picks, its equations and one device."""
 
 import math
-import os
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from russet import spice
 from russet.benchread import read_figures
 from russet.sizing import gmid
 from russet.sizing import telescopic as sizing
@@ -497,19 +495,9 @@ def test_a_device_below_the_tables_vds_is_refused(tables):
 # One sized device against ngspice at its predicted bias
 
 def simulate(tmp_path, device, values):
-    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT
-    assert (kit / "libs.tech/ngspice/.spiceinit").is_file(), f"no ngspice set-up of the kit under {kit}"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = (ROOT / "tests/cases/sizing_point.cir").read_text()
     values = dict(values, gate_low=values["gate"] - 1e-3, gate_high=values["gate"] + 1e-3)
-    for key, value in values.items():
-        deck = deck.replace("{" + key + "}", f"{value:.6g}" if isinstance(value, float) else str(value))
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    (tmp_path / "point.cir").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "point.cir"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"), timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return read_figures(run.stdout, ["id_ua", "gm_us"])
+    deck = spice.fill((ROOT / "tests/cases/sizing_point.cir").read_text(), values)
+    return read_figures(spice.run(tmp_path, deck, "point.cir"), ["id_ua", "gm_us"])
 
 
 @pytest.mark.parametrize("name", ["M3", "M1"])

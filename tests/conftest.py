@@ -1,0 +1,35 @@
+"""A built copy of the project, shared by the tests that run a bench through signoff sim."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from russet.benchread import read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def project(tmp_path_factory):
+    # signoff empties its build folder on every run, so benches run in a copy of the project.
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    copy = tmp_path_factory.mktemp("bench_project") / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", "build"))
+    subprocess.run([sys.executable, "-m", "russet.build", "all"], cwd=copy, check=True, timeout=300)
+    return copy
+
+
+@pytest.fixture(scope="session")
+def bench_figures(project):
+    """A function that runs one bench at one corner and returns the named figures of its log."""
+    def simulate(config, bench, corner, names, *options):
+        command = ["signoff", "sim", config, bench, "--corner", corner, *options]
+        run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stdout + run.stderr
+        logs = sorted(project.glob(f"build/signoff/*/spec/{bench}/{corner}/run.log"))
+        assert len(logs) == 1, f"expected one run log of bench {bench} at {corner}, found {logs}"
+        return read_figures(logs[0].read_text(), names)
+    return simulate
