@@ -113,7 +113,9 @@ every corner. MND over RX (139 kOhm) makes ``vgn_ref``, so X sits at 0.30 V to
 below vdd. The ``rppd`` sheet varies little with temperature, which keeps these
 drops flat from -40 °C to 85 °C, but it moves by ±10 % at the resistor corners,
 which the crossing study (the architecture, section Verification) still has to
-cover.
+cover. Each resistor is 0.5 um wide, and the code gives it the length at which
+the kit's model reaches its value, with 254 Ohm per square and 140 Ohm for the
+two heads (one-resistor runs at tt_27c).
 
 The auxiliary amplifiers are two fully differential current-mirror amplifiers,
 one for each cascode pair. They cost 37.5 uA against 50 uA for four single-ended
@@ -335,8 +337,8 @@ predicted figure is the worst over the 45 corners.
 One prediction misses its row: the area estimate of 6000 um2 is 1000 um2 over
 the stretch row of 5000 um2. The estimate counts each device row with two
 dummies, doubles it for routing and guard rings, and adds the capacitor array
-and the three ``rppd`` resistors. The resistors hold 1100 squares, about
-840 um2 at 0.5 um width with spacing, so a narrower resistor or a higher
+and the three ``rppd`` resistors. The resistors hold 1150 squares, about
+860 um2 at 0.5 um width with spacing, so a narrower resistor or a higher
 replica current would be the first place to look.
 
 Two other predictions pass with little margin. The gain at the swing edges is

@@ -1,9 +1,28 @@
-"""Schematic netlists of our cells, written from the generator parameters and never from a layout."""
+"""Schematic netlists of our cells, written from the generator parameters and never from a layout.
 
+The primitives come from the catalogue in russet.cells. The telescopic OTA comes from its design file,
+which the sizing code writes: every device there is one line here (a capacitor of several units is
+one line per unit), and the jumper nets that the probe variant will bring out are joined.
+"""
+
+from collections import Counter
+from pathlib import Path
+
+import yaml
 
 from . import cells, export, tech
 from .primitives.diff_pair import MOST_UNITS
-from .units import device_size, whole_number
+from .units import device_size, to_nm, whole_number
+
+DESIGN_FILE = Path(__file__).resolve().parents[1] / "design" / "telescopic_ota.yaml"
+
+# The port order of the architecture's port table
+OTA_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vcmi", "iref",
+             "phi1", "phi1_b", "phi2", "phi2_b", "cmfb", "vbp")
+
+MOS_TERMINALS = ("d", "g", "s", "b")
+TERMINALS = {"sg13_lv_nmos": MOS_TERMINALS, "sg13_lv_pmos": MOS_TERMINALS,
+             "rppd": ("p", "n", "b"), "cap_cmim": ("p", "n")}
 
 
 def _um(nm):
@@ -47,9 +66,109 @@ def row_netlist(name, kind, width, length, fingers, kit=tech.KIT):
     ])
 
 
-def all_netlists():
+def read_design(path=DESIGN_FILE):
+    """The design file as plain data; a file that is missing or holds no device list is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no design file {path}; 'make sizing' writes it")
+    try:
+        document = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise ValueError(f"{path} is not YAML: {error}") from None
+    if not isinstance(document, dict) or not isinstance(document.get("devices"), list) or not document["devices"]:
+        raise ValueError(f"{path} holds no list of devices")
+    return document
+
+
+def _number(entry, key):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"device {entry.get('name')} has no number {key}, it has {value!r}")
+    return value
+
+
+def _size(nm):
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def device_lines(entry):
+    """The netlist lines of one device of the design file."""
+    name, kind = entry.get("name"), entry.get("type")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise ValueError(f"a device needs a plain name, not {name!r}")
+    if kind not in TERMINALS:
+        raise ValueError(f"device {name} is a {kind!r}; the cell holds only {', '.join(TERMINALS)}")
+    nets = entry.get("nets")
+    if not isinstance(nets, dict) or set(nets) != set(TERMINALS[kind]):
+        raise ValueError(f"device {name} must name the nets {', '.join(TERMINALS[kind])}, not {nets!r}")
+    pins = " ".join(str(nets[terminal]) for terminal in TERMINALS[kind])
+
+    if kind == "rppd":
+        width = to_nm(_number(entry, "w_um"), f"width of {name}")
+        length = to_nm(_number(entry, "l_um"), f"length of {name}")
+        return [f"X{name} {pins} rppd w={_size(width)} l={_size(length)}"]
+
+    if kind == "cap_cmim":
+        units = whole_number(entry.get("units"), f"units of {name}")
+        side = _size(to_nm(_number(entry, "unit_um"), f"unit side of {name}"))
+        return [f"X{name}_{unit} {pins} cap_cmim w={side} l={side}" for unit in range(1, units + 1)]
+
+    fingers = whole_number(entry.get("fingers"), f"fingers of {name}", tech.MAX_ROW_FINGERS)
+    finger_nm, length_nm = device_size(_number(entry, "finger_um"), _number(entry, "l_um"), tech.KIT)
+    if "w_um" in entry and to_nm(_number(entry, "w_um"), f"width of {name}") != fingers * finger_nm:
+        raise ValueError(f"device {name}: w_um of {entry['w_um']} is not {fingers} fingers of {finger_nm / 1000:g} um")
+    return [f"X{name} {pins} {kind} w={_size(fingers * finger_nm)} l={_size(length_nm)} ng={fingers}"]
+
+
+def joined_nets(document):
+    """Each jumper net mapped to the net that the block joins it to: vgn_gate_p to vgn_p, and so on."""
+    joined = {}
+    for net in document.get("jumpers") or {}:
+        head, middle, side = str(net).rpartition("_gate_")
+        if not head or not middle or not side:
+            raise ValueError(f"jumper net {net!r} is not named GATE_gate_SIDE")
+        joined[net] = f"{head}_{side}"
+    return joined
+
+
+def ota_netlist(document, name="telescopic_ota"):
+    """The OTA's schematic: every device of the design file, with the jumper nets joined."""
+    joined = joined_nets(document)
+    lines = []
+    for entry in document["devices"]:
+        if not isinstance(entry, dict):
+            raise ValueError(f"a device entry must be a mapping, not {entry!r}")
+        entry = dict(entry, nets={terminal: joined.get(net, net) for terminal, net in (entry.get("nets") or {}).items()})
+        lines += device_lines(entry)
+
+    # every port used, every inner net on two terminals at least
+    names = [line.split()[0] for line in lines]
+    repeated = [device for device, count in Counter(names).items() if count > 1]
+    if repeated:
+        raise ValueError(f"device names used twice: {', '.join(repeated)}")
+    terminals = Counter(net for entry in document["devices"] for net in
+                        (joined.get(net, net) for net in entry["nets"].values()))
+    unused = [port for port in OTA_PORTS if port not in terminals]
+    if unused:
+        raise ValueError(f"ports that no device uses: {', '.join(unused)}")
+    dangling = sorted(net for net, count in terminals.items() if count < 2 and net not in OTA_PORTS)
+    if dangling:
+        raise ValueError(f"nets on one terminal only: {', '.join(dangling)}")
+
+    return "\n".join([
+        f"* {name}: gain-boosted telescopic cascode OTA with its bias, replicas and switched-capacitor CMFB",
+        "* Generated by russet.netlist from design/telescopic_ota.yaml; 'make schematics' refreshes this copy.",
+        f".subckt {name} {' '.join(OTA_PORTS)}",
+        *lines,
+        f".ends {name}",
+        "",
+    ])
+
+
+def all_netlists(design_file=DESIGN_FILE):
     found = {name: pair_netlist(name, **params) for name, params in cells.PAIRS.items()}
     found.update({name: row_netlist(name, **params) for name, params in cells.ROWS.items()})
+    found["telescopic_ota"] = ota_netlist(read_design(design_file))
     return found
 
 

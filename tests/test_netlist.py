@@ -41,3 +41,91 @@ def test_sigma_rows_are_the_pelgrom_figure_of_each_pair():
         pelgrom = sqrt(2) * 3.9 / sqrt(area)
         assert rows[f"{prefix}_vos_sigma"]["max"] == pytest.approx(1.2 * pelgrom, abs=0.01)
         assert rows[f"{prefix}_vos_sigma"]["max"] <= 1.2 * pelgrom
+
+
+# The telescopic OTA from its design file
+
+def small_design(**changes):
+    """A design file of three devices that touches every port, as plain data."""
+    devices = [
+        {"name": "M1", "type": "sg13_lv_nmos", "nets": {"d": "outp", "g": "inp", "s": "vss", "b": "vss"},
+         "w_um": 20.0, "l_um": 0.2, "fingers": 2, "finger_um": 10.0},
+        {"name": "M2", "type": "sg13_lv_pmos", "nets": {"d": "outp", "g": "vgp_gate_p", "s": "vdd", "b": "vdd"},
+         "w_um": 4.0, "l_um": 0.13, "fingers": 2, "finger_um": 2.0},
+        {"name": "RX", "type": "rppd", "nets": {"p": "vgp_p", "n": "vss", "b": "vss"}, "w_um": 0.5, "l_um": 10.005},
+        {"name": "CC", "type": "cap_cmim", "nets": {"p": "outn", "n": "cmfb"}, "units": 2, "unit_um": 7.0},
+    ]
+    others = [{"name": f"T{index}", "type": "sg13_lv_nmos",
+               "nets": {"d": port, "g": port, "s": "vss", "b": "vss"}, "l_um": 0.13, "fingers": 1, "finger_um": 1.0}
+              for index, port in enumerate(("inn", "outn", "vcm", "vcmi", "iref", "phi1", "phi1_b", "phi2",
+                                            "phi2_b", "cmfb", "vbp"))]
+    document = {"jumpers": {"vgp_gate_p": "the cascode side of vgp_p"}, "devices": devices + others}
+    document.update(changes)
+    return document
+
+
+def test_the_ota_is_one_line_per_device_and_unit_with_the_jumpers_joined():
+    lines = netlist.ota_netlist(small_design()).splitlines()
+    assert lines[2] == (".subckt telescopic_ota vdd vss inp inn outp outn vcm vcmi iref "
+                        "phi1 phi1_b phi2 phi2_b cmfb vbp")
+    assert "XM1 outp inp vss vss sg13_lv_nmos w=20u l=0.2u ng=2" in lines
+    assert "XM2 outp vgp_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2" in lines
+    assert "XRX vgp_p vss vss rppd w=0.5u l=10.005u" in lines
+    assert ["XCC_1 outn cmfb cap_cmim w=7u l=7u", "XCC_2 outn cmfb cap_cmim w=7u l=7u"] == \
+        [line for line in lines if line.startswith("XCC")]
+    assert not any("vgp_gate_p" in line or " m=" in line for line in lines)
+
+
+def test_the_committed_ota_holds_every_device_of_the_design_file():
+    document = netlist.read_design()
+    text = (ROOT / "cells" / "telescopic_ota.spice").read_text()
+    names = {line.split()[0] for line in text.splitlines() if line.startswith("X")}
+    for entry in document["devices"]:
+        wanted = {f"X{entry['name']}_{unit}" for unit in range(1, entry["units"] + 1)} \
+            if entry["type"] == "cap_cmim" else {f"X{entry['name']}"}
+        assert wanted <= names, entry["name"]
+    kinds = {[word for word in line.split() if "=" not in word][-1] for line in text.splitlines() if line.startswith("X")}
+    assert kinds == {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+
+
+def with_device(index, **changes):
+    document = small_design()
+    document["devices"][index] = dict(document["devices"][index], **changes)
+    return document
+
+
+@pytest.mark.parametrize("document, message", [
+    (with_device(0, type="vsource"), "M1 is a 'vsource'; the cell holds only"),
+    (with_device(0, type="capacitor"), "M1 is a 'capacitor'"),
+    (with_device(0, nets={"d": "outp", "g": "inp", "s": "vss"}), "M1 must name the nets d, g, s, b"),
+    (with_device(0, w_um=30.0), "w_um of 30.0 is not 2 fingers of 10 um"),
+    (with_device(0, finger_um=0.2), "finger width of 0.2 um is below"),
+    (with_device(0, l_um=0.12), "gate length of 0.12 um is below the kit's minimum"),
+    (with_device(0, fingers=0), "fingers of M1 must be a whole number"),
+    (with_device(0, fingers=201), "fingers of M1 must be a whole number from 1 to 200"),
+    (with_device(0, l_um="0.2"), "M1 has no number l_um"),
+    (with_device(2, l_um=10.002), "length of RX of 10.002 um is off the kit's 5 nm grid"),
+    (with_device(3, units=0), "units of CC must be a whole number"),
+    (with_device(1, name="M1"), "device names used twice: XM1"),
+    (with_device(1, name="2M"), "a device needs a plain name"),
+    (with_device(4, nets={"d": "inn", "g": "stray", "s": "vss", "b": "vss"}), "nets on one terminal only: stray"),
+    (small_design(devices=small_design()["devices"][:-1]), "ports that no device uses: vbp"),
+    (small_design(jumpers={"vgp_p2": "a jumper"}), "jumper net 'vgp_p2' is not named GATE_gate_SIDE"),
+])
+def test_the_ota_refuses_a_design_it_cannot_draw(document, message):
+    with pytest.raises(ValueError, match=message):
+        netlist.ota_netlist(document)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no design file"),
+    ("devices: [unclosed", "is not YAML"),
+    ("devices: []\n", "holds no list of devices"),
+    ("- just a list\n", "holds no list of devices"),
+])
+def test_a_missing_or_garbled_design_file_is_refused(tmp_path, text, message):
+    path = tmp_path / "telescopic_ota.yaml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        netlist.read_design(path)

@@ -302,6 +302,17 @@ def test_a_share_of_the_sources_beyond_their_fingers_is_refused(tables):
         sizing.design(tables, Choices(source_fingers_on_cmfb=45))
 
 
+@pytest.mark.parametrize("ohm, squares", [(140.1, 0.1 / 254), (254 + 140, 1.0), (139400.0, 139260 / 254)])
+def test_a_resistor_takes_its_squares_after_both_heads(ohm, squares):
+    assert sizing.resistor_squares(ohm) == pytest.approx(squares)
+
+
+@pytest.mark.parametrize("ohm", [140.0, 139.9, 0.0])
+def test_a_resistor_no_longer_than_its_heads_is_refused(ohm):
+    with pytest.raises(SizingError, match="no longer than its heads of 140 Ohm"):
+        sizing.resistor_squares(ohm)
+
+
 def test_the_committed_design_file_is_what_make_sizing_writes(tmp_path):
     out = tmp_path / "telescopic_ota.yaml"
     assert sizing.main(["--out", str(out)]) == 0

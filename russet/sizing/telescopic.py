@@ -66,7 +66,12 @@ VDS_GRID = (0.1, 0.5)
 FINGER_UM = 10.0
 MIM_FF_UM2 = 1.5
 MIM_FF_UM = 0.04
-RPPD_OHM_SQ = 260.0
+
+# rppd at 0.5 um width, from one-resistor runs of the kit's model at tt_27c: the sheet, and both heads
+# together, which the model adds to every resistor whatever its length
+RPPD_WIDTH_UM = 0.5
+RPPD_OHM_SQ = 254.0
+RPPD_HEADS_OHM = 140.0
 
 # Area: each row with two dummies, a height of the finger plus straps and ring, and a factor for
 # routing and guard rings between groups.
@@ -1024,8 +1029,16 @@ def area_um2(result):
             pitch = tech.gate_pitch(device.length * 1000) / 1000
             rows += (device.fingers + 2) * pitch * (device.finger_width + ROW_OVERHEAD_UM)
     caps = sum(d.fingers * (d.finger_width + 1.0) ** 2 for d in result.devices.values() if d.kind == "cap_cmim")
-    resistors = sum(d.value / RPPD_OHM_SQ * 0.5 * 0.5 * 3 for d in result.devices.values() if d.kind == "rppd")
+    resistors = sum(resistor_squares(d.value) * RPPD_WIDTH_UM ** 2 * 3
+                    for d in result.devices.values() if d.kind == "rppd")
     return ROUTING_FACTOR * rows + CAP_ARRAY_FACTOR * caps + resistors
+
+
+def resistor_squares(ohm):
+    """Squares of an rppd resistor of RPPD_WIDTH_UM that has the given resistance with its heads."""
+    if ohm <= RPPD_HEADS_OHM:
+        raise SizingError(f"an rppd resistor of {ohm:g} Ohm is no longer than its heads of {RPPD_HEADS_OHM:g} Ohm")
+    return (ohm - RPPD_HEADS_OHM) / RPPD_OHM_SQ
 
 
 # Predictions of the specification's rows
@@ -1101,7 +1114,9 @@ def design_document(tables, result, results, rows):
             entry.update(w_um=round(device.width, 3), l_um=device.length, fingers=device.fingers,
                          finger_um=device.finger_width, current_ua=round(device.current_ua, 3))
         elif device.kind == "rppd":
-            entry.update(ohm=device.value, squares=round(device.value / RPPD_OHM_SQ, 1),
+            squares = resistor_squares(device.value)
+            entry.update(ohm=device.value, squares=round(squares, 1), w_um=RPPD_WIDTH_UM,
+                         l_um=round(round(squares * RPPD_WIDTH_UM / 0.005) * 0.005, 3),
                          current_ua=round(device.current_ua, 3))
         else:
             entry.update(units=device.fingers, unit_um=device.finger_width, ff=device.value)
