@@ -1,0 +1,145 @@
+"""The OTA's benches against its design file, and the sizing's predictions against a schematic run."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from russet import review
+from russet.benchread import read_figures
+from russet.netlist import read_design
+from russet.sizing.compare import TOLERANCES, ComparisonError, misses, predicted
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNER = "tt_27c_1v20"
+BENCHES = ["benches/op.sp", "benches/ac.sp"]
+
+
+def bench_parameters(path):
+    found = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", (ROOT / path).read_text(), re.MULTILINE))
+    return {name: float(value.rstrip("fn")) for name, value in found.items()}
+
+
+@pytest.mark.parametrize("path", BENCHES)
+def test_each_bench_takes_vcm_and_cs_from_the_design_file(path):
+    document = read_design()
+    refresh = next(entry for entry in document["devices"] if entry["name"] == "CSP")
+    parameters = bench_parameters(path)
+    assert parameters["vcm_v"] == document["conditions"]["vcm_v"]
+    assert parameters["cs_f"] == refresh["ff"]
+    assert parameters["clock_s"] == document["conditions"]["clock_ns"]
+
+
+def test_the_committed_review_decks_are_what_the_generator_writes():
+    for name, text in review.all_decks().items():
+        assert review.DECKS[name].read_text() == text
+
+
+def test_the_review_decks_need_the_helper_line_of_the_op_bench(tmp_path):
+    bench = tmp_path / "op.sp"
+    bench.write_text((ROOT / "benches/op.sp").read_text().replace("1Meg\nVhelp", "2Meg\nVhelp"))
+    with pytest.raises(ValueError, match="Rhelp cmfb help_r 1Meg"):
+        review.all_decks(op_bench=bench)
+
+
+# The comparison, on figures just inside and just past each tolerance
+
+PREDICTION = {"gm1_ms": 2.5, "dc_gain_db": 65.0, "ugbw_mhz": 170.0, "total_current_ua": 280.0, "c_out_pf": 2.35}
+
+
+def nudged(name, outside, sign):
+    """The prediction with one figure moved to just inside or just past its tolerance."""
+    kind, size = TOLERANCES[name]
+    step = size * (1.001 if outside else 0.999)
+    value = PREDICTION[name] * (1 + sign * step) if kind == "relative" else PREDICTION[name] + sign * step
+    return dict(PREDICTION, **{name: value})
+
+
+@pytest.mark.parametrize("name", list(TOLERANCES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_figure_just_inside_its_tolerance_agrees(name, sign):
+    assert misses(PREDICTION, nudged(name, False, sign)) == []
+
+
+@pytest.mark.parametrize("name", list(TOLERANCES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_figure_just_past_its_tolerance_is_a_miss(name, sign):
+    found = misses(PREDICTION, nudged(name, True, sign))
+    assert len(found) == 1 and found[0].startswith(f"{name}:")
+
+
+def test_every_tolerance_catches_a_factor_of_two_and_the_gain_a_few_db():
+    for name in ("gm1_ms", "ugbw_mhz", "total_current_ua", "c_out_pf"):
+        assert misses(PREDICTION, dict(PREDICTION, **{name: 2 * PREDICTION[name]}))
+        assert misses(PREDICTION, dict(PREDICTION, **{name: PREDICTION[name] / 2}))
+    assert TOLERANCES["dc_gain_db"] == ("absolute", 3.0)
+
+
+@pytest.mark.parametrize("simulation, message", [
+    ({key: value for key, value in PREDICTION.items() if key != "ugbw_mhz"}, "simulation gives no finite ugbw_mhz"),
+    (dict(PREDICTION, gm1_ms=float("nan")), "simulation gives no finite gm1_ms"),
+    (dict(PREDICTION, c_out_pf="2.35"), "simulation gives no finite c_out_pf"),
+    (dict(PREDICTION, dc_gain_db=float("inf")), "simulation gives no finite dc_gain_db"),
+])
+def test_a_missing_or_garbled_simulated_figure_is_refused(simulation, message):
+    with pytest.raises(ComparisonError, match=message):
+        misses(PREDICTION, simulation)
+
+
+def test_a_corner_without_predictions_is_refused():
+    with pytest.raises(ComparisonError, match="no predictions at nowhere"):
+        predicted(read_design(), "nowhere")
+    with pytest.raises(ComparisonError, match="design file gives no finite a0_db"):
+        predicted({"corners": {CORNER: {"gm1_ms": 2.7, "ugbw_mhz": 180.0, "total_current_ua": 280.0}}}, CORNER)
+
+
+def test_the_output_capacitance_is_the_ceff_of_the_predicted_gb():
+    figures = predicted({"corners": {CORNER: {"gm1_ms": 2.0, "a0_db": 60.0, "ugbw_mhz": 159.15494,
+                                               "total_current_ua": 280.0}}}, CORNER)
+    assert figures["c_out_pf"] == pytest.approx(2.0, rel=1e-6)
+
+
+# The sizing against the schematic at the nominal corner
+
+RUNS = {
+    ("signoff/telescopic_ota.toml", "op"): ["total_current_ua"],
+    ("signoff/telescopic_ota.toml", "ac"): ["dc_gain_db", "ugbw_mhz"],
+    ("tests/cases/telescopic_ota_review.toml", "devices"): ["gm1_ms", "c_out_pf"],
+}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    # signoff empties its build folder on every run, so the benches run in a copy of the project.
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    copy = tmp_path_factory.mktemp("ota_benches") / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", "build", ".git"))
+    figures = {}
+    for (config, bench), names in RUNS.items():
+        command = ["signoff", "sim", config, bench, "--corner", CORNER, "--schematic"]
+        run = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stdout + run.stderr
+        logs = sorted(copy.glob(f"build/signoff/*.sim.{bench}/spec/{bench}/{CORNER}/run.log"))
+        assert len(logs) == 1, f"expected one run log of bench {bench} at {CORNER}, found {logs}"
+        figures.update(read_figures(logs[0].read_text(), names))
+    return figures
+
+
+GAIN_MISS = ("the auxiliary amplifier of the NMOS cascodes holds their gates about 0.14 V under vgn_ref, "
+             "because its output mirror runs at a higher Vds than its diode, so X sits near 0.24 V and M1 "
+             "near triode; the sizing puts X at 0.32 V and predicts 68.0 dB where the schematic gives 64.0 dB")
+
+
+@pytest.mark.parametrize("name", [
+    "gm1_ms",
+    pytest.param("dc_gain_db", marks=pytest.mark.xfail(strict=True, reason=GAIN_MISS)),
+    "ugbw_mhz",
+    "total_current_ua",
+    "c_out_pf",
+])
+def test_the_sizing_agrees_with_the_schematic_at_tt_27c_1v20(simulated, name):
+    prediction = predicted(read_design(), CORNER)
+    found = [line for line in misses(prediction, simulated) if line.startswith(f"{name}:")]
+    assert found == []
