@@ -32,6 +32,11 @@ unit:
 
 test: unit signoff
 
+# The decks of the OTA's review runs in tests/cases, from the design file and the op bench.
+.PHONY: review
+review:
+	$(PYTHON) -m russet.review
+
 # The OTA's sizes and predictions in design/telescopic_ota.yaml, from the gm/Id tables and the limits.
 .PHONY: sizing
 sizing:

@@ -1,0 +1,18 @@
+# Review runs of the telescopic OTA on its schematic, outside CI: signoff sim tests/cases/telescopic_ota_review.toml BENCH --schematic
+
+include = "signoff/telescopic_ota.limits.toml"
+name = "telescopic_ota"
+
+[[cell]]
+name = "telescopic_ota"
+layout = ""
+schematic = "cells/telescopic_ota.spice"
+ports = "vdd vss inp inn outp outn vcm vcmi iref phi1 phi1_b phi2 phi2_b cmfb vbp"
+
+[[bench]]
+name = "devices"
+deck = "tests/cases/ota_devices.sp"
+
+[[bench]]
+name = "dead_helper"
+deck = "tests/cases/ota_dead_helper.sp"
