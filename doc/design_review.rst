@@ -10,12 +10,15 @@ work, three reviewers who had no part in that plan read it together with the
 requirements, in the review "Design review of the first-release plan". Each
 hunted one kind of failure across the whole plan. One looked at ordinary
 operation, one at limits and mode changes, and one at the budgets. They worked
-concrete cases by hand from the kit's device data. Nothing was simulated in the
-review, so every number below is a hand estimate. Findings made by more than
-one reviewer are merged into one row, and every fix is already written into the
-architecture. We are at release step 1, so the last column says which tests
-exist now and, for the others, which step of the release plan (the
-architecture, section Release plan) builds them.
+concrete cases from the kit's device data. Nothing was simulated in the review,
+so every number in the first three columns is an estimate on paper.
+Findings made by more than one reviewer are merged into one row, and every fix
+is already written into the architecture. A second review added the rows R10
+to R17 (see Second review below). We are within release step 3: the OTA has its
+sizing, its schematic and its op and ac benches, signed off on the schematic at
+all 45 corners. The last column says which tests and runs exist now and, for
+the others, which step of the release plan (the architecture, section Release
+plan) builds them. The runs are recorded under Review runs on the schematic.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -40,11 +43,12 @@ architecture, section Release plan) builds them.
        bias the inputs to ``vcmi``. The loop bench does so through 1 GΩ, with
        no resistor across the feedback capacitor (the architecture, section
        Circuit).
-     - Not built yet. Step 3 brings op, ac and swing at ``tt_27c_1v20``,
-       ``tt_85c_1v20``, ``ff_85c_1v08``, ``fs_85c_1v32`` and
-       ``ss_m40c_1v08``, and a schematic run showing that the tail and M1 to
-       M4 keep at least 50 mV of Vds over Vdsat at balance and at ±0.25 V
-       differential output. Step 4 runs the benches again after extraction.
+     - In part. op and ac run at all 45 corners in ``signoff run
+       signoff/telescopic_ota.toml``, with the inputs biased to ``vcmi``.
+       The devices run shows M1 below saturation at balance (Vds - Vdsat of
+       -51 mV at ``tt_27c_1v20``), which is the finding under R9 below. The
+       swing bench, the runs at ±0.25 V differential output and the
+       benches after extraction (step 4) are still to come.
    * - R2
      - high
      - Without boosting, the PMOS cascode pair at 1.08 V shares 0.48 V at
@@ -72,10 +76,11 @@ architecture, section Release plan) builds them.
        device works at the tail's own Vds. The budget is closed with every
        branch at ``ff_85c_1v32``, at 275 µA for tt and 290 µA there (the
        architecture, section Sizing).
-     - Not built yet. Step 3 brings op total_current_ua at ``ff_85c_1v32``
-       and ``fs_85c_1v32``, and an AC run of each boost loop at
-       ``ff_m40c_1v32`` showing its unity-gain frequency above the loop
-       bench's crossover.
+     - In part. op prints total_current_ua at all 45 corners, worst
+       289.4 µA at ``ff_85c_1v32``, and the devices run gives every branch
+       at ``ff_85c_1v32`` and ``fs_85c_1v32`` (Review runs, R3). The AC run
+       of each boost loop at ``ff_m40c_1v32`` comes with the boost bench of
+       step 3.
    * - R4
      - high
      - With the pair drawn ABBA over BAAB, the planted mirrored-fingers fault
@@ -103,9 +108,11 @@ architecture, section Release plan) builds them.
      - The op bench prints only the supply current and the voltages of named
        nets. Device regions are read in schematic runs and in the sizing code
        (the architecture, section Load and benches).
-     - Not built yet. Step 4 brings ``signoff run --only spec`` on the
-       extracted netlist, which must report total_current_ua at every corner
-       with no voided run.
+     - In part. The op bench prints only the supply current, the helper's
+       drop and named-net voltages, and device probes live in the review
+       decks under ``tests/cases``. Step 4 brings ``signoff run --only spec``
+       on the extracted netlist, which must report total_current_ua at every
+       corner with no voided run.
    * - R6
      - medium
      - The undersized-cascode fault first shrank the PMOS cascode on a fixed
@@ -132,8 +139,10 @@ architecture, section Release plan) builds them.
        brought out for benches. The settled common mode of the cmfb bench must
        agree with that of the op bench within 2 mV (the architecture, section
        Load and benches).
-     - Not built yet. Step 3 brings the comparison of op and cmfb at
-       ``ss_m40c_1v08`` and ``ff_85c_1v32`` on the clean design. Step 4
+     - In part. The helper of the op and ac benches sets ``cmfb`` to
+       ``vbp`` plus the output common mode minus ``vcm``, plus the leakage
+       term of R14. The comparison of op and cmfb at ``ss_m40c_1v08`` and
+       ``ff_85c_1v32`` comes with the cmfb bench of step 3, and step 4
        repeats it under the cascode patch.
    * - R8
      - medium
@@ -146,10 +155,12 @@ architecture, section Release plan) builds them.
        helper, and each yield sample has one clocked start. The whole run is
        timed on two CPUs at each release step and must end within 45 minutes
        (the architecture, section Verification).
-     - Not run yet. The whole ``signoff run`` is to be timed under
-       ``taskset -c 0,1`` with each bench's wall time in the log. The clocked
-       benches that dominate it come with step 3, the faults and extraction
-       at all corners with step 4, and the second extraction with step 5.
+     - In part. ``signoff run signoff/telescopic_ota.toml``, with op and ac
+       at all 45 corners on the schematic, takes 55 s on two cores. The
+       whole ``signoff run`` is to be timed under ``taskset -c 0,1`` with
+       each bench's wall time in the log. The clocked benches that dominate
+       it come with step 3, the faults and extraction at all corners with
+       step 4, and the second extraction with step 5.
    * - R9
      - medium
      - The UGBW budget left out the CMFB capacitors in phase 2, the junctions
@@ -161,10 +172,116 @@ architecture, section Release plan) builds them.
        simulated there. Ceff is taken from the extracted output capacitance,
        and Cc and Cs are kept small (the architecture, sections Sizing and
        Risks).
-     - Not built yet. Step 3 brings the comparison of the sizing's gm1 and
-       output capacitance with simulation at ``ss_85c_1v08``. Step 4 brings
-       ac at ``ss_85c_1v08``, ``sf_85c_1v08`` and ``tt_85c_1v08`` after
+     - In part. ``tests/test_ota_benches.py`` compares the sizing's gm1,
+       gain, ugbw, current and output capacitance with the schematic at
+       ``tt_27c_1v20``, and the devices and ac runs at the 85 °C, 1.08 V
+       corners are recorded under Review runs (R9). Both show ugbw under the
+       row on the schematic. Step 4 brings ac at these corners after
        extraction.
+   * - R10
+     - high
+     - The loop bench read cm_pm_deg with the 1 pF feedback network in place,
+       which adds about 0.2 pF to each output. Without it, whenever the MDAC
+       samples, the common-mode load falls from about 0.55 pF to 0.35 pF,
+       the crossover rises about 1.57 times, and a margin read as 62° falls
+       to about 50°.
+     - cm_pm_deg is the lower of two runs in phase 2, one with the feedback
+       network and one with no feedback capacitors and the inputs at
+       ``vcmi``.
+     - Not built yet. The loop bench of step 3 runs at all 45 corners, with a
+       test of the lower-of-two logic where each run is the lower one in
+       turn. Pending as ``telescopic_ota:spec:cm_phase_margin``.
+   * - R11
+     - high
+     - The boost loops had no stability check, and f_aux was bounded only
+       from below. At 450 MHz, with the cascode node pole at 0.4 GHz and an
+       auxiliary mirror pole at 0.5 GHz, the lags of 90°, 48° and 42° leave
+       no margin, while every DC and small-signal row of the main loop still
+       passes.
+     - The probe variant breaks each cascode gate net. The boost bench probes
+       each pair in differential and in common mode, boost_pm_deg is a row of
+       at least 60°, and the sizing bounds f_aux from above at 0.4 times the
+       sensed node pole.
+     - In part. ``tests/test_sizing.py`` holds cases just inside and just
+       outside each bound of the f_aux window. The probe variant, the boost
+       bench at all 45 corners and the comparison of the sizing's f_aux with
+       it come with step 3. Pending as
+       ``telescopic_ota:spec:boost_phase_margin``.
+   * - R12
+     - high
+     - ``vcmi`` comes from a replica on about 2 µA (about 44 µS). The MDAC
+       resets 2 pF to it, a time constant of about 45 ns, so a 50 mV step
+       leaves about 32 mV after a 20 ns phase, and the same node sets X and
+       the tail bias.
+     - ``vcmi`` is a gate-only reference of the OTA. The MDAC stage owns a
+       buffer between ``vcmi`` and its reset capacitance, with a recovery
+       bench.
+     - The benches read ``vcmi`` through an ideal buffer, so no bench loads
+       it. The recovery bench moves to the MDAC stage (step 6), pending as
+       ``mdac_stage:spec:vcmi_recovery``.
+   * - R13
+     - high
+     - The helper on ``cmfb`` sat behind 1 TΩ. The PMOS sources leak 20 pA
+       to 220 pA each through their gates, so the gate rises to 0.96 V to
+       1.25 V and the sources lose their current, which voids every bench
+       with the helper. The 1 GΩ input bias of the loop bench likewise pulls
+       the input common mode 5 mV to 44 mV below ``vcmi``.
+     - The helper sits behind 1 MΩ, the inputs are biased through 10 MΩ, and
+       each bench with the helper prints ``helper_drop_mv``, a row of our own
+       of at most 1 mV.
+     - In part. op and ac print helper_drop_mv at all 45 corners, worst
+       0.173 mV at ``ff_85c_1v08``, and the run with 1 TΩ at ``ff_85c_1v32``
+       is recorded under Review runs (R13). The loop, boost, swing, offset and
+       settle benches of step 3 print it too.
+   * - R14
+     - high
+     - In steady state the two Cs return the gate leakage charge every clock
+       period, so the output common mode moves by I T / (2 Cs). The review
+       put this at 5.4 mV at ``tt_27c_1v20`` and 18 mV to 40 mV at
+       ``ff_85c_1v32``.
+     - The helper adds I T / (2 Cs), with I its own current. The sizing
+       bounds the gate area on ``cmfb`` and Cs so that the shift stays under
+       5 mV at ``ff_85c_1v32``.
+     - In part. The helper of op and ac carries the term, and
+       ``tests/test_sizing.py`` holds the 5 mV bound. The sizing puts the
+       shift at 8 µV, about a thousand times less than the review's figure
+       (see the sizing note). The cmfb bench of step 3 brings the comparison with op and the
+       two cmfb runs with and without the term.
+   * - R15
+     - medium
+     - At L = 0.13 µm the halo raises the NMOS cascode's Vgs to 0.61 V to
+       0.69 V at ``ss_m40c_1v08``, so its gate must reach 0.91 V to 0.99 V,
+       above what a PMOS-input auxiliary amplifier delivers. X falls, M1
+       enters triode, and dc_gain fails there.
+     - NMOS cascodes use L of at least 0.3 µm, and the sizing checks each
+       cascode gate against its amplifier's output range at every 1.08 V
+       corner with 50 mV to spare.
+     - ``tests/test_sizing.py`` holds cases just inside and just outside the
+       50 mV margin, and the run at ``ss_m40c_1v08`` is recorded under
+       Review runs (R15).
+   * - R16
+     - medium
+     - The yield bench needed cm_pm_deg, which only the probe variant gives,
+       so a deck held two instances with independent mismatch. The
+       no-network CMFB run applied no offset, so about 1 mV of offset railed
+       both outputs.
+     - The no-network run finds and applies the offset of the same instance
+       first, and each yield sample measures every figure on one
+       probe-variant instance with its jumpers bridged.
+     - Not built yet. The loop bench, the yield bench and the probe variant
+       come with step 3.
+   * - R17
+     - medium
+     - With a fully differential auxiliary amplifier, a CMFB that senses on
+       the auxiliary side of the jumpers leaves the common-mode loop at the
+       break with a gain of about -26 dB, so its crossover measure fails at
+       every corner and the auxiliary CMFB loop is never probed.
+     - The auxiliary CMFB senses on the cascode side of the jumpers, so that
+       the common-mode probe breaks it.
+     - In part. The design file puts the gates of the CMFB sense devices
+       (AN9, AN11, AP9, AP11) on the cascode side of each jumper, and the
+       schematic joins the two sides. The boost bench in common mode and a
+       test of the probe code on a loop without a crossing come with step 3.
 
 The reviewers also recomputed the budgets in the architecture, section Sizing,
 and found them to close. The offset sigma comes to about 1.1 mV, of which the
@@ -172,55 +289,213 @@ input pair gives 1.0 mV, the loads 0.3 mV and the boosters 0.2 mV. The
 differential phase margin is 77° or more before the boost doublet. The CMFB
 phase margin of 60° to 70° is at risk but not failing, and a capacitor on
 ``cmfb`` is the remedy the plan keeps ready. The area estimate of 5000 µm² to
-7000 µm² puts the stretch area row at risk. These are hand figures as well. The
+7000 µm² puts the stretch area row at risk. These are paper figures as well. The
 offset and loop benches of step 3 will measure the first three, and the area is
 judged with the stretch rows in step 5.
 
 Second review
 -------------
 
-A second reading of the plan and the specification raised three more cases.
-Nothing was simulated for them, and none of the parts they concern is built
-yet, so no run can show them today. Each holds for the plan as written, so we
-keep it as a rule for the part that will carry it and as a row of the pending
-list until that part exists.
+A second reading of the plan and the specification raised three more cases,
+R10 to R12. The changed plan (loop probes, the probe variant, the boost bench,
+the window for the auxiliary unity-gain frequency, and ``vcmi`` as a gate-only
+reference) was then read once more by one reviewer who had no part in it, who
+worked the cases on paper and with single-device DC runs of the kit's models
+and found R13 to R17. All eight rows stand in the table above, and each fix is
+written into the architecture.
 
-.. list-table:: Cases of the second review
+Review runs on the schematic
+----------------------------
+
+These runs probe devices, so they run only on the schematic and stay out of
+CI. Their decks are ``tests/cases/ota_devices.sp`` and
+``tests/cases/ota_dead_helper.sp``, which ``make review`` writes from the
+design file and the op bench, and ``tests/cases/telescopic_ota_review.toml``
+lists them. Each run below names its command. The op and ac figures come from
+``signoff run signoff/telescopic_ota.toml``, which runs both benches at all 45
+corners.
+
+R3, current of every branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
+ff_85c_1v32 --schematic`` and the same at ``fs_85c_1v32``. Each branch below
+sums the transistors that draw from vdd, and the 10 µA reference is drawn
+from vdd too. The sums equal the supply current of each run.
+
+.. list-table:: Current drawn from vdd by each branch (µA)
    :header-rows: 1
-   :widths: 22 43 35
 
-   * - Case
-     - Failing case
-     - Rule we keep, and its pending row
-   * - CMFB margin measured on a light load
-     - The loop bench measures cm_pm_deg with 1 pF from each output to the
-       opposite input. That network adds about 0.2 pF to each output, so the
-       common-mode load is about 0.55 pF where the bare outputs see 0.35 pF.
-       Without it the crossover rises about 1.57 times, and a margin read as
-       62° falls to about 50°. The MDAC reaches that state whenever its
-       feedback capacitors leave the outputs during sampling.
-     - The loop bench reports the lower of two CMFB margins, one with the
-       feedback network and one with the inputs held at ``vcmi`` and no
-       feedback capacitors, in the same clock phase
-       (``telescopic_ota:spec:cm_phase_margin``).
-   * - Boost loops without a stability check
-     - Each auxiliary amplifier, its cascode gate and the cascode source form
-       a local loop, and the plan bounds its unity-gain frequency only from
-       below. At 450 MHz, with the cascode node pole at 0.4 GHz and an
-       auxiliary mirror pole at 0.5 GHz, the lags of 90°, 48° and 42° leave no
-       margin. The DC rows and the AC figures of the main loop still pass, and
-       cm_error averages away an antiphase oscillation.
-     - Each boost loop is probed at every corner for differential and
-       common-mode signals and must show at least 60°, and the sizing code
-       bounds the auxiliary unity-gain frequency from above
-       (``telescopic_ota:spec:boost_phase_margin``).
-   * - ``vcmi`` from an unbuffered replica
-     - The replica that makes ``vcmi`` runs on about 2 µA, an output
-       conductance of about 44 µS. The MDAC resets 2 pF of capacitors to
-       ``vcmi``, a time constant of about 45 ns, so a 50 mV step of the
-       sampled common mode leaves about 32 mV after a 20 ns phase. The same
-       node sets the X reference and the tail bias. No bench of the OTA
-       switches a load onto ``vcmi``.
-     - ``vcmi`` leaves the block through a budgeted buffer or enough
-       decoupling, and a bench switches the MDAC's 2 pF onto it and requires
-       recovery within one phase (``telescopic_ota:spec:vcmi_recovery``).
+   * - branch
+     - sizing at tt_27c_1v20
+     - ff_85c_1v32
+     - fs_85c_1v32
+   * - tail, through the PMOS sources M5, M6, M9 and M10
+     - 220.0
+     - 221.2
+     - 219.6
+   * - reference current into ``iref``
+     - 10.0
+     - 10.0
+     - 10.0
+   * - follower MBF to ``vbn``
+     - 1.4
+     - 1.1
+     - 1.1
+   * - ``vbp`` branch (MPB)
+     - 2.5
+     - 2.8
+     - 2.8
+   * - ``vgn_ref`` branch (MPN)
+     - 2.8
+     - 3.0
+     - 3.0
+   * - ``vpc_ref`` branch (MPD)
+     - 2.5
+     - 2.7
+     - 2.7
+   * - replica for ``vcmi`` (MPR)
+     - 2.9
+     - 3.1
+     - 3.1
+   * - auxiliary amplifier of the NMOS cascodes
+     - 26.8
+     - 31.1
+     - 30.7
+   * - auxiliary amplifier of the PMOS cascodes
+     - 12.5
+     - 14.4
+     - 14.2
+   * - total
+     - 281.4
+     - 289.4
+     - 287.1
+
+The sizing predicts 288.0 µA at ``ff_85c_1v32``, and the schematic draws
+289.4 µA, within the 290 µA of the budget and 3.5 % under the 300 µA row. The
+tail stays within 0.6 % of 220 µA, so the replica that holds the tail's
+reference at the tail's Vds does its work. The auxiliary amplifiers draw
+16 % more than the sizing at ``tt_27c_1v20``. Their output mirrors work at a
+Vds well above that of their diodes, so AN5 and AN6 carry about 5.9 µA where
+the diodes carry 4.6 µA. The same mismatch is the cause of the finding under
+R9.
+
+R9, ugbw and gm1 at 85 °C and 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
+CORNER --schematic`` at the four corners below, and took ugbw from the ac
+bench in ``signoff run signoff/telescopic_ota.toml``. The sizing's Ceff is the
+capacitance of its own GB = gm1 / (2 pi Ceff). The devices deck measures the
+output capacitance with a differential current into the outputs at 10 MHz and
+the inputs held at AC ground.
+
+.. list-table:: Sizing against the schematic at the 85 °C, 1.08 V corners
+   :header-rows: 1
+
+   * - corner
+     - gm1, sizing (mS)
+     - gm1, schematic (mS)
+     - Ceff, sizing (pF)
+     - output capacitance, schematic (pF)
+     - ugbw, sizing (MHz)
+     - ugbw, schematic (MHz)
+   * - ss_85c_1v08
+     - 2.41
+     - 2.23
+     - 2.36
+     - 2.52
+     - 162
+     - 128
+   * - sf_85c_1v08
+     - 2.38
+     - 2.23
+     - 2.36
+     - 2.52
+     - 160
+     - 129
+   * - tt_85c_1v08
+     - 2.36
+     - 2.21
+     - 2.36
+     - 2.52
+     - 159
+     - 129
+   * - ff_85c_1v08
+     - 2.37
+     - 2.24
+     - 2.36
+     - 2.50
+     - 160
+     - 131
+
+The ugbw row fails at all fifteen 85 °C corners, worst 128 MHz at
+``ss_85c_1v08``. Three effects add up. The sizing's gm1 is 6 % to 8 % high,
+its Ceff is 6 % to 7 % low, and the simulated ugbw lies another 8 % to 9 % under
+gm1 / (2 pi C) of the schematic. All three follow from the operating point.
+The auxiliary amplifier of the NMOS cascodes holds their gates about 0.16 V
+under ``vgn_ref``, because its CMFB has too little gain to absorb the
+excess current of its output mirror. X then sits at 0.21 V to 0.23 V instead
+of the sizing's 0.30 V, and M1 works 85 mV to 88 mV below Vdsat, in triode.
+The same operating point costs the gain, which falls to 55.4 dB at
+``ss_85c_1v08`` against the 60 dB row.
+
+R13, the helper behind 1 TΩ
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim tests/cases/telescopic_ota_review.toml dead_helper
+--corner ff_85c_1v32 --schematic``, the op bench with the helper behind
+1 TΩ, once, outside CI.
+
+.. list-table:: op at ff_85c_1v32 with the helper behind 1 MΩ and 1 TΩ
+   :header-rows: 1
+
+   * - figure
+     - 1 MΩ
+     - 1 TΩ
+   * - drop across the helper's resistor
+     - 0.12 mV
+     - 608 mV
+   * - current of each PMOS source on ``cmfb`` (M5, M6)
+     - 47.2 µA
+     - 13.8 µA
+   * - output common mode
+     - 0.604 V
+     - 0.077 V
+   * - supply current
+     - 289.4 µA
+     - 224.1 µA
+
+Gate leakage lifts ``cmfb`` to 1.02 V, 0.10 V above ``vbp``, so the sources on
+``cmfb`` lose 71 % of their current and the outputs fall to 0.08 V. The
+operating point is dead, and the helper_drop_mv row, at 608 mV against 1 mV,
+shows it. With 1 MΩ the drop is at most 0.173 mV at every corner.
+
+R15, cascode gates at ss_m40c_1v08
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
+ss_m40c_1v08 --schematic``.
+
+.. list-table:: Cascode gates and M1 at ss_m40c_1v08
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - NMOS cascode gates ``vgn_p``, ``vgn_n``
+     - 0.725 V, with ``vgn_ref`` at 0.842 V
+   * - PMOS cascode gates ``vgp_p``, ``vgp_n``
+     - 0.307 V, with ``vpc_ref`` at 0.270 V
+   * - X and Y
+     - 0.235 V and 0.936 V
+   * - tail node
+     - 0.161 V
+   * - M1 Vds - Vdsat
+     - -22 mV
+   * - margin of the amplifier's PMOS load AN7 at the NMOS gate
+     - 238 mV
+
+The NMOS cascode gate sits well inside the range of its auxiliary amplifier,
+with 238 mV left across the PMOS load, so the case of R15 does not occur with
+the 0.3 µm cascode. M1 is still 22 mV below Vdsat, for the reason given under
+R9, although the gain holds at 67.1 dB at this corner.
