@@ -8,9 +8,8 @@ tables in ``data/gmid`` and the corners and rows of
 ``signoff/telescopic_ota.limits.toml``, and ``make sizing`` writes the sizes,
 nets, bias voltages and predictions to ``design/telescopic_ota.yaml``, from
 which the schematic is written. Every figure below comes from ``make sizing``
-or from ``python -m russet.sizing.telescopic --sweep``. No circuit simulation
-of the OTA has been run yet, so these are predictions, to be compared with the
-schematic benches at release step 3.
+or from ``python -m russet.sizing.telescopic --sweep``. They are predictions.
+The last section compares them with the schematic.
 
 Method
 ------
@@ -369,3 +368,49 @@ are per-width constants from one-device runs. The test of one sized device
 against ngspice (``tests/test_sizing.py``) places M3 with its source at X and
 M1 with its source on the tail, at the bias the code predicts at tt_27c_1v20,
 and requires the simulated current and gm within 25 % of the prediction.
+
+Against the schematic
+---------------------
+
+``tests/test_ota_benches.py`` runs the op and ac benches and the devices deck
+of the review runs on the schematic at tt_27c_1v20 and compares five figures
+with the design file. The sizing's output capacitance is the Ceff of its own
+GB = gm1 / (2 pi Ceff), and the devices deck measures the schematic's with a
+differential current into the outputs at 10 MHz.
+
+.. list-table:: Sizing and schematic at tt_27c_1v20
+   :header-rows: 1
+
+   * - figure
+     - sizing
+     - schematic
+     - tolerance
+   * - gm1
+     - 2.71 mS
+     - 2.63 mS
+     - 20 %
+   * - gain at balance
+     - 68.0 dB
+     - 64.0 dB
+     - 3 dB
+   * - ugbw
+     - 183 MHz
+     - 173 MHz
+     - 20 %
+   * - total current
+     - 281.4 uA
+     - 283.4 uA
+     - 5 %
+   * - output capacitance
+     - 2.36 pF
+     - 2.43 pF
+     - 20 %
+
+The gain misses its tolerance by 1 dB, and the test lists it as a known miss.
+The code sets the output mirror of each auxiliary amplifier equal to its
+diode, but the mirror works at a Vds 0.3 V higher and carries about 27 % more
+current. The CMFB of the amplifier of the NMOS cascodes cannot absorb that
+excess, so the cascode gates sit 0.14 V under ``vgn_ref``, X sits at 0.24 V
+rather than 0.32 V, and M1 works 51 mV below Vdsat. At 85 °C the same error
+grows to 0.16 V and costs both dc_gain and ugbw (the design review, section
+Review runs on the schematic).
