@@ -8,7 +8,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from russet import netlist, tech
+from russet import cells, tech
 from russet.checks import lu_b, wide_metal
 
 NM = 0.003   # the largest difference we accept from a hand calculation, um
@@ -288,7 +288,7 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
     subprocess.run([sys.executable, "-m", "russet.build", "layouts", "--out", str(folder)], check=True)
     paths = sorted((folder / "gds").glob("*.gds"))
-    assert [path.stem for path in paths] == sorted(netlist.all_netlists())
+    assert [path.stem for path in paths] == sorted(cells.LAYOUT_INTENT)
     return paths
 
 
