@@ -151,3 +151,25 @@ def draw_tracks(design, grid, index, tracks, left, right, pins=()):
         design.route(grid=grid, mn=[[left, index[track]], [right, index[track]]])
         if track in pins:
             design.pin(name=track, grid=grid, mn=[[left, index[track]], [right, index[track]]], netname=track)
+
+
+def single_row(name, geometry, row_y, above):
+    """A design with one row placed at row_y, its gate track below and the tracks named in above over it.
+
+    Returns the design, the Metal1-Metal2 grid, the track heights and their grid indices.
+    """
+    step = tech.TRACK_PITCH
+    tracks = {"g": row_y - 3 * step // 2, "strap": row_y + sum(geometry.strap_y()) // 2,
+              "row": row_y + geometry.width // 2}
+    tracks.update({track: row_y + geometry.width + number * step for number, track in enumerate(above, 1)})
+    heights = sorted(tracks.values())
+    index = {track: heights.index(y) for track, y in tracks.items()}
+    total_height = row_y + geometry.width + (len(above) + 4) * step
+    m1 = tech.routing_grid("Metal1", "Metal2", (geometry.pitch, [templates.COLUMN_OFFSET]), (total_height, heights),
+                           name=f"{name}_m1_m2")
+    placement = tech.placement_grid(geometry.pitch, total_height, rows=[row_y], name=f"{name}_placement")
+
+    design = lo.Design(name=name, libname="russet")
+    place_row(design, placement, geometry, 0, "row")
+    return design, m1, tracks, index
+

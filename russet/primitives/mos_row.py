@@ -5,14 +5,11 @@ Sources and drains alternate along the row and reach two Metal2 tracks above it 
 row sits in a ptap ring on vss, a PMOS row in an ntap ring on vdd whose NWell covers the row.
 """
 
-import laygo2.object as lo
-
 from .. import tech, templates
 from ..units import device_size, whole_number
 from . import common
 
 ROW_Y = 2000
-STEP = tech.TRACK_PITCH
 RAIL = {"nmos": ("ptap", "vss"), "pmos": ("ntap", "vdd")}
 
 
@@ -25,17 +22,7 @@ def mos_row(name, kind, width, length, fingers, kit=tech.KIT):
     geometry = templates.RowGeometry(kind, width_nm, length_nm, fingers, ["g"], strap="bottom")
     pitch, count = geometry.pitch, geometry.count
 
-    tracks = {"g": ROW_Y - 3 * STEP // 2, "strap": ROW_Y + sum(geometry.strap_y()) // 2,
-              "row": ROW_Y + width_nm // 2, "d": ROW_Y + width_nm + STEP, "s": ROW_Y + width_nm + 2 * STEP}
-    heights = sorted(tracks.values())
-    index = {track: heights.index(y) for track, y in tracks.items()}
-    total_height = ROW_Y + width_nm + 6 * STEP
-    m1 = tech.routing_grid("Metal1", "Metal2", (pitch, [templates.COLUMN_OFFSET]), (total_height, heights),
-                           name="row_m1_m2")
-    placement = tech.placement_grid(pitch, total_height, rows=[ROW_Y], name="row_placement")
-
-    design = lo.Design(name=name, libname="russet")
-    common.place_row(design, placement, geometry, 0, "row")
+    design, m1, tracks, index = common.single_row(name, geometry, ROW_Y, ["d", "s"])
 
     # drains and sources to their tracks, the gate piece down to the gate track
     for column in range(count + 1):

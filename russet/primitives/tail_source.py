@@ -7,14 +7,11 @@ middle column is its drain and reaches its branch's track (d_ref, then d_tail), 
 below the row drops to the g track.
 """
 
-import laygo2.object as lo
-
 from .. import tech, templates
 from ..units import device_size, whole_number
 from . import common
 
 ROW_Y = 3000
-STEP = tech.TRACK_PITCH
 MOST_UNITS = tech.MAX_ROW_FINGERS // common.UNIT_FINGERS
 DRAINS = {"reference": "d_ref", "tail": "d_tail"}
 PORTS = ("g", "d_ref", "d_tail", "vss")
@@ -48,18 +45,7 @@ def tail_source(name, width, length, reference_units, ratio, kit=tech.KIT):
     geometry = templates.RowGeometry("nmos", width_nm, length_nm, common.UNIT_FINGERS, ["g"] * len(order))
     pitch, count = geometry.pitch, geometry.count
 
-    tracks = {"g": ROW_Y - 3 * STEP // 2, "strap": ROW_Y + sum(geometry.strap_y()) // 2,
-              "row": ROW_Y + width_nm // 2, "vss": ROW_Y + width_nm + STEP,
-              "d_ref": ROW_Y + width_nm + 2 * STEP, "d_tail": ROW_Y + width_nm + 3 * STEP}
-    heights = sorted(tracks.values())
-    index = {track: heights.index(y) for track, y in tracks.items()}
-    total_height = ROW_Y + width_nm + 7 * STEP
-    m1 = tech.routing_grid("Metal1", "Metal2", (pitch, [templates.COLUMN_OFFSET]), (total_height, heights),
-                           name="tail_m1_m2")
-    placement = tech.placement_grid(pitch, total_height, rows=[ROW_Y], name="tail_placement")
-
-    design = lo.Design(name=name, libname="russet")
-    common.place_row(design, placement, geometry, 0, "row")
+    design, m1, tracks, index = common.single_row(name, geometry, ROW_Y, ["vss", "d_ref", "d_tail"])
     common.route_unit_row(design, m1, index, geometry, "vss", [DRAINS[branch] for branch in order],
                           ["g"] * len(order))
 
