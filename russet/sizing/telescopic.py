@@ -188,7 +188,7 @@ class Choices:
     replica_finger_p: float = 1.0
     vt_target: float = 0.18
     x_target: float = 0.3
-    y_drop_target: float = 0.2
+    y_drop_target: float = 0.21
     # CMFB capacitors, in units of cap_cmim
     cap_unit_um: float = 7.0
     cc_units: int = 2
@@ -263,6 +263,7 @@ class Design:
     aux_costs_ua: dict = field(default_factory=dict)
     resistor_ohm: float = 0.0
     cap_unit_ff: float = 0.0
+    output_vds: dict = field(default_factory=dict)
 
     def add(self, device):
         self.devices[device.name] = device
@@ -376,6 +377,7 @@ def _size_bias(tables, result):
     mpd = Device("MPD", PMOS, {"d": "vpc_ref", "g": "vpc_ref", "s": "ry", "b": "vdd"},
                  "PMOS cascode replica, makes the cascode gate reference", m7.length, 1,
                  choices.replica_finger_p, unit)
+    result.output_vds = {"n": choices.x_target + p3["vgs"], "p": choices.y_drop_target + p7["vgs"]}
     drop_x = _resistor_drop(tables, mnd, choices.x_target + p3["vgs"] - BODY[NMOS] * choices.x_target)
     drop_y = _resistor_drop(tables, mpd, choices.y_drop_target + p7["vgs"] - BODY[PMOS] * choices.y_drop_target)
     result.add(Device("MPN", PMOS, {"d": "vgn_ref", "g": "vbp", "s": "vdd", "b": "vdd"},
@@ -460,6 +462,17 @@ def _size_aux(tables, result):
         length, finger = choices.aux_load
         return {"length": length, "finger_width": finger, "fingers": round(current / step), "current_ua": current}
 
+    def output(kind, current, diode_current, vds):
+        """An output mirror that carries its current at the cascode gate's height, with fewer fingers
+        than its diode where that Vds makes each finger carry more."""
+        sized = mirror(kind, current)
+        length, finger = sized["length"], sized["finger_width"]
+        density = diode_current / (round(diode_current / step) * finger)
+        vgs = diode(tables, kind, "tt_27c", length, density, what=f"diode of the {kind} mirror")["vgs"]
+        excess = density_at(tables, kind, "tt_27c", length, vds, vgs) / density_at(tables, kind, "tt_27c", length,
+                                                                                  vgs, vgs)
+        return dict(sized, fingers=max(1, round(current / step / excess)))
+
     for side, first, second, other in (("n", PMOS, NMOS, PMOS), ("p", NMOS, PMOS, NMOS)):
         prefix = "AN" if side == "n" else "AP"
         units = choices.aux_n_units if side == "n" else choices.aux_p_units
@@ -493,10 +506,11 @@ def _size_aux(tables, result):
         add(Device(f"{prefix}4", second, {"d": b_, "g": b_, "s": ground, "b": ground}, "mirror diode",
                    **mirror(second, tail / 2)))
         direction = "up" if side == "n" else "down"
+        sized = output(second, out, tail / 2, result.output_vds[side])
         add(Device(f"{prefix}5", second, {"d": gates[0], "g": a_, "s": ground, "b": ground},
-                   f"output; {sensed[0]} rising pulls the other cascode gate {direction}", **mirror(second, out)))
+                   f"output; {sensed[0]} rising pulls the other cascode gate {direction}", **sized))
         add(Device(f"{prefix}6", second, {"d": gates[1], "g": b_, "s": ground, "b": ground},
-                   f"output; {sensed[1]} rising pulls the other cascode gate {direction}", **mirror(second, out)))
+                   f"output; {sensed[1]} rising pulls the other cascode gate {direction}", **sized))
         add(Device(f"{prefix}7", other, {"d": gates[0], "g": cm, "s": rail, "b": rail}, "output load on the CMFB",
                    **load(out)))
         add(Device(f"{prefix}8", other, {"d": gates[1], "g": cm, "s": rail, "b": rail}, "output load on the CMFB",
@@ -665,6 +679,7 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     mpb, mpc, mpd, mnd, mr1, mpr = dev["MPB"], dev["MPC"], dev["MPD"], dev["MND"], dev["MR1"], dev["MPR"]
     v_t, x, y, tr, yr, vcmi, vbp = 0.18, 0.31, vdd - 0.2, 0.18, vdd - 0.2, 0.5, vdd - 0.45
     vgn_ref, v_iref = 0.75, 0.8
+    shift_n = shift_p = 0.0
     half = TAIL_RATIO * IREF_UA / 2
     for _ in range(8):
         # tail reference and vbn
@@ -688,12 +703,13 @@ def evaluate(tables, result, corner, vout_offset=0.0):
         vpc_ref = vdd - v_ry - diode(tables, PMOS, c, mpd.length, i_p / mpd.width, vsb=v_ry, what="MPD")["vgs"]
         yr = vpc_ref + at_density(tables, PMOS, c, mpc.length, yr - vbp, i_b / mpc.width,
                                   vsb=vdd - yr, what="MPC")["vgs"]
-        y = vpc_ref + at_density(tables, PMOS, c, m7.length, y - vcm, half / m7.width,
+        y = vpc_ref + shift_p + at_density(tables, PMOS, c, m7.length, y - vcm, half / m7.width,
                                  vsb=vdd - y, what="M7")["vgs"]
         i_n = unit * pmos_mirror(vdd - vgn_ref, "MPN")
         v_rx = i_n * 1e-6 * dev["RX"].value
         vgn_ref = v_rx + diode(tables, NMOS, c, mnd.length, i_n / mnd.width, vsb=v_rx, what="MND")["vgs"]
-        x = vgn_ref - at_density(tables, NMOS, c, m3.length, vcm - x, half / m3.width, vsb=x, what="M3")["vgs"]
+        x = vgn_ref + shift_n - at_density(tables, NMOS, c, m3.length, vcm - x, half / m3.width, vsb=x,
+                                           what="M3")["vgs"]
 
         # replica: vcmi sits one pair Vgs above the resistor
         i_r = mpr.current_ua * pmos_mirror(vdd - vcmi, "MPR")
@@ -711,6 +727,13 @@ def evaluate(tables, result, corner, vout_offset=0.0):
         i_tail = TAIL_RATIO * IREF_UA * nmos_mirror(v_t, "M11")
         half = i_tail / 2
         v_t = vcmi - at_density(tables, NMOS, c, m1.length, x - v_t, half / m1.width, vsb=v_t, what="M1")["vgs"]
+
+        # the auxiliary amplifiers hold the cascode gates where their CMFB balances the output mirrors
+        balance_n = _aux_balance(tables, corner, dev, "AN", vgn_ref,
+                                 _aux_n_tail(tables, corner, dev, x, pmos_mirror)[0])
+        balance_p = _aux_balance(tables, corner, dev, "AP", vpc_ref,
+                                 _aux_p_tail(tables, corner, dev, y, nmos_mirror, tr)[0])
+        shift_n, shift_p = balance_n["offset"], balance_p["offset"]
 
     nodes.update(vbn=vbn, vbp=vbp, vpc_ref=vpc_ref, yr=yr, vcmi=vcmi, rt=v_rt, vgn_ref=vgn_ref,
                  iref=v_iref, tr=tr, tail=v_t, x=x, y=y)
@@ -740,8 +763,8 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     gate3 = x + p3["vgs"]
     gate7 = y - p7["vgs"]
     nodes.update(vgn=gate3, vgp=gate7)
-    aux_n = _aux_n(tables, result, corner, x, gate3, vbp, pmos_mirror, m3, p3, half)
-    aux_p = _aux_p(tables, result, corner, y, gate7, nmos_mirror, tr, m7, p7, half)
+    aux_n = _aux_n(tables, result, corner, x, gate3, balance_n, pmos_mirror, m3, p3, half)
+    aux_p = _aux_p(tables, result, corner, y, gate7, balance_p, nmos_mirror, tr, m7, p7, half)
     figures.update({f"aux_n_{k}": v for k, v in aux_n.items()})
     figures.update({f"aux_p_{k}": v for k, v in aux_p.items()})
 
@@ -829,23 +852,96 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     return result_corner
 
 
-def _aux_n(tables, result, corner, x, gate, vbp, pmos_mirror, m3, p3, half):
-    """The auxiliary amplifier of the NMOS cascodes: PMOS input at X, output on the cascode gates."""
+def _aux_n_tail(tables, corner, dev, x, pmos_mirror):
+    """Tail current of the X amplifier and its pair's source; the tail depends on that source."""
     c, vdd = corner.key, corner.vdd
-    dev = result.devices
-    ratio = result.choices.aux_mirror_ratio
-    a0, a1, a3, a5, a7 = dev["AN0"], dev["AN1"], dev["AN3"], dev["AN5"], dev["AN7"]
-
-    # tail current depends on the pair's source voltage
+    a0, a1 = dev["AN0"], dev["AN1"]
     tail = a0.current_ua
     for _ in range(4):
         p_in = at_density(tables, PMOS, c, a1.length, 0.3, tail / 2 / a1.width, what="AN1")
         source = x + p_in["vgs"]
         tail = a0.current_ua * pmos_mirror(vdd - source, "AN0")
-    p3d = diode(tables, NMOS, c, a3.length, tail / 2 / a3.width, what="AN3")
+    return tail, source
+
+
+def _aux_p_tail(tables, corner, dev, y, nmos_mirror, tr):
+    """Tail current of the Y amplifier and its pair's source."""
+    c = corner.key
+    a0, a1 = dev["AP0"], dev["AP1"]
+    tail = a0.current_ua * nmos_mirror(tr, "AP0")
+    p_in = at_density(tables, NMOS, c, a1.length, 0.3, tail / 2 / a1.width, vsb=0.4, what="AP1")
+    source = y - p_in["vgs"]
+    p_in = at_density(tables, NMOS, c, a1.length, 0.3, tail / 2 / a1.width, vsb=source, what="AP1")
+    return tail, y - p_in["vgs"]
+
+
+def _aux_balance(tables, corner, dev, prefix, reference, tail):
+    """Where the CMFB of an auxiliary amplifier holds its output gates, and the output current there.
+
+    The output mirror works at the gate's height rather than at its diode's Vds, and the load works
+    at its own Vds rather than at that of the CMFB diode. The CMFB diode makes up what the two
+    disagree by, which steers the sense pairs and moves the gates off the reference. The pairs are
+    taken as exponential in their input difference, at their own gm/Id.
+    """
+    c, vdd = corner.key, corner.vdd
+    diode_dev, out_dev, load, cm_diode, sense = (dev[f"{prefix}{index}"] for index in (3, 5, 7, 15, 9))
+    mirror_kind, load_kind = diode_dev.kind, load.kind
+    # a busier CMFB diode pulls the gates of the X amplifier down and those of the Y amplifier up
+    below = prefix == "AN"
+    p_d = diode(tables, mirror_kind, c, diode_dev.length, tail / 2 / diode_dev.width, what=diode_dev.name)
+    at_diode = density_at(tables, mirror_kind, c, diode_dev.length, p_d["vgs"], p_d["vgs"], what=diode_dev.name)
+    sense_tail = 2 * dev[f"{prefix}13"].current_ua
+    p_s = at_density(tables, sense.kind, c, sense.length, 0.3, sense.current_ua / sense.width, what=sense.name)
+
+    def state(gate):
+        mirror_vds, load_vds = (gate, vdd - gate) if below else (vdd - gate, gate)
+        out = tail / 2 * out_dev.width / diode_dev.width * density_at(
+            tables, mirror_kind, c, out_dev.length, mirror_vds, p_d["vgs"], what=out_dev.name) / at_diode
+        held = out * cm_diode.width / load.width
+        for _ in range(3):
+            vgs = diode(tables, load_kind, c, cm_diode.length, held / cm_diode.width, what=cm_diode.name)["vgs"]
+            carried = load.width * density_at(tables, load_kind, c, load.length, load_vds, vgs, what=load.name)
+            held *= out / carried
+        return out, held / sense_tail
+
+    def excess(gate):
+        """Gate minus where the sense pairs put it; rises with the gate on either side."""
+        _, share = state(gate)
+        if share >= 1:
+            return math.inf if below else -math.inf
+        if share <= 0:
+            return -math.inf if below else math.inf
+        offset = math.log(share / (1 - share)) / p_s["gm_id"]
+        return gate - (reference - offset if below else reference + offset)
+
+    # the gates sit within a few hundred millivolts of the reference, and the grid ends 0.1 V from each rail
+    low = max(VDS_GRID[0] + 0.001, reference - 0.3)
+    high = min(vdd - VDS_GRID[0] - 0.001, reference + 0.3)
+    if not excess(low) < 0 < excess(high):
+        raise SizingError(f"the CMFB of {prefix} cannot hold its output gates within 0.3 V of {reference:.3f} V")
+    for _ in range(15):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    gate = (low + high) / 2
+    out, share = state(gate)
+    return {"gate": gate, "offset": gate - reference, "out": out, "share": share, "diode": p_d}
+
+
+def _aux_n(tables, result, corner, x, gate, balance, pmos_mirror, m3, p3, half):
+    """The auxiliary amplifier of the NMOS cascodes: PMOS input at X, output on the cascode gates."""
+    c, vdd = corner.key, corner.vdd
+    dev = result.devices
+    a1, a3, a5, a7 = dev["AN1"], dev["AN3"], dev["AN5"], dev["AN7"]
+
+    tail, source = _aux_n_tail(tables, corner, dev, x, pmos_mirror)
+    p3d = balance["diode"]
     p_in = at_density(tables, PMOS, c, a1.length, source - p3d["vgs"], tail / 2 / a1.width, what="AN1")
     gm_in = p_in["gm_id"] * tail / 2 * 1e-6
-    out = ratio * tail / 2
+    out = balance["out"]
+    ratio = out / (tail / 2)
     p5 = at_density(tables, NMOS, c, a5.length, gate, out / a5.width, what="AN5")
     p7 = at_density(tables, PMOS, c, a7.length, vdd - gate, out / a7.width, what="AN7")
     gds_out = out * 1e-6 * (p5["gm_id"] / p5["gm_gds"] + p7["gm_id"] / p7["gm_gds"])
@@ -861,7 +957,7 @@ def _aux_n(tables, result, corner, x, gate, vbp, pmos_mirror, m3, p3, half):
     gm3 = p3["gm_id"] * half * 1e-6
     node_pole = gm3 / (2 * math.pi * c_x)
     gm_m = p3d["gm_id"] * tail / 2 * 1e-6
-    c_m = (p3d["cgg_wl"] * a3.width * a3.length * (1 + ratio) + JUNCTION_FF_UM[PMOS] * a1.width
+    c_m = (p3d["cgg_wl"] * (a3.width + a5.width) * a3.length + JUNCTION_FF_UM[PMOS] * a1.width
            + JUNCTION_FF_UM[NMOS] * a3.width + WIRING_FF) * 1e-15
     mirror_pole = gm_m / (2 * math.pi * c_m)
     pm_dm = 90 - math.degrees(math.atan(f_unity / node_pole) + math.atan(f_unity / mirror_pole))
@@ -876,25 +972,19 @@ def _aux_n(tables, result, corner, x, gate, vbp, pmos_mirror, m3, p3, half):
             "current": current, "tail_ua": tail, "gm_in_us": gm_in * 1e6}
 
 
-def _aux_p(tables, result, corner, y, gate, nmos_mirror, tr, m7, p7, half):
+def _aux_p(tables, result, corner, y, gate, balance, nmos_mirror, tr, m7, p7, half):
     """The auxiliary amplifier of the PMOS cascodes: NMOS input at Y, output on the cascode gates."""
     c, vdd = corner.key, corner.vdd
     dev = result.devices
-    ratio = result.choices.aux_mirror_ratio
-    a0, a1, a3, a5, a7 = dev["AP0"], dev["AP1"], dev["AP3"], dev["AP5"], dev["AP7"]
+    a1, a3, a5, a7 = dev["AP1"], dev["AP3"], dev["AP5"], dev["AP7"]
 
-    tail = a0.current_ua
-    for _ in range(4):
-        p_in = at_density(tables, NMOS, c, a1.length, 0.3, tail / 2 / a1.width, vsb=0.4, what="AP1")
-        source = y - p_in["vgs"]
-        p_in = at_density(tables, NMOS, c, a1.length, 0.3, tail / 2 / a1.width, vsb=source, what="AP1")
-        source = y - p_in["vgs"]
-        tail = a0.current_ua * nmos_mirror(tr, "AP0")
-    p3d = diode(tables, PMOS, c, a3.length, tail / 2 / a3.width, what="AP3")
+    tail, source = _aux_p_tail(tables, corner, dev, y, nmos_mirror, tr)
+    p3d = balance["diode"]
     p_in = at_density(tables, NMOS, c, a1.length, vdd - p3d["vgs"] - source, tail / 2 / a1.width,
                       vsb=source, what="AP1")
     gm_in = p_in["gm_id"] * tail / 2 * 1e-6
-    out = ratio * tail / 2
+    out = balance["out"]
+    ratio = out / (tail / 2)
     p5 = at_density(tables, PMOS, c, a5.length, vdd - gate, out / a5.width, what="AP5")
     p7o = at_density(tables, NMOS, c, a7.length, gate, out / a7.width, what="AP7")
     gds_out = out * 1e-6 * (p5["gm_id"] / p5["gm_gds"] + p7o["gm_id"] / p7o["gm_gds"])
@@ -909,7 +999,7 @@ def _aux_p(tables, result, corner, y, gate, nmos_mirror, tr, m7, p7, half):
     gm7 = p7["gm_id"] * half * 1e-6
     node_pole = gm7 / (2 * math.pi * c_y)
     gm_m = p3d["gm_id"] * tail / 2 * 1e-6
-    c_m = (p3d["cgg_wl"] * a3.width * a3.length * (1 + ratio) + JUNCTION_FF_UM[NMOS] * a1.width
+    c_m = (p3d["cgg_wl"] * (a3.width + a5.width) * a3.length + JUNCTION_FF_UM[NMOS] * a1.width
            + JUNCTION_FF_UM[PMOS] * a3.width + WIRING_FF) * 1e-15
     mirror_pole = gm_m / (2 * math.pi * c_m)
     pm_dm = 90 - math.degrees(math.atan(f_unity / node_pole) + math.atan(f_unity / mirror_pole))
