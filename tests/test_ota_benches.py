@@ -115,18 +115,7 @@ def simulated(bench_figures):
     return figures
 
 
-GAIN_MISS = ("the auxiliary amplifier of the NMOS cascodes holds their gates about 0.14 V under vgn_ref, "
-             "because its output mirror runs at a higher Vds than its diode, so X sits near 0.24 V and M1 "
-             "near triode; the sizing puts X at 0.32 V and predicts 68.0 dB where the schematic gives 64.0 dB")
-
-
-@pytest.mark.parametrize("name", [
-    "gm1_ms",
-    pytest.param("dc_gain_db", marks=pytest.mark.xfail(strict=True, reason=GAIN_MISS)),
-    "ugbw_mhz",
-    "total_current_ua",
-    "c_out_pf",
-])
+@pytest.mark.parametrize("name", ["gm1_ms", "dc_gain_db", "ugbw_mhz", "total_current_ua", "c_out_pf"])
 def test_the_sizing_agrees_with_the_schematic_at_tt_27c_1v20(simulated, name):
     prediction = predicted(read_design(), CORNER)
     found = [line for line in misses(prediction, simulated) if line.startswith(f"{name}:")]
