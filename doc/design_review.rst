@@ -45,9 +45,9 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        Circuit).
      - In part. op and ac run at all 45 corners in ``signoff run
        signoff/telescopic_ota.toml``, with the inputs biased to ``vcmi``.
-       The devices run shows M1 below saturation at balance (Vds - Vdsat of
-       -51 mV at ``tt_27c_1v20``), which is the finding under R9 below. The
-       swing bench, the runs at ±0.25 V differential output and the
+       The devices run shows M1 in saturation at balance (Vds - Vdsat of
+       41 mV at ``tt_27c_1v20`` and at least 14 mV at the 85 °C, 1.08 V
+       corners, see R9 below). The swing bench, the runs at ±0.25 V differential output and the
        benches after extraction (step 4) are still to come.
    * - R2
      - high
@@ -77,7 +77,7 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        branch at ``ff_85c_1v32``, at 275 µA for tt and 290 µA there (the
        architecture, section Sizing).
      - In part. op prints total_current_ua at all 45 corners, worst
-       289.4 µA at ``ff_85c_1v32``, and the devices run gives every branch
+       289.9 µA at ``ff_85c_1v32``, and the devices run gives every branch
        at ``ff_85c_1v32`` and ``fs_85c_1v32`` (Review runs, R3). The AC run
        of each boost loop at ``ff_m40c_1v32`` comes with the boost bench of
        step 3.
@@ -175,7 +175,7 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - In part. ``tests/test_ota_benches.py`` compares the sizing's gm1,
        gain, ugbw, current and output capacitance with the schematic at
        ``tt_27c_1v20``, and the devices and ac runs at the 85 °C, 1.08 V
-       corners are recorded under Review runs (R9). Both show ugbw under the
+       corners are recorded under Review runs (R9). Both show ugbw above the
        row on the schematic. Step 4 brings ac at these corners after
        extraction.
    * - R10
@@ -230,7 +230,7 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        each bench with the helper prints ``helper_drop_mv``, a row of our own
        of at most 1 mV.
      - In part. op and ac print helper_drop_mv at all 45 corners, worst
-       0.173 mV at ``ff_85c_1v08``, and the run with 1 TΩ at ``ff_85c_1v32``
+       0.176 mV at ``ff_85c_1v08``, and the run with 1 TΩ at ``ff_85c_1v32``
        is recorded under Review runs (R13). The loop, boost, swing, offset and
        settle benches of step 3 print it too.
    * - R14
@@ -331,9 +331,9 @@ from vdd too. The sums equal the supply current of each run.
      - ff_85c_1v32
      - fs_85c_1v32
    * - tail, through the PMOS sources M5, M6, M9 and M10
-     - 220.0
-     - 221.2
-     - 219.6
+     - 219.8
+     - 225.2
+     - 223.8
    * - reference current into ``iref``
      - 10.0
      - 10.0
@@ -359,26 +359,28 @@ from vdd too. The sums equal the supply current of each run.
      - 3.1
      - 3.1
    * - auxiliary amplifier of the NMOS cascodes
-     - 26.8
-     - 31.1
-     - 30.7
+     - 26.1
+     - 27.7
+     - 27.3
    * - auxiliary amplifier of the PMOS cascodes
-     - 12.5
+     - 13.2
      - 14.4
      - 14.2
    * - total
-     - 281.4
-     - 289.4
-     - 287.1
+     - 281.1
+     - 289.9
+     - 287.9
 
-The sizing predicts 288.0 µA at ``ff_85c_1v32``, and the schematic draws
-289.4 µA, within the 290 µA of the budget and 3.5 % under the 300 µA row. The
-tail stays within 0.6 % of 220 µA, so the replica that holds the tail's
-reference at the tail's Vds does its work. The auxiliary amplifiers draw
-16 % more than the sizing at ``tt_27c_1v20``. Their output mirrors work at a
-Vds well above that of their diodes, so AN5 and AN6 carry about 5.9 µA where
-the diodes carry 4.6 µA. The same mismatch is the cause of the finding under
-R9.
+The sizing predicts 287.6 µA at ``ff_85c_1v32``, and the schematic draws
+289.9 µA, within the 290 µA of the budget and 3.4 % under the 300 µA row. The
+tail carries 225.2 µA there, 2.4 % over 220 µA, because M1 now works in
+saturation and leaves the tail node at 0.19 V. The sizing predicts 225.8 µA
+for it. The auxiliary amplifiers draw within 5 % of the sizing at
+``tt_27c_1v20``. Their output mirrors AN5 and AN6 have two fingers against
+three in each diode, because they work at the height of the cascode gates, and
+at ``tt_27c_1v20`` they carry 3.9 µA where the diodes carry 4.3 µA. In the
+first schematic they had three fingers and carried about 27 % more than the
+diodes, which was the cause of the low X in the first runs under R9.
 
 R9, ugbw and gm1 at 85 °C and 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -401,44 +403,51 @@ the inputs held at AC ground.
      - ugbw, sizing (MHz)
      - ugbw, schematic (MHz)
    * - ss_85c_1v08
+     - 2.40
+     - 2.45
+     - 2.36
      - 2.41
-     - 2.23
-     - 2.36
-     - 2.52
      - 162
-     - 128
+     - 163
    * - sf_85c_1v08
-     - 2.38
-     - 2.23
+     - 2.37
+     - 2.42
      - 2.36
-     - 2.52
+     - 2.43
      - 160
-     - 129
+     - 161
    * - tt_85c_1v08
      - 2.36
-     - 2.21
+     - 2.40
      - 2.36
-     - 2.52
+     - 2.43
      - 159
-     - 129
+     - 159
    * - ff_85c_1v08
      - 2.37
-     - 2.24
+     - 2.41
      - 2.36
-     - 2.50
+     - 2.43
      - 160
-     - 131
+     - 159
 
-The ugbw row fails at all fifteen 85 °C corners, worst 128 MHz at
-``ss_85c_1v08``. Three effects add up. The sizing's gm1 is 6 % to 8 % high,
-its Ceff is 6 % to 7 % low, and the simulated ugbw lies another 8 % to 9 % under
-gm1 / (2 pi C) of the schematic. All three follow from the operating point.
-The auxiliary amplifier of the NMOS cascodes holds their gates about 0.16 V
-under ``vgn_ref``, because its CMFB has too little gain to absorb the
-excess current of its output mirror. X then sits at 0.21 V to 0.23 V instead
-of the sizing's 0.30 V, and M1 works 85 mV to 88 mV below Vdsat, in triode.
-The same operating point costs the gain, which falls to 55.4 dB at
-``ss_85c_1v08`` against the 60 dB row.
+The ugbw row holds at all fifteen 85 °C corners, with 163 MHz at
+``ss_85c_1v08`` and 157 MHz at ``ff_85c_1v32``, the worst of all 45 corners.
+The sizing's gm1 lies 2 % under the schematic's, its Ceff 2 % to 3 % under the
+measured output capacitance, and the simulated ugbw within 1 % of
+gm1 / (2 pi C) of the schematic. The auxiliary amplifier of the NMOS cascodes
+holds their gates 18 mV to 20 mV under ``vgn_ref``, so X sits at 0.32 V to
+0.34 V against the sizing's 0.29 V to 0.30 V, and M1 keeps 14 mV to 18 mV
+above Vdsat. The gain at these corners is 64.6 dB to 65.9 dB against the 60 dB
+row.
+
+In the first schematic the output mirror of that amplifier had as many fingers
+as its diode and carried about 27 % more, and the CMFB could absorb the excess
+only by holding the gates about 0.16 V under ``vgn_ref``. X then sat at 0.21 V
+to 0.23 V, M1 worked 85 mV to 88 mV below Vdsat, in triode, and the ugbw fell
+to 128 MHz and the gain to 55.4 dB at ``ss_85c_1v08``. The sizing note,
+"Sizing of the telescopic cascode OTA" (section Bias and references), gives
+the change.
 
 R13, the helper behind 1 TΩ
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -455,21 +464,23 @@ We ran ``signoff sim tests/cases/telescopic_ota_review.toml dead_helper
      - 1 TΩ
    * - drop across the helper's resistor
      - 0.12 mV
-     - 608 mV
+     - 611 mV
    * - current of each PMOS source on ``cmfb`` (M5, M6)
-     - 47.2 µA
-     - 13.8 µA
+     - 49.5 µA
+     - 14.3 µA
    * - output common mode
-     - 0.604 V
-     - 0.077 V
+     - 0.600 V
+     - 0.071 V
    * - supply current
-     - 289.4 µA
-     - 224.1 µA
+     - 289.9 µA
+     - 221.3 µA
 
 Gate leakage lifts ``cmfb`` to 1.02 V, 0.10 V above ``vbp``, so the sources on
-``cmfb`` lose 71 % of their current and the outputs fall to 0.08 V. The
-operating point is dead, and the helper_drop_mv row, at 608 mV against 1 mV,
-shows it. With 1 MΩ the drop is at most 0.173 mV at every corner.
+``cmfb`` lose 71 % of their current and the outputs fall to 0.07 V. The
+operating point is dead, and the helper_drop_mv row, at 611 mV against 1 mV,
+shows it. With 1 MΩ the drop is at most 0.176 mV at every corner. The 1 MΩ
+figures come from the devices run at ``ff_85c_1v32`` under R3, which uses the
+op bench's circuit.
 
 R15, cascode gates at ss_m40c_1v08
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -483,19 +494,22 @@ ss_m40c_1v08 --schematic``.
    * - figure
      - value
    * - NMOS cascode gates ``vgn_p``, ``vgn_n``
-     - 0.725 V, with ``vgn_ref`` at 0.842 V
+     - 0.822 V, with ``vgn_ref`` at 0.840 V
    * - PMOS cascode gates ``vgp_p``, ``vgp_n``
-     - 0.307 V, with ``vpc_ref`` at 0.270 V
+     - 0.300 V, with ``vpc_ref`` at 0.260 V
    * - X and Y
-     - 0.235 V and 0.936 V
+     - 0.318 V and 0.930 V
    * - tail node
-     - 0.161 V
+     - 0.166 V
    * - M1 Vds - Vdsat
-     - -22 mV
+     - 58 mV
    * - margin of the amplifier's PMOS load AN7 at the NMOS gate
-     - 238 mV
+     - 149 mV
 
-The NMOS cascode gate sits well inside the range of its auxiliary amplifier,
-with 238 mV left across the PMOS load, so the case of R15 does not occur with
-the 0.3 µm cascode. M1 is still 22 mV below Vdsat, for the reason given under
-R9, although the gain holds at 67.1 dB at this corner.
+The NMOS cascode gate sits inside the range of its auxiliary amplifier, with
+149 mV left across the PMOS load, so the case of R15 does not occur with the
+0.3 µm cascode. The gate now follows ``vgn_ref`` within 18 mV, which leaves M1
+58 mV above Vdsat, and the gain is 69.7 dB at this corner (ac in
+``signoff run signoff/telescopic_ota.toml``). The sizing predicts the PMOS
+cascode gates 46 mV above ``vpc_ref`` here, and the schematic puts them 40 mV
+above.

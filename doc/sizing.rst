@@ -107,9 +107,10 @@ own Vds. The follower MBF, loaded by MBS, moves the gate from ``iref`` down to
 sink) makes ``vbp`` at the Vsd of the sources. Three replicas on ``rppd``
 resistors fix the three heights of the stack. MR1 over RT (72 kOhm) makes
 ``vcmi`` one replica Vgs above 0.21 V, so the tail keeps 0.16 V to 0.18 V at
-every corner. MND over RX (139 kOhm) makes ``vgn_ref``, so X sits at 0.30 V to
-0.34 V. MPD under RY (80 kOhm) makes ``vpc_ref``, so Y sits 0.17 V to 0.19 V
-below vdd. The ``rppd`` sheet varies little with temperature, which keeps these
+every corner. MND over RX (139 kOhm) makes ``vgn_ref``, so X sits at 0.29 V to
+0.33 V. MPD under RY (84 kOhm) makes ``vpc_ref``, so Y sits 0.14 V to 0.26 V
+below vdd, the spread coming from the auxiliary amplifier of the PMOS cascodes
+(see below). The ``rppd`` sheet varies little with temperature, which keeps these
 drops flat from -40 °C to 85 °C, but it moves by ±10 % at the resistor corners,
 which the crossing study (the architecture, section Verification) still has to
 cover. Each resistor is 0.5 um wide, and the code gives it the length at which
@@ -125,6 +126,25 @@ cascodes has a PMOS input on ``xp`` and ``xn``, a 7.5 uA tail and 5 uA in each
 CMFB pair. The amplifier of the PMOS cascodes has an NMOS input on ``yp`` and
 ``yn``, a 5 uA tail and 1.25 uA in each CMFB pair.
 
+The output mirror of each amplifier works at the height of the cascode gate,
+not at the Vds of its diode. For the amplifier of the NMOS cascodes that is
+0.72 V against 0.29 V at tt_27c, and a finger of AN5 then carries about 40 %
+more than a finger of the diode AN3. AN5 and AN6 therefore have two fingers against the
+three of each diode, so that they carry the 3.75 uA that the PMOS loads AN7 and
+AN8 take at a balanced CMFB. With three fingers, as in the first schematic,
+they carried about 27 % too much, and the weak CMFB could absorb that only by
+holding the cascode gates 0.16 V under ``vgn_ref``, which put M1 in triode at
+85 °C. The code now solves the balance of each amplifier at every corner. It
+takes the current of the output mirror at the gate's height, the current of the
+load at its own Vds, and the share of the sense pairs' current that the CMFB
+diode then needs, and finds where the sense pairs put the gates. With the
+smaller mirror the gates of the NMOS cascodes sit 3 mV to 10 mV under
+``vgn_ref`` at every corner. The gates of the PMOS cascodes sit from 46 mV
+above ``vpc_ref`` at ss_m40c_1v08 to 87 mV below it at ff_85c_1v32, because
+their NMOS loads AP7 and AP8 work at the gate's height, which moves with the
+supply. Stronger sense devices would hold the gates closer, but they raise the
+common-mode loop gain of each amplifier and take its margin below 60°.
+
 The CMFB capacitors Cc and Cs are two ``cap_cmim`` units of 7 um by 7 um each,
 149 fF per capacitor. The gate leakage of the PMOS sources on ``cmfb`` comes to
 236 pA at ff_85c_1v32, and I T / (2 Cs) is then 8 uV, far below the 5 mV bound.
@@ -132,8 +152,8 @@ The figure of 5 mV at tt and 18 mV at ff_85c_1v32 in the architecture (section
 Circuit) and in finding R14 of the design review is a thousand times too large:
 68 pA for 10 ns is 0.68 aC, which moves 250 fF by 2.7 uV. The leakage therefore
 sets no bound on the share of the sources on ``cmfb``. We put half of them
-there, which keeps the systematic common-mode error of the ``vbp`` reference
-under 4 mV while holding down the gain of the CMFB loop.
+there, which holds down the gain of the CMFB loop and keeps the systematic
+common-mode error under 9 mV.
 
 Design space
 ------------
@@ -282,15 +302,15 @@ the yield, which the specification reads at one corner.
      - corner
      - limit
    * - op.total_current_ua
-     - 288.0 uA
+     - 287.6 uA
      - ff_85c_1v32
      - at most 300 uA (our bound 290 uA)
    * - ac.dc_gain_db
-     - 64.1 dB
+     - 64.7 dB
      - ss_85c_1v08
      - at least 60 dB
    * - gain at the swing edges, 1.08 V
-     - 61.3 dB
+     - 62.4 dB
      - tt_85c_1v08
      - at least 60 dB
    * - ac.ugbw_mhz
@@ -302,20 +322,20 @@ the yield, which the specification reads at one corner.
      - ss_m40c_1v32
      - at least 60°
    * - loop.cm_pm_deg
-     - 81.2°
-     - ff_m40c_1v08, without the feedback network
+     - 80.9°
+     - ff_27c_1v08, without the feedback network
      - at least 60°
    * - boost.boost_pm_deg
-     - 60.7°
-     - ss_85c_1v32
+     - 60.1°
+     - sf_m40c_1v32
      - at least 60°
    * - swing.swing_vpp
-     - 0.56 Vpp
+     - 0.60 Vpp
      - tt_85c_1v08
      - at least 0.5 Vpp
    * - cmfb.cm_error_mv
-     - 3.7 mV
-     - ss_27c_1v32
+     - 8.8 mV
+     - ss_85c_1v32
      - at most 20 mV
    * - settle.settle_ns (stretch)
      - 19.7 ns
@@ -334,15 +354,15 @@ the yield, which the specification reads at one corner.
      - layout estimate
      - at most 5000 um2
    * - CMFB shift from gate leakage
-     - 0.008 mV
+     - 0.007 mV
      - ff_85c_1v32
      - under 5 mV
    * - f_aux over 0.8 x ugbw
-     - 1.12
-     - ff_m40c_1v08
+     - 1.19
+     - ss_m40c_1v08
      - above 1
    * - f_aux over 0.4 x the sensed node pole
-     - 0.34
+     - 0.31
      - ss_85c_1v32
      - below 1
 
@@ -354,13 +374,15 @@ and the three ``rppd`` resistors. The resistors hold 1150 squares, about
 replica current would be the first place to look.
 
 Three other predictions pass with little margin. The gain at the swing edges
-is 61.3 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only
-about 0.15 V at the bottom of the swing, and the boost loop margin is 60.7°
-against 60° at ss_85c_1v32, set by the common-mode loop of the NMOS-side
-auxiliary amplifier through its CMFB diode. The settling estimate leaves
-0.3 ns to its stretch row at tt_85c_1v08 (see below). The gain at balance,
-64 dB at its worst, is below the 70 dB of the plan, because the auxiliary
-gains come to 14 to 21 rather than 20 or more.
+is 62.4 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only
+about 0.15 V at the bottom of the swing, and the boost loop margin is 60.1°
+against 60° at sf_m40c_1v32, set by the differential loop of the auxiliary
+amplifier of the PMOS cascodes. The settling estimate leaves 0.3 ns to its
+stretch row at tt_85c_1v08 (see below). The gain at balance, 65 dB at its
+worst, is below the 70 dB of the plan, because the auxiliary gains come to 14
+to 23 rather than 20 or more. The common-mode error of 8.8 mV at ss_85c_1v32
+comes mostly from Y, which the auxiliary amplifier of the PMOS cascodes holds
+44 mV lower there than the ``vbp`` replica assumes.
 
 The phase margin of the main loop counts only the pole at X and leaves out
 the boost doublet. The offset sigma adds the pair (0.98 mV), the PMOS sources
@@ -385,8 +407,9 @@ counts Cc and Cs as grounded, has 0.35 pF and 0.55 pF.
 The code takes the loop as an integrator with the pole at Y, finds where its
 gain crosses 0 dB, computes the margin at every corner for both runs and keeps
 the lower, as ``cm_pm_deg`` is the lower of the two loop runs. The run without
-the feedback network is the lower one at every corner. At ff_m40c_1v08 it
-crosses at 413 MHz (``cm_crossover_mhz``) against a pole at Y of 2.7 GHz. The
+the feedback network is the lower one at every corner. At ff_27c_1v08, where
+the margin is least, it crosses at 385 MHz (``cm_crossover_mhz``) against a
+pole at Y of 2.4 GHz. The
 margin is well above the 60° to 70° that the architecture (section Sizing)
 expected, so the design puts no capacitor on ``cmfb``. The sizing rules refuse
 any design whose CMFB margin falls below 60° at a corner. The remedy is then a
@@ -408,7 +431,7 @@ steered the differential output moves at the tail current over Ceff. The
 estimate lets the step slew until its error has fallen to where the one-pole
 slope no longer exceeds that rate, and settles on the one pole from there, so
 a step that never slews takes ln(1000) time constants. At tt_85c_1v08 the time
-constant is 2.68 ns (``settle_tau_ns``), the step slews for about 3.3 ns and
+constant is 2.69 ns (``settle_tau_ns``), the step slews for about 3.3 ns and
 then needs 16.4 ns to come within 0.1 %. The estimate leaves out the boost
 doublet, whose slow tail can easily take what is left to the row, so the row
 is at risk until the settle bench has run.
@@ -424,9 +447,9 @@ only about two samples in a hundred million fall outside, so the share rounds
 to 1. The other
 binding rows are taken as met in every sample, because each passes at
 tt_27c_1v08 with margin and mismatch is taken to move only the offset. The
-least margin there is the boost loop's, 62.3° against 60°, and the gain at
-balance (67.0 dB), the ugbw (182 MHz), the swing (0.66 Vpp) and the current
-(281 uA) pass more widely. If any binding row missed at that corner, the
+least margin there is the boost loop's, 61.5° against 60°, and the gain at
+balance (67.7 dB), the ugbw (182 MHz), the swing (0.72 Vpp) and the current
+(280 uA) pass more widely. If any binding row missed at that corner, the
 estimate would be zero.
 
 Models and their limits
@@ -462,30 +485,30 @@ differential current into the outputs at 10 MHz.
      - tolerance
    * - gm1
      - 2.71 mS
-     - 2.63 mS
+     - 2.74 mS
      - 20 %
    * - gain at balance
-     - 68.0 dB
-     - 64.0 dB
+     - 68.9 dB
+     - 69.2 dB
      - 3 dB
    * - ugbw
-     - 183 MHz
-     - 173 MHz
+     - 182 MHz
+     - 187 MHz
      - 20 %
    * - total current
-     - 281.4 uA
-     - 283.4 uA
+     - 281.1 uA
+     - 282.7 uA
      - 5 %
    * - output capacitance
      - 2.36 pF
-     - 2.43 pF
+     - 2.41 pF
      - 20 %
 
-The gain misses its tolerance by 1 dB, and the test lists it as a known miss.
-The code sets the output mirror of each auxiliary amplifier equal to its
-diode, but the mirror works at a Vds 0.3 V higher and carries about 27 % more
-current. The CMFB of the amplifier of the NMOS cascodes cannot absorb that
-excess, so the cascode gates sit 0.14 V under ``vgn_ref``, X sits at 0.24 V
-rather than 0.32 V, and M1 works 51 mV below Vdsat. At 85 °C the same error
-grows to 0.16 V and costs both dc_gain and ugbw (the design review, section
-Review runs on the schematic).
+Every figure agrees within its tolerance. The gain did not in the first
+schematic, where the output mirrors of the auxiliary amplifiers had as many
+fingers as their diodes (68.0 dB predicted against 64.0 dB simulated), for the
+reason given under Bias and references. The schematic figures come from
+``signoff run signoff/telescopic_ota.toml`` (op and ac) and from
+``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
+tt_27c_1v20 --schematic``. In that run X sits at 0.34 V against the sizing's
+0.31 V, and the gates of the NMOS cascodes sit 19 mV under ``vgn_ref``.
