@@ -181,108 +181,108 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 20
      - 120
      - 0.3
-     - 282.4 at ff_85c_1v32
-     - 64.1 at tt_85c_1v08
-     - 61.0 at fs_85c_1v08
+     - 281.9 at ff_85c_1v32
+     - 64.9 at ss_85c_1v08
+     - 62.1 at fs_85c_1v08
      - 150 at ff_85c_1v08
      - none
    * - 0.13
      - 20
      - 120
      - 0.5
-     - 282.4 at ff_85c_1v32
-     - 65.4 at fs_85c_1v08
-     - 62.2 at fs_85c_1v08
+     - 282.0 at ff_85c_1v32
+     - 66.2 at ss_85c_1v08
+     - 63.1 at fs_85c_1v08
      - 149 at ff_85c_1v08
      - f_aux window
    * - 0.13
      - 21
      - 200
      - 0.3
-     - 289.0 at ff_85c_1v32
-     - 63.6 at fs_85c_1v08
-     - 60.5 at fs_85c_1v08
+     - 288.5 at ff_85c_1v32
+     - 64.5 at tt_85c_1v08
+     - 61.6 at fs_85c_1v08
      - 162 at ff_85c_1v08
      - none
    * - 0.13
      - 21
      - 200
      - 0.5
-     - 289.0 at ff_85c_1v32
-     - 64.9 at fs_85c_1v08
-     - 61.8 at fs_85c_1v08
+     - 288.6 at ff_85c_1v32
+     - 65.8 at ss_85c_1v08
+     - 62.7 at fs_85c_1v08
      - 161 at ff_85c_1v08
      - f_aux window
    * - 0.13
      - 22
      - 360
      - 0.3
-     - 296.5 at ff_85c_1v32
-     - 62.9 at fs_85c_1v08
-     - 59.9 at fs_85c_1v08
+     - 296.0 at ff_85c_1v32
+     - 63.8 at fs_85c_1v08
+     - 61.0 at fs_85c_1v08
      - 173 at ff_85c_1v08
      - current budget
    * - 0.13
      - 22
      - 360
      - 0.5
-     - 296.6 at ff_85c_1v32
-     - 64.3 at fs_85c_1v08
-     - 61.1 at fs_85c_1v08
+     - 296.1 at ff_85c_1v32
+     - 65.3 at fs_85c_1v08
+     - 62.1 at fs_85c_1v08
      - 173 at ff_85c_1v08
      - current budget, f_aux window
    * - 0.2
      - 20
      - 120
      - 0.3
-     - 284.2 at ff_85c_1v32
-     - 64.3 at ss_85c_1v08
-     - 61.6 at tt_85c_1v08
-     - 151 at tt_85c_1v08
+     - 283.8 at ff_85c_1v32
+     - 64.9 at ss_85c_1v08
+     - 62.6 at ss_85c_1v08
+     - 150 at tt_85c_1v08
      - none
    * - 0.2
      - 20
      - 120
      - 0.5
-     - 284.3 at ff_85c_1v32
-     - 65.6 at ss_85c_1v08
-     - 62.7 at fs_85c_1v08
+     - 283.8 at ff_85c_1v32
+     - 66.2 at ss_85c_1v08
+     - 63.5 at ss_85c_1v08
      - 150 at tt_85c_1v08
      - f_aux window
    * - 0.2
      - 21
      - 160
      - 0.3
-     - 288.0 at ff_85c_1v32
-     - 64.1 at ss_85c_1v08
-     - 61.3 at tt_85c_1v08
+     - 287.6 at ff_85c_1v32
+     - 64.7 at ss_85c_1v08
+     - 62.4 at tt_85c_1v08
      - 159 at tt_85c_1v08
      - none
    * - 0.2
      - 21
      - 160
      - 0.5
-     - 288.1 at ff_85c_1v32
-     - 65.4 at ss_85c_1v08
-     - 62.5 at fs_85c_1v08
+     - 287.6 at ff_85c_1v32
+     - 66.0 at ss_85c_1v08
+     - 63.4 at ss_85c_1v08
      - 159 at tt_85c_1v08
      - f_aux window
    * - 0.2
      - 22
      - 240
      - 0.3
-     - 293.3 at ff_85c_1v32
-     - 63.8 at ss_85c_1v08
-     - 60.9 at tt_85c_1v08
-     - 170 at tt_85c_1v08
+     - 292.8 at ff_85c_1v32
+     - 64.4 at ss_85c_1v08
+     - 62.0 at tt_85c_1v08
+     - 169 at tt_85c_1v08
      - current budget
    * - 0.2
      - 22
      - 240
      - 0.5
-     - 293.3 at ff_85c_1v32
-     - 65.1 at ss_85c_1v08
-     - 62.2 at fs_85c_1v08
+     - 292.8 at ff_85c_1v32
+     - 65.8 at ss_85c_1v08
+     - 63.1 at tt_85c_1v08
      - 169 at tt_85c_1v08
      - current budget, f_aux window
 
