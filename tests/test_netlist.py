@@ -129,3 +129,48 @@ def test_a_missing_or_garbled_design_file_is_refused(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(ValueError, match=message):
         netlist.read_design(path)
+
+
+# The probe variant
+
+def test_the_probe_variant_brings_out_both_sides_of_every_jumper():
+    lines = netlist.ota_netlist(small_design(), "telescopic_ota_probe", probe=True).splitlines()
+    assert lines[2] == (".subckt telescopic_ota_probe vdd vss inp inn outp outn vcm vcmi iref "
+                        "phi1 phi1_b phi2 phi2_b cmfb_net cmfb_gate vbp vgp_aux_p vgp_gate_p")
+    assert "XM2 outp vgp_gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2" in lines
+    assert "XRX vgp_aux_p vss vss rppd w=0.5u l=10.005u" in lines
+    assert "XCC_1 outn cmfb_net cap_cmim w=7u l=7u" in lines
+    assert "XT9 cmfb_net cmfb_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1" in lines
+
+
+def test_the_probe_variant_differs_from_the_block_only_at_the_jumpers():
+    document = netlist.read_design()
+    block = netlist.ota_netlist(document).splitlines()[3:]
+    probe = netlist.ota_netlist(document, "telescopic_ota_probe", probe=True).splitlines()[3:]
+    rename = {"cmfb_net": "cmfb", "cmfb_gate": "cmfb", "vgn_aux_p": "vgn_p", "vgn_gate_p": "vgn_p",
+              "vgn_aux_n": "vgn_n", "vgn_gate_n": "vgn_n", "vgp_aux_p": "vgp_p", "vgp_gate_p": "vgp_p",
+              "vgp_aux_n": "vgp_n", "vgp_gate_n": "vgp_n"}
+    joined = [" ".join(rename.get(word, word) for word in line.split()) for line in probe]
+    assert joined == [line.replace("telescopic_ota", "telescopic_ota_probe") if line.startswith(".ends") else line
+                      for line in block]
+    changed = [line for line, other in zip(probe, block) if line != other and not line.startswith(".ends")]
+    assert {line.split()[0] for line in changed} == {
+        "XM3", "XM4", "XM7", "XM8", "XM5", "XM6", "XAN5", "XAN6", "XAN7", "XAN8", "XAN9", "XAN11",
+        "XAP5", "XAP6", "XAP7", "XAP8", "XAP9", "XAP11",
+        "XCCP_1", "XCCP_2", "XCCN_1", "XCCN_2", "XSP2BN", "XSP2BP", "XSN2BN", "XSN2BP"}
+
+
+def test_the_cascode_gates_sit_on_the_cascode_side_of_their_jumpers():
+    document = netlist.read_design()
+    gates = {entry["name"]: entry["nets"].get("g") for entry in document["devices"]}
+    assert [gates[name] for name in ("M3", "M4", "M7", "M8")] == ["vgn_gate_p", "vgn_gate_n", "vgp_gate_p", "vgp_gate_n"]
+
+
+def test_a_probe_variant_without_a_gate_on_cmfb_is_refused():
+    document = small_design()
+    document["devices"] = [entry for entry in document["devices"] if entry["name"] != "T9"]
+    document["devices"].append({"name": "T99", "type": "sg13_lv_nmos",
+                                "nets": {"d": "cmfb", "g": "vss", "s": "vss", "b": "vss"},
+                                "l_um": 0.13, "fingers": 1, "finger_um": 1.0})
+    with pytest.raises(ValueError, match="ports that no device uses: cmfb_gate"):
+        netlist.ota_netlist(document, "telescopic_ota_probe", probe=True)

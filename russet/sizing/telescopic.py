@@ -304,10 +304,11 @@ def design(tables, choices=None):
     n3 = fingers_for(half, d3, FINGER_UM)
     d7 = tables.lookup(PMOS, nominal, choices.pmos_cascode_length, 0.2, "id_w", gm_id=choices.pmos_cascode_gm_id)
     n7 = fingers_for(half, d7, FINGER_UM)
-    for name, gate, source, drain in (("M3", "vgn_p", "xp", "outn"), ("M4", "vgn_n", "xn", "outp")):
+    # cascode gates on the cascode side of their jumpers, so that the boost probes break each loop
+    for name, gate, source, drain in (("M3", "vgn_gate_p", "xp", "outn"), ("M4", "vgn_gate_n", "xn", "outp")):
         result.add(Device(name, NMOS, {"d": drain, "g": gate, "s": source, "b": "vss"}, "NMOS cascode",
                           choices.nmos_cascode_length, n3, FINGER_UM, half))
-    for name, gate, source, drain in (("M7", "vgp_p", "yp", "outn"), ("M8", "vgp_n", "yn", "outp")):
+    for name, gate, source, drain in (("M7", "vgp_gate_p", "yp", "outn"), ("M8", "vgp_gate_n", "yn", "outp")):
         result.add(Device(name, PMOS, {"d": drain, "g": gate, "s": source, "b": "vdd"}, "PMOS cascode",
                           choices.pmos_cascode_length, n7, FINGER_UM, half))
 
