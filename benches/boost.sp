@@ -99,7 +99,7 @@ echo "boost_p_dm_deg = $p_dm"
 echo "boost_p_cm_deg = $p_cm"
 
 * the lowest of the four
-compose boost_margins values $n_dm $n_cm $p_dm $p_cm
+compose boost_margins values ($n_dm) ($n_cm) ($p_dm) ($p_cm)
 let boost_pm_deg = vecmin(boost_margins)
 echo "boost_pm_deg = $&boost_pm_deg"
 .endc

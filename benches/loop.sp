@@ -126,7 +126,7 @@ echo "cm_pm_network_deg = $cm_network"
 echo "cm_pm_bare_deg = $cm_bare"
 
 * the lower of the two
-compose cm_margins values $cm_network $cm_bare
+compose cm_margins values ($cm_network) ($cm_bare)
 let cm_pm_deg = vecmin(cm_margins)
 echo "cm_pm_deg = $&cm_pm_deg"
 .endc

@@ -28,7 +28,9 @@ def bench_figures(project):
     def simulate(config, bench, corner, names, *options):
         command = ["signoff", "sim", config, bench, "--corner", corner, *options]
         run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
-        assert run.returncode == 0, run.stdout + run.stderr
+        # signoff sim exits with 1 when a row is missed, which a comparison may still use; a run that
+        # gave no value is never used
+        assert run.returncode in (0, 1) and "not measured" not in run.stdout, run.stdout + run.stderr
         logs = sorted(project.glob(f"build/signoff/*/spec/{bench}/{corner}/run.log"))
         assert len(logs) == 1, f"expected one run log of bench {bench} at {corner}, found {logs}"
         return read_figures(logs[0].read_text(), names)

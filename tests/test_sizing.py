@@ -162,6 +162,17 @@ def test_f_aux_stays_below_0_4_times_its_node_pole_at_every_corner(side, factor,
         assert "is not below 0.4 x the" in found[0]
 
 
+@pytest.mark.parametrize("side", ["n", "p"])
+@pytest.mark.parametrize("unity", [100e6, 124e6, 150e6])
+def test_a_closed_f_aux_window_refuses_every_f_aux(side, unity):
+    # 0.4 x a 300 MHz node pole is 120 MHz, under 0.8 x ugbw = 128 MHz
+    changes = {f"tt_27c_1v20__aux_{side}_node_pole": 300e6, f"tt_27c_1v20__aux_{side}_f_unity": unity}
+    found = errors(**changes)
+    assert found and all("f_aux of the" in line for line in found)
+    with pytest.raises(SizingError, match="f_aux of the"):
+        sizing.check(Choices(), results(**changes))
+
+
 @pytest.mark.parametrize("shift, broken", [(5.001, True), (4.999, False)])
 def test_the_leakage_shift_stays_under_5_mv_at_ff_85c_1v32(shift, broken):
     found = errors(ff_85c_1v32__leak_shift_mv=shift)

@@ -12,6 +12,17 @@ TOLERANCES = {
 }
 
 
+# The loop figures: each frequency catches a factor of two, each margin a swapped or misread phase.
+# crossover_mhz is the loop bench's crossover against the lower bound of the f_aux window.
+LOOP_TOLERANCES = {
+    "aux_n_mhz": ("relative", 0.40),
+    "aux_p_mhz": ("relative", 0.40),
+    "crossover_mhz": ("relative", 0.40),
+    "boost_pm_deg": ("absolute", 10.0),
+    "cm_pm_deg": ("absolute", 10.0),
+}
+
+
 class ComparisonError(ValueError):
     """A figure that is missing or not a finite number, on either side."""
 
@@ -34,10 +45,44 @@ def predicted(document, corner):
     }
 
 
-def misses(prediction, simulation):
+def loop_predicted(figures):
+    """The sizing's loop figures at one corner (the figures of its CornerResult), under the benches' names.
+
+    The window of each auxiliary amplifier comes with them, as window_low_mhz (the predicted loop
+    crossover, 0.8 times ugbw) and window_n_high_mhz and window_p_high_mhz (0.4 times the sensed node pole).
+    """
+    prediction = {
+        "aux_n_mhz": _finite(figures, "aux_n_f_unity", "sizing") / 1e6,
+        "aux_p_mhz": _finite(figures, "aux_p_f_unity", "sizing") / 1e6,
+        "crossover_mhz": _finite(figures, "aux_low_mhz", "sizing"),
+        "boost_pm_deg": _finite(figures, "boost_pm_deg", "sizing"),
+        "cm_pm_deg": _finite(figures, "cm_pm_deg", "sizing"),
+        "window_low_mhz": _finite(figures, "aux_low_mhz", "sizing"),
+    }
+    for side in ("n", "p"):
+        prediction[f"window_{side}_high_mhz"] = 0.4 * _finite(figures, f"aux_{side}_node_pole", "sizing") / 1e6
+    return prediction
+
+
+def window_misses(prediction, simulation):
+    """One line for each simulated auxiliary frequency outside the sizing's window of its side."""
+    found = []
+    low = _finite(prediction, "window_low_mhz", "prediction")
+    for side in ("n", "p"):
+        high = _finite(prediction, f"window_{side}_high_mhz", "prediction")
+        if not low < high:
+            raise ComparisonError(f"the window of the {side} side is closed: {low:.4g} MHz to {high:.4g} MHz")
+        got = _finite(simulation, f"aux_{side}_mhz", "simulation")
+        if not low < got < high:
+            found.append(f"aux_{side}_mhz: simulated {got:.4g} MHz is outside the window {low:.4g} MHz to "
+                         f"{high:.4g} MHz")
+    return found
+
+
+def misses(prediction, simulation, tolerances=TOLERANCES):
     """One line for each figure outside its tolerance; an empty list when all agree."""
     found = []
-    for name, (kind, size) in TOLERANCES.items():
+    for name, (kind, size) in tolerances.items():
         want = _finite(prediction, name, "prediction")
         got = _finite(simulation, name, "simulation")
         if kind == "relative":
