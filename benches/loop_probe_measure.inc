@@ -10,7 +10,7 @@
 alter @v.{$probe_p}.vi[acmag] = 1
 alter @v.{$probe_n}.vi[acmag] = 1
 alter @v.{$probe_n}.vi[acphase] = 90 - 90 * ($probe_sign)
-ac dec 20 100k 10G
+ac dec 20 1Meg 10G
 set probe_first = $curplot
 let probe_vr = (v({$probe_p}.r) + ($probe_sign) * v({$probe_n}.r)) / 2
 let probe_vf = (v({$probe_p}.f) + ($probe_sign) * v({$probe_n}.f)) / 2
@@ -22,7 +22,7 @@ alter @v.{$probe_n}.vi[acphase] = 0
 alter @i.{$probe_p}.ii[acmag] = 1
 alter @i.{$probe_n}.ii[acmag] = 1
 alter @i.{$probe_n}.ii[acphase] = 90 - 90 * ($probe_sign)
-ac dec 20 100k 10G
+ac dec 20 1Meg 10G
 alter @i.{$probe_p}.ii[acmag] = 0
 alter @i.{$probe_n}.ii[acmag] = 0
 alter @i.{$probe_n}.ii[acphase] = 0

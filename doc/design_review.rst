@@ -15,8 +15,8 @@ so every number in the first three columns is an estimate on paper.
 Findings made by more than one reviewer are merged into one row, and every fix
 is already written into the architecture. A second review added the rows R10
 to R17 (see Second review below). We are within release step 3: the OTA has its
-sizing, its schematic and its op and ac benches, signed off on the schematic at
-all 45 corners. The last column says which tests and runs exist now and, for
+sizing, its schematic with its probe variant, and its op, ac, loop and boost
+benches, signed off on the schematic at all 45 corners. The last column says which tests and runs exist now and, for
 the others, which step of the release plan (the architecture, section Release
 plan) builds them. The runs are recorded under Review runs on the schematic.
 
@@ -78,9 +78,9 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        architecture, section Sizing).
      - In part. op prints total_current_ua at all 45 corners, worst
        289.4 µA at ``ff_85c_1v32``, and the devices run gives every branch
-       at ``ff_85c_1v32`` and ``fs_85c_1v32`` (Review runs, R3). The AC run
-       of each boost loop at ``ff_m40c_1v32`` comes with the boost bench of
-       step 3.
+       at ``ff_85c_1v32`` and ``fs_85c_1v32`` (Review runs, R3). At
+       ``ff_m40c_1v32`` both boost loops cross over above the loop bench's
+       crossover (Review runs, R3).
    * - R4
      - high
      - With the pair drawn ABBA over BAAB, the planted mirrored-fingers fault
@@ -155,8 +155,10 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        helper, and each yield sample has one clocked start. The whole run is
        timed on two CPUs at each release step and must end within 45 minutes
        (the architecture, section Verification).
-     - In part. ``signoff run signoff/telescopic_ota.toml``, with op and ac
-       at all 45 corners on the schematic, takes 55 s on two cores. The
+     - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
+       loop and boost at all 45 corners on the schematic, takes 5 min 2 s on
+       two cores, of which the loop bench takes about 3 min and the boost
+       bench about 1.5 min. The
        whole ``signoff run`` is to be timed under ``taskset -c 0,1`` with
        each bench's wall time in the log. The clocked benches that dominate
        it come with step 3, the faults and extraction at all corners with
@@ -188,9 +190,11 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - cm_pm_deg is the lower of two runs in phase 2, one with the feedback
        network and one with no feedback capacitors and the inputs at
        ``vcmi``.
-     - Not built yet. The loop bench of step 3 runs at all 45 corners, with a
-       test of the lower-of-two logic where each run is the lower one in
-       turn. Pending as ``telescopic_ota:spec:cm_phase_margin``.
+     - Built. The loop bench reads both runs at all 45 corners, and
+       ``tests/test_loop_benches.py`` gives its pick each run as the lower
+       one in turn. The run with the network is the lower at every corner on
+       the schematic, worst 38.7° at ``fs_m40c_1v20``, so the row stays
+       pending (Loop and boost margins below).
    * - R11
      - high
      - The boost loops had no stability check, and f_aux was bounded only
@@ -202,11 +206,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        each pair in differential and in common mode, boost_pm_deg is a row of
        at least 60°, and the sizing bounds f_aux from above at 0.4 times the
        sensed node pole.
-     - In part. ``tests/test_sizing.py`` holds cases just inside and just
-       outside each bound of the f_aux window. The probe variant, the boost
-       bench at all 45 corners and the comparison of the sizing's f_aux with
-       it come with step 3. Pending as
-       ``telescopic_ota:spec:boost_phase_margin``.
+     - Built. The boost bench probes both pairs in both modes at all 45
+       corners, worst 53.0° at ``ss_m40c_1v32``, so the row stays pending.
+       ``tests/test_sizing.py`` holds cases just inside and just outside each
+       bound of the f_aux window and a closed window, and
+       ``tests/test_loop_benches.py`` compares the sizing's f_aux, window and
+       boost_pm_deg with the benches at ``tt_27c_1v20``.
    * - R12
      - high
      - ``vcmi`` comes from a replica on about 2 µA (about 44 µS). The MDAC
@@ -268,8 +273,13 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - The no-network run finds and applies the offset of the same instance
        first, and each yield sample measures every figure on one
        probe-variant instance with its jumpers bridged.
-     - Not built yet. The loop bench, the yield bench and the probe variant
-       come with step 3.
+     - In part. The loop bench finds and applies the offset of the probe
+       variant itself and prints the output common mode and differential
+       output of the run without the network at every corner (0.586 V to
+       0.605 V, at most 0.012 mV). ``tests/test_loop_benches.py`` runs op and
+       ac on the probe variant with its jumpers bridged and on the block at
+       ``tt_27c_1v20`` and requires the same figures within 0.01 %. The
+       yield bench comes later in step 3.
    * - R17
      - medium
      - With a fully differential auxiliary amplifier, a CMFB that senses on
@@ -278,10 +288,11 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        every corner and the auxiliary CMFB loop is never probed.
      - The auxiliary CMFB senses on the cascode side of the jumpers, so that
        the common-mode probe breaks it.
-     - In part. The design file puts the gates of the CMFB sense devices
-       (AN9, AN11, AP9, AP11) on the cascode side of each jumper, and the
-       schematic joins the two sides. The boost bench in common mode and a
-       test of the probe code on a loop without a crossing come with step 3.
+     - Built. The cascode gates and the CMFB sense devices (AN9, AN11, AP9,
+       AP11) sit on the cascode side of each jumper. The boost bench reads
+       both common-mode loops at all 45 corners, and
+       ``tests/test_loop_benches.py`` holds loops without a crossing, whose
+       measure fails.
 
 The reviewers also recomputed the budgets in the architecture, section Sizing,
 and found them to close. The offset sigma comes to about 1.1 mV, of which the
@@ -499,3 +510,61 @@ The NMOS cascode gate sits well inside the range of its auxiliary amplifier,
 with 238 mV left across the PMOS load, so the case of R15 does not occur with
 the 0.3 µm cascode. M1 is still 22 mV below Vdsat, for the reason given under
 R9, although the gain holds at 67.1 dB at this corner.
+
+R3, boost loops against the loop crossover at ff_m40c_1v32
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim signoff/telescopic_ota.toml loop --corner ff_m40c_1v32
+--schematic`` and the same with the boost bench. The boost bench gives the
+unity-gain frequency of each auxiliary amplifier as the crossover of its
+differential boost loop, read by the loop probe at the gate jumpers.
+
+.. list-table:: Crossovers at ff_m40c_1v32
+   :header-rows: 1
+
+   * - loop
+     - crossover (MHz)
+   * - differential main loop (loop bench)
+     - 158.8
+   * - boost loop of the NMOS cascodes
+     - 308.7
+   * - boost loop of the PMOS cascodes
+     - 279.9
+
+Both auxiliary amplifiers are faster than the main loop, by 1.94 and 1.76
+times, so the boost doublet lies above the closed-loop bandwidth at this
+corner.
+
+Loop and boost margins
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/telescopic_ota.toml`` reads every margin at all 45
+corners on the schematic. The table gives the worst corner of each row.
+
+.. list-table:: Margins on the schematic
+   :header-rows: 1
+
+   * - row
+     - worst
+     - corner
+     - limit
+   * - phase_margin
+     - 68.9°
+     - ``ss_85c_1v08``
+     - 60°
+   * - cm_phase_margin
+     - 38.7°
+     - ``fs_m40c_1v20``
+     - 60°
+   * - boost_phase_margin
+     - 53.0°
+     - ``ss_m40c_1v32``
+     - 60°
+
+The CMFB margin is set by the run with the feedback network at every corner,
+which is the reverse of what R10 expected. Its loop gain falls through 0 dB at a
+lightly damped pole pair, near 70 MHz at ``tt_27c_1v20``, where the sizing
+sees an integrator with one pole at Y and predicts 81.7°. Without the network
+the margin is 91° or more. The lowest boost margin belongs to the differential
+loop of the NMOS cascodes at 39 corners and to its common-mode loop at the
+other 6. Both rows stay pending with these figures.

@@ -247,10 +247,9 @@ def test_the_bridged_probe_variant_matches_the_block(bridged, name):
 
 # The sizing's loop predictions against the loop and boost benches at the nominal corner
 
-CM_MISS = ("the common-mode loop of each output passes a lightly damped pole pair near 70 MHz, where the "
-           "common-mode boost loop of the NMOS cascodes crosses over, and with the feedback network the CMFB "
-           "loop crosses 0 dB there at 42.6 deg; the sizing models the CMFB loop as an integrator with the "
-           "pole at Y and predicts 81.7 deg")
+CM_MISS = ("with the feedback network the CMFB loop gain falls through 0 dB at a lightly damped pole pair near "
+           "70 MHz and the bench reads 42.6 deg; the sizing models the loop as an integrator with the pole at Y "
+           "and predicts 81.7 deg")
 
 
 @pytest.fixture(scope="module")

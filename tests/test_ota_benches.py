@@ -11,7 +11,7 @@ from russet.sizing.compare import TOLERANCES, ComparisonError, misses, predicted
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_27c_1v20"
-BENCHES = ["benches/op.sp", "benches/ac.sp"]
+BENCHES = ["benches/op.sp", "benches/ac.sp", "benches/loop.sp", "benches/boost.sp"]
 
 
 def bench_parameters(path):
