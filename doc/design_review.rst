@@ -157,8 +157,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        (the architecture, section Verification).
      - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
        loop and boost at all 45 corners on the schematic, takes 5 min 2 s on
-       two cores, of which the loop bench takes about 3 min and the boost
-       bench about 1.5 min. The
+       two cores. Summed over the 45 runs of each bench, one core spends
+       25 s on op, 96 s on ac, 329 s on loop and 144 s on boost. The
        whole ``signoff run`` is to be timed under ``taskset -c 0,1`` with
        each bench's wall time in the log. The clocked benches that dominate
        it come with step 3, the faults and extraction at all corners with
