@@ -1,0 +1,88 @@
+* settle: 0.1 % settling of telescopic_ota in a closed-loop gain of two, for a 0.5 V differential output step
+* Clocks are held in phase 2 with the op bench's helper on cmfb. The systematic offset is found and applied as
+* in the ac bench. The output first steps to -0.25 V and settles, then steps to +0.25 V, so that it stays
+* within the 0.5 Vpp swing; python3 -m russet.clocked reads the settling time of the second step.
+
+.param vcm_v = 0.58
+.param cs_f = 149.2f
+.param clock_s = 10n
+.param sample_f = 0.5p
+.param feedback_f = 0.5p
+.param step_v = 0.5
+.param edge_s = 0.1n
+.param first_s = 0.5n
+.param step_s = 25n
+.param stop_s = 65n
+
+Xota vdd 0 inp inn outp outn vcm vcmi iref phi1 phi1_b phi2 phi2_b cmfb vbp telescopic_ota
+
+* supply, reference current and output common-mode reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vvcm vcm 0 {vcm_v}
+
+* clocks held in phase 2
+Vphi1 phi1 0 0
+Vphi1_b phi1_b 0 {vdd}
+Vphi2 phi2 0 {vdd}
+Vphi2_b phi2_b 0 0
+
+* inputs at vcmi plus or minus half of vid, each through 10 MOhm
+Ebias bias 0 vcmi 0 1
+Vid vid 0 0
+Einp inp_src bias vid 0 0.5
+Einn inn_src bias vid 0 -0.5
+Rinp inp_src inp 10Meg
+Rinn inn_src inn 10Meg
+
+* gain of two: sampling capacitors from the step source, feedback capacitors from each output to the opposite input
+Vstep step 0 pwl(0 0 {first_s} 0 {first_s + edge_s} {-step_v / 2} {step_s} {-step_v / 2} {step_s + edge_s} {step_v / 2})
+Estepp stepp 0 step 0 0.5
+Estepn stepn 0 step 0 -0.5
+Csp stepp inp {sample_f}
+Csn stepn inn {sample_f}
+Cfp outn inp {feedback_f}
+Cfn outp inn {feedback_f}
+
+* helper on cmfb; i(vhelp) is the current from cmfb into the helper
+Rhelp cmfb help_r 1Meg
+Vhelp help_r help_s 0
+Bhelp help_s 0 V = v(vbp) + (v(outp) + v(outn)) / 2 - v(vcm) + i(vhelp) * {clock_s / (2 * cs_f)}
+
+* load
+Cload outp outn 1p
+
+* times for the control block
+.csparam step_time_s = {step_s}
+.csparam stop_time_s = {stop_s}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* coarse offset search
+dc vid -20m 20m 50u
+let vod = v(outp) - v(outn)
+meas dc vos_coarse when vod=0
+
+* fine offset search around it
+let fine_low = vos_coarse - 100u
+let fine_high = vos_coarse + 100u
+dc vid $&fine_low $&fine_high 0.5u
+let vod = v(outp) - v(outn)
+meas dc offset when vod=0
+alter vid dc = offset
+
+* operating point at balance
+op
+let helper_drop_mv = abs(i(vhelp)) * 1e9
+echo "helper_drop_mv = $&helper_drop_mv"
+
+* the two steps
+tran 0.05n $&stop_time_s
+let vod = v(outp) - v(outn)
+wrdata settle.txt vod
+echo "step_time_s = $&step_time_s"
+.endc
+.end
