@@ -16,3 +16,8 @@ deck = "tests/cases/ota_devices.sp"
 [[bench]]
 name = "dead_helper"
 deck = "tests/cases/ota_dead_helper.sp"
+
+[[bench]]
+name = "cmfb_steady"
+deck = "tests/cases/ota_cmfb_steady.sp"
+post = "python3 -m russet.clocked cmfb_steady"
