@@ -80,7 +80,7 @@ let helper_drop_mv = abs(i(vhelp)) * 1e9
 echo "helper_drop_mv = $&helper_drop_mv"
 
 * the two steps
-tran 0.05n $&stop_time_s
+tran 0.2n $&stop_time_s
 let vod = v(outp) - v(outn)
 wrdata settle.txt vod
 echo "step_time_s = $&step_time_s"

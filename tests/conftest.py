@@ -31,5 +31,7 @@ def bench_figures(project):
         assert run.returncode == 0, run.stdout + run.stderr
         logs = sorted(project.glob(f"build/signoff/*/spec/{bench}/{corner}/run.log"))
         assert len(logs) == 1, f"expected one run log of bench {bench} at {corner}, found {logs}"
-        return read_figures(logs[0].read_text(), names)
+        # a bench's post script prints its figures to post.log beside the deck's log
+        posted = logs[0].with_name("post.log")
+        return read_figures(logs[0].read_text() + (posted.read_text() if posted.is_file() else ""), names)
     return simulate
