@@ -141,9 +141,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        Load and benches).
      - In part. The helper of the op and ac benches sets ``cmfb`` to
        ``vbp`` plus the output common mode minus ``vcm``, plus the leakage
-       term of R14. The comparison of op and cmfb at ``ss_m40c_1v08`` and
-       ``ff_85c_1v32`` comes with the cmfb bench of step 3, and step 4
-       repeats it under the cascode patch.
+       term of R14. The cmfb bench prints cm_agree_mv, a row of our own of at
+       most 2 mV, but gives no figure yet, because its loop does not start
+       from the rails (Review runs, start-up of the CMFB). Started at the
+       helper's point, the clocked loop agrees with op within 1.02 mV at
+       ``ss_m40c_1v08`` and 0.59 mV at ``ff_85c_1v32`` (Review runs, R7 and
+       R14). Step 4 repeats it under the cascode patch.
    * - R8
      - medium
      - The sign-off run did not fit in 60 minutes on two cores. It held about
@@ -155,12 +158,15 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        helper, and each yield sample has one clocked start. The whole run is
        timed on two CPUs at each release step and must end within 45 minutes
        (the architecture, section Verification).
-     - In part. ``signoff run signoff/telescopic_ota.toml``, with op and ac
-       at all 45 corners on the schematic, takes 55 s on two cores. The
-       whole ``signoff run`` is to be timed under ``taskset -c 0,1`` with
-       each bench's wall time in the log. The clocked benches that dominate
-       it come with step 3, the faults and extraction at all corners with
-       step 4, and the second extraction with step 5.
+     - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
+       cmfb and settle at all 45 corners on the schematic, takes 3 min 50 s
+       under ``taskset -c 0,1``. Alone, ``signoff sim
+       signoff/telescopic_ota.toml cmfb --schematic`` takes 65 s there and
+       the settle bench 58 s. The cmfb bench runs 15 cycles per start with a
+       0.5 ns step, and the settle bench runs 65 ns with a 0.2 ns step,
+       which moves settle_ns by under 0.03 ns. The loop, boost, swing,
+       offset and yield benches come with step 3, the faults and extraction
+       at all corners with step 4, and the second extraction with step 5.
    * - R9
      - medium
      - The UGBW budget left out the CMFB capacitors in phase 2, the junctions
@@ -242,11 +248,14 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - The helper adds I T / (2 Cs), with I its own current. The sizing
        bounds the gate area on ``cmfb`` and Cs so that the shift stays under
        5 mV at ``ff_85c_1v32``.
-     - In part. The helper of op and ac carries the term, and
-       ``tests/test_sizing.py`` holds the 5 mV bound. The sizing puts the
-       shift at 8 µV, about a thousand times less than the review's figure
-       (see the sizing note). The cmfb bench of step 3 brings the comparison with op and the
-       two cmfb runs with and without the term.
+     - Run. The helper of op and ac carries the term, and
+       ``tests/test_sizing.py`` holds the 5 mV bound. With a current of
+       150 nA planted on ``cmfb``, doubling the clock period moves the
+       clocked common mode by 4.86 mV against 5.02 mV from I T / (2 Cs). With
+       the gate leakage alone it moves by 0.02 mV, the resolution of the
+       transient, so the run bounds the shift at 0.05 mV. The sizing's 8 µV
+       stands, and the review's figure is about a thousand times too large
+       (Review runs, R7 and R14).
    * - R15
      - medium
      - At L = 0.13 µm the halo raises the NMOS cascode's Vgs to 0.61 V to
@@ -499,3 +508,129 @@ The NMOS cascode gate sits well inside the range of its auxiliary amplifier,
 with 238 mV left across the PMOS load, so the case of R15 does not occur with
 the 0.3 µm cascode. M1 is still 22 mV below Vdsat, for the reason given under
 R9, although the gain holds at 67.1 dB at this corner.
+
+Start-up of the CMFB
+~~~~~~~~~~~~~~~~~~~~
+
+The cmfb bench holds the op bench's operating point with the helper, cuts the
+helper off and runs the clocks at 100 MHz for 15 cycles twice, with ``cmfb``
+started at 0 V and at vdd. It reads the output common mode and ``cmfb`` where
+phi2 starts to fall, and a start has settled when both moved by at most
+0.1 mV over the last cycle. In ``signoff run signoff/telescopic_ota.toml``
+neither start settles at any of the 45 corners, so cm_error and cm_agree get
+no figure.
+
+At ``tt_27c_1v20`` the start from 0 V puts the outputs at vdd. In the first
+phase 1 the refresh capacitors, whose lower plates sat at ``cmfb``, are
+switched onto ``vbp`` and carry about 0.2 pC onto a node that only the 2.5 µA
+diode branch holds. ``vbp`` falls from 0.72 V to 0.39 V, MPR (gate on
+``vbp``) lifts ``vcmi`` from 0.52 V to 1.12 V, the auxiliary amplifier pulls
+the NMOS cascode gates to about 10 mV, and the main branch stops. ``cmfb``
+then climbs by 146 mV in the second cycle and still by 33 mV in the last,
+ending at 1.15 V. From
+vdd the outputs fall to 0 V and ``cmfb`` ends at 0.66 V, still moving 2 mV a
+cycle. The start fails in the same way with the inputs on 10 MΩ and on 1 Ω,
+so the bench's input bias is not the cause. The remedy is in the
+circuit: the refresh capacitors need a reference that their charge cannot
+move, such as a buffered ``vbp`` or a diode branch of their own, with the
+replica of ``vcmi`` kept off it.
+
+During the transients the bench biases the inputs through 1 kΩ rather than
+the op bench's 10 MΩ. On 10 MΩ alone the input common mode floats for
+microseconds, and at ``ss_m40c_1v08`` a run from the helper's point grows
+into an oscillation of about ±25 mV at the inputs and ±50 mV at the output
+common mode within 40 cycles, which the same run with held inputs does not
+show. Any bench that
+runs the clocks, such as the clocked start of the yield bench, should hold
+its inputs the same way.
+
+R7 and R14, steady state of the CMFB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review deck ``tests/cases/ota_cmfb_steady.sp``, which ``make review``
+writes from the cmfb bench, starts the clocks at the helper's operating
+point instead of a rail, so it reads the steady state of the switched-capacitor
+loop while the start-up fails. We ran ``signoff sim
+tests/cases/telescopic_ota_review.toml cmfb_steady --corner CORNER
+--schematic`` at the three corners below. The helper's current is the gate
+leakage on ``cmfb``.
+
+.. list-table:: Output common mode from vcm, op bench and clocked steady state
+   :header-rows: 1
+
+   * - corner
+     - gate leakage (pA)
+     - op (mV)
+     - clocked (mV)
+     - difference (mV)
+   * - ss_m40c_1v08
+     - 20.0
+     - 5.64
+     - 4.62
+     - 1.02
+   * - tt_27c_1v20
+     - 51.4
+     - 16.53
+     - 16.85
+     - 0.33
+   * - ff_85c_1v32
+     - 116.8
+     - 24.13
+     - 24.72
+     - 0.59
+
+The helper's assumption holds within the 2 mV of cm_agree at all three. The
+error itself is a DC error of the bias that op and the clocked loop share. It
+comes to 16.9 mV at ``tt_27c_1v20`` against the sizing's 1.37 mV, and the op
+bench puts it above the 20 mV row at 11 corners at 85 °C, worst 24.6 mV at
+``tt_85c_1v32``.
+
+For R14 we doubled the clock period at ``ff_85c_1v32`` with ``--at
+clock_s=10n,20n``. Doubling T also halves the charge that the refresh
+capacitors carry into ``vbp`` each period, 2 Cs (``cmfb`` - ``vbp``) / T,
+which moves the common mode by more than the leakage does. The runs with
+``--at hold_vbp=1`` therefore hold ``vbp`` with an ideal source at its
+operating point. To check the formula at a level the transient resolves, the
+runs with ``--at planted_a=150n --at helper_ohm=1k`` draw a further 150 nA
+from ``cmfb``.
+
+.. list-table:: Change of the clocked common mode from 10 ns to 20 ns at ff_85c_1v32
+   :header-rows: 1
+
+   * - case
+     - I T / (2 Cs) at 10 ns (mV)
+     - change (mV)
+   * - 150 nA planted, ``vbp`` held
+     - 5.02
+     - 4.86
+   * - gate leakage alone, ``vbp`` held
+     - 0.004
+     - -0.02
+   * - gate leakage alone, ``vbp`` free
+     - 0.004
+     - -0.08
+
+The planted current confirms I T / (2 Cs) within 3 %, so the loop returns the
+charge as finding R14 assumes. With the gate leakage alone the change is
+0.02 mV, which is as much as the transient resolves here, because the last
+cycle of each run still moves by 3 µV to 4 µV. The run therefore bounds the
+leakage shift at 0.05 mV rather than measuring it. That bound is 400 times
+below the review's 18 mV to 40 mV and consistent with the sizing's 8 µV. The
+simulated leakage of 117 pA is half of the sizing's 236 pA.
+``tests/test_clocked_benches.py`` runs these cases and the three corners of
+the table above.
+
+Settling
+~~~~~~~~
+
+The settle bench closes the OTA with Cs = Cf = 0.5 pF per side, the feedback
+factor Cf / (Cs + Cf + Cin) of the MDAC's gain of two, and holds phase 2 with
+the helper. A step on the far plates of Cs moves the output from -0.25 V to
++0.25 V, which keeps each output within 0.125 V of ``vcm``. The settling time
+runs from that step until the output stays within 0.1 % of the step, and the
+last 5 ns of the run must lie within that band. In ``signoff run
+signoff/telescopic_ota.toml`` it takes 15.7 ns to 29.6 ns and misses the
+stretch row of 20 ns at 23 corners, worst at ``ss_27c_1v08``. At
+``tt_27c_1v20`` it takes 18.9 ns against the sizing's 17.7 ns. At the slow
+corners a tail of about 1 mV remains 22 ns after the step, long after the main
+pole has settled, which the sizing leaves out with the boost doublet.

@@ -187,17 +187,13 @@ def settling_time(time, output, step_time, accuracy=SETTLE_ACCURACY, hold=SETTLE
         raise MeasureError(f"the output never enters its {accuracy:.2%} band: it moves over the last "
                            f"{hold * 1e9:g} ns by {(max(tail) - min(tail)) * 1e3:.3g} mV, more than the "
                            f"band of {band * 1e3:.3g} mV")
-    last = None
-    for index in range(len(time) - 1, 0, -1):
-        if time[index - 1] < step_time:
-            break
-        if abs(output[index - 1] - final) > band >= abs(output[index] - final):
-            before, after = abs(output[index - 1] - final), abs(output[index] - final)
-            share = (before - band) / (before - after)
-            last = time[index - 1] + share * (time[index] - time[index - 1])
-            break
-    if last is None:
+    outside = [index for index, (moment, value) in enumerate(zip(time, output))
+               if moment >= step_time and abs(value - final) > band]
+    if not outside:
         raise MeasureError("the output lies within its band from the step on, so the step did not reach it")
+    index = outside[-1]
+    before, after = abs(output[index] - final), abs(output[index + 1] - final)
+    last = time[index] + (before - band) / (before - after) * (time[index + 1] - time[index])
     return last - step_time
 
 

@@ -179,6 +179,13 @@ def test_an_output_that_rings_settles_after_its_last_excursion():
     assert abs(clocked.value_at(time, output, STEP_TIME + seconds + 1e-11) - 0.5) <= 0.5e-3
 
 
+def test_a_late_excursion_out_of_the_band_sets_the_settling_time():
+    time, output = one_pole()
+    output = [value + (2e-3 if STEP_TIME + 30e-9 <= moment <= STEP_TIME + 31e-9 else 0.0)
+              for moment, value in zip(time, output)]
+    assert 31e-9 < clocked.settling_time(time, output, STEP_TIME) < 31.02e-9
+
+
 @pytest.mark.parametrize("drift_mv, passes", [(0.99, True), (1.01, False)])
 def test_the_output_must_hold_within_its_band_to_the_end(drift_mv, passes):
     # a slow tail that spans drift_mv over the hold window against a band of 0.5 mV each way

@@ -52,4 +52,6 @@ After a change to a generator's parameters, `make schematics` refreshes the comm
 
 `signoff/telescopic_ota.toml` signs off the OTA. It includes the locked limits, names the cell with no layout yet, and runs the op and ac benches of `benches/` at all 45 corners on `cells/telescopic_ota.spice`, which `make schematics` writes from the design file. Each bench holds the CMFB clocks in phase 2 and drives `cmfb` from a helper through 1 MOhm, and our own rows `op.helper_drop_mv` and `ac.helper_drop_mv` keep the drop across that resistor at 1 mV or less. The whole configuration takes about a minute on two cores. The rows whose benches are not written yet stand in `signoff/pending`.
 
-Runs that probe devices need the schematic, so they stay out of CI. `tests/cases/telescopic_ota_review.toml` lists their two decks, which `make review` writes from the design file and the op bench, and we start them as `signoff sim tests/cases/telescopic_ota_review.toml devices --corner ff_85c_1v32 --schematic`. `doc/design_review.rst` records what they showed.
+The cmfb and settle benches run transients. The cmfb bench runs the real clocks from `cmfb` at each rail and compares the settled common mode with the helper's operating point, and the settle bench steps the output in a gain of two with phase 2 held. Each deck writes its waveforms into its run folder, and `python3 -m russet.clocked`, the bench's `post`, reads the settled common mode or the settling time from them and voids the run when it cannot. With them the whole configuration takes about four minutes on two cores.
+
+Runs that probe devices need the schematic, so they stay out of CI. `tests/cases/telescopic_ota_review.toml` lists their decks, which `make review` writes from the design file and the op and cmfb benches, and we start them as `signoff sim tests/cases/telescopic_ota_review.toml devices --corner ff_85c_1v32 --schematic`. `doc/design_review.rst` records what they showed.
