@@ -24,12 +24,15 @@ def project(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def bench_figures(project):
-    """A function that runs one bench at one corner and returns the named figures of its log."""
-    def simulate(config, bench, corner, names, *options):
+    """A function that runs one bench at one corner and returns the named figures of its log.
+
+    A bench with a post script prints its own figures into post.log, which log names.
+    """
+    def simulate(config, bench, corner, names, *options, log="run.log"):
         command = ["signoff", "sim", config, bench, "--corner", corner, *options]
         run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
         assert run.returncode == 0, run.stdout + run.stderr
-        logs = sorted(project.glob(f"build/signoff/*/spec/{bench}/{corner}/run.log"))
+        logs = sorted(project.glob(f"build/signoff/*/spec/{bench}/{corner}/{log}"))
         assert len(logs) == 1, f"expected one run log of bench {bench} at {corner}, found {logs}"
         return read_figures(logs[0].read_text(), names)
     return simulate

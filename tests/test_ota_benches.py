@@ -1,17 +1,21 @@
 """The OTA's benches against its design file, and the sizing's predictions against a schematic run."""
 
+import csv
+import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from russet import review
 from russet.netlist import read_design
-from russet.sizing.compare import TOLERANCES, ComparisonError, misses, predicted
+from russet.sizing.compare import (SWING_TOLERANCES, TOLERANCES, ComparisonError, misses, predicted,
+                                   predicted_swing)
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_27c_1v20"
-BENCHES = ["benches/op.sp", "benches/ac.sp"]
+BENCHES = ["benches/ota_bench.inc"]
 
 
 def bench_parameters(path):
@@ -20,7 +24,7 @@ def bench_parameters(path):
 
 
 @pytest.mark.parametrize("path", BENCHES)
-def test_each_bench_takes_vcm_and_cs_from_the_design_file(path):
+def test_the_bench_circuit_takes_vcm_and_cs_from_the_design_file(path):
     document = read_design()
     refresh = next(entry for entry in document["devices"] if entry["name"] == "CSP")
     parameters = bench_parameters(path)
@@ -36,7 +40,9 @@ def test_the_committed_review_decks_are_what_the_generator_writes():
 
 def test_the_review_decks_need_the_helper_line_of_the_op_bench(tmp_path):
     bench = tmp_path / "op.sp"
-    bench.write_text((ROOT / "benches/op.sp").read_text().replace("1Meg\nVhelp", "2Meg\nVhelp"))
+    bench.write_text((ROOT / "benches/op.sp").read_text())
+    fragment = (ROOT / "benches/ota_bench.inc").read_text()
+    (tmp_path / "ota_bench.inc").write_text(fragment.replace("1Meg\nVhelp", "2Meg\nVhelp"))
     with pytest.raises(ValueError, match="Rhelp cmfb help_r 1Meg"):
         review.all_decks(op_bench=bench)
 
@@ -130,4 +136,80 @@ GAIN_MISS = ("the auxiliary amplifier of the NMOS cascodes holds their gates abo
 def test_the_sizing_agrees_with_the_schematic_at_tt_27c_1v20(simulated, name):
     prediction = predicted(read_design(), CORNER)
     found = [line for line in misses(prediction, simulated) if line.startswith(f"{name}:")]
+    assert found == []
+
+
+# The swing and offset benches against the sizing
+
+SWING_CORNER = "tt_27c_1v08"
+SWING_PREDICTION = {"edge_gain_db": 64.5, "swing_vpp": 0.66, "offset_sigma_mv": 1.075}
+
+
+def nudged_swing(name, outside, sign):
+    kind, size = SWING_TOLERANCES[name]
+    step = size * (1.001 if outside else 0.999)
+    base = SWING_PREDICTION[name]
+    return dict(SWING_PREDICTION, **{name: base * (1 + sign * step) if kind == "relative" else base + sign * step})
+
+
+@pytest.mark.parametrize("name", list(SWING_TOLERANCES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_swing_figure_just_inside_its_tolerance_agrees(name, sign):
+    assert misses(SWING_PREDICTION, nudged_swing(name, False, sign), SWING_TOLERANCES) == []
+
+
+@pytest.mark.parametrize("name", list(SWING_TOLERANCES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_swing_figure_just_past_its_tolerance_is_a_miss(name, sign):
+    found = misses(SWING_PREDICTION, nudged_swing(name, True, sign), SWING_TOLERANCES)
+    assert len(found) == 1 and found[0].startswith(f"{name}:")
+
+
+def test_the_swing_tolerances_catch_a_factor_of_two():
+    for name in ("swing_vpp", "offset_sigma_mv"):
+        for factor in (2.0, 0.5):
+            simulated = dict(SWING_PREDICTION, **{name: SWING_PREDICTION[name] * factor})
+            assert misses(SWING_PREDICTION, simulated, SWING_TOLERANCES)
+    assert SWING_TOLERANCES["edge_gain_db"][1] < 20 * math.log10(2)
+
+
+def test_a_design_file_without_an_offset_prediction_is_refused():
+    document = {"corners": {SWING_CORNER: {"edge_gain_db": 64.0, "swing_vpp": 0.6}}, "predictions": []}
+    with pytest.raises(ComparisonError, match="no finite offset_sigma_mv"):
+        predicted_swing(document, SWING_CORNER)
+
+
+def offset_sigma(project):
+    """The sigma of vos_mv over the 40 samples of the offset_sigma row, as signoff sim reports it."""
+    command = ["signoff", "sim", "signoff/telescopic_ota.toml", "offset", "--corner", "tt_27c_1v20", "--schematic"]
+    run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=1200)
+    assert run.returncode == 0, run.stdout + run.stderr
+    with open(project / "build/signoff/telescopic_ota.sim.offset/spec/values.csv", newline="") as table:
+        rows = [row for row in csv.DictReader(table) if row["row"] == "offset_sigma"]
+    assert len(rows) == 1 and "sigma of 40 samples" in rows[0]["where"], rows
+    return float(rows[0]["value"])
+
+
+@pytest.fixture(scope="module")
+def swing_simulated(bench_figures, project):
+    figures = bench_figures("signoff/telescopic_ota.toml", "swing", SWING_CORNER, ["swing_vpp", "edge_gain_db"],
+                            "--schematic", log="post.log")
+    return dict(figures, offset_sigma_mv=offset_sigma(project))
+
+
+EDGE_MISS = ("X sits near 0.2 V with M1 below Vdsat, as under the dc_gain case above, so the schematic's gain "
+             "lies about 3.1 dB under the sizing's 64.5 dB at the swing edges at tt_27c_1v08")
+OFFSET_MISS = ("M1 works below Vdsat, with gm1/gds1 of 4.6 to 6.6 against the sizing's 10.4, so the offset of the "
+               "auxiliary amplifier at X reaches the input about twice as large, and 6 of the 40 samples show "
+               "hysteresis in the DC sweep; the schematic gives a sigma of 3.4 mV against the sizing's 1.08 mV")
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param("edge_gain_db", marks=pytest.mark.xfail(strict=True, reason=EDGE_MISS)),
+    "swing_vpp",
+    pytest.param("offset_sigma_mv", marks=pytest.mark.xfail(strict=True, reason=OFFSET_MISS)),
+])
+def test_the_sizing_agrees_with_the_swing_and_offset_benches(swing_simulated, name):
+    prediction = predicted_swing(read_design(), SWING_CORNER)
+    found = [line for line in misses(prediction, swing_simulated, SWING_TOLERANCES) if line.startswith(f"{name}:")]
     assert found == []

@@ -34,10 +34,19 @@ def predicted(document, corner):
     }
 
 
-def misses(prediction, simulation):
+# The swing and offset benches against the sizing: the gain at the swing edges, the swing and the
+# offset sigma of 40 samples, whose own scatter is about 11 %.
+SWING_TOLERANCES = {
+    "edge_gain_db": ("absolute", 3.0),
+    "swing_vpp": ("relative", 0.20),
+    "offset_sigma_mv": ("relative", 0.35),
+}
+
+
+def misses(prediction, simulation, tolerances=TOLERANCES):
     """One line for each figure outside its tolerance; an empty list when all agree."""
     found = []
-    for name, (kind, size) in TOLERANCES.items():
+    for name, (kind, size) in tolerances.items():
         want = _finite(prediction, name, "prediction")
         got = _finite(simulation, name, "simulation")
         if kind == "relative":
@@ -51,6 +60,20 @@ def misses(prediction, simulation):
             found.append(f"{name}: simulated {got:.4g} is {abs(got - want):.2f} from the predicted {want:.4g}, "
                          f"more than {size:g}")
     return found
+
+
+def predicted_swing(document, corner, sample_corner="tt_27c_1v20"):
+    """The sizing's edge gain and swing at a 1.08 V corner, and its offset sigma at the sample corner."""
+    figures = (document.get("corners") or {}).get(corner)
+    if not isinstance(figures, dict):
+        raise ComparisonError(f"the design file holds no predictions at {corner}")
+    sigma = next((row.get("predicted") for row in document.get("predictions") or []
+                  if row.get("row") == "offset.vos_mv" and row.get("corner") == sample_corner), None)
+    return {
+        "edge_gain_db": _finite(figures, "edge_gain_db", "design file"),
+        "swing_vpp": _finite(figures, "swing_vpp", "design file"),
+        "offset_sigma_mv": _finite({"offset_sigma_mv": sigma}, "offset_sigma_mv", "design file"),
+    }
 
 
 def _finite(figures, name, side):

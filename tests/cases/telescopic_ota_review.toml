@@ -16,3 +16,7 @@ deck = "tests/cases/ota_devices.sp"
 [[bench]]
 name = "dead_helper"
 deck = "tests/cases/ota_dead_helper.sp"
+
+[[bench]]
+name = "edges"
+deck = "tests/cases/ota_edges.sp"
