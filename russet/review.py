@@ -134,9 +134,11 @@ def edges_deck(document, op_text, folder=OP_BENCH.parent, edge_v=0.25):
         "let vod = v(outp) - v(outn)",
     ]
     points = {"low": f"-{edge_v:g}", "balance": "0", "high": f"{edge_v:g}"}
-    control += [f"meas dc vid_{point} when vod={level}" for point, level in points.items()]
+    # Each op makes a new current plot, so the inputs are kept in variables rather than vectors.
+    for point, level in points.items():
+        control += [f"meas dc vid_{point} when vod={level}", f"set input_{point} = $&vid_{point}"]
     for point in points:
-        control += [f"alter vid dc = vid_{point}", "op"]
+        control += [f"alter vid dc = $input_{point}", "op"]
         control += _echo(f"vod_{point}_v", "v(outp) - v(outn)")
         for name in ("M11", "M1", "M2", "M3", "M4"):
             entry = named[name]
