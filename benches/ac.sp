@@ -45,5 +45,11 @@ meas ac unity when gain_db=0 cross=1
 let ugbw_mhz = unity / 1e6
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugbw_mhz = $&ugbw_mhz"
+
+* response for the datasheet's Bode plot
+let phase_deg = 180 / pi * cph(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt gain_db phase_deg
 .endc
 .end

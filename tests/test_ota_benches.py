@@ -183,7 +183,8 @@ def offset_sigma(project):
     """The sigma of vos_mv over the 40 samples of the offset_sigma row, as signoff sim reports it."""
     command = ["signoff", "sim", "signoff/telescopic_ota.toml", "offset", "--corner", "tt_27c_1v20", "--schematic"]
     run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=1200)
-    assert run.returncode == 0, run.stdout + run.stderr
+    # signoff sim exits with 1 when the row is missed, which is a figure all the same
+    assert run.returncode in (0, 1) and "offset_sigma, not measured" not in run.stdout, run.stdout + run.stderr
     with open(project / "build/signoff/telescopic_ota.sim.offset/spec/values.csv", newline="") as table:
         rows = [row for row in csv.DictReader(table) if row["row"] == "offset_sigma"]
     assert len(rows) == 1 and "sigma of 40 samples" in rows[0]["where"], rows
@@ -197,7 +198,7 @@ def swing_simulated(bench_figures, project):
     return dict(figures, offset_sigma_mv=offset_sigma(project))
 
 
-EDGE_MISS = ("X sits near 0.2 V with M1 below Vdsat, as under the dc_gain case above, so the schematic's gain "
+EDGE_MISS = ("X sits low and M1 works below Vdsat, as in the dc_gain case above, so the schematic's gain "
              "lies about 3.1 dB under the sizing's 64.5 dB at the swing edges at tt_27c_1v08")
 OFFSET_MISS = ("M1 works below Vdsat, with gm1/gds1 of 4.6 to 6.6 against the sizing's 10.4, so the offset of the "
                "auxiliary amplifier at X reaches the input about twice as large, and 6 of the 40 samples show "
