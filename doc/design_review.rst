@@ -15,8 +15,8 @@ so every number in the first three columns is an estimate on paper.
 Findings made by more than one reviewer are merged into one row, and every fix
 is already written into the architecture. A second review added the rows R10
 to R17 (see Second review below). We are within release step 3: the OTA has its
-sizing, its schematic and its op and ac benches, signed off on the schematic at
-all 45 corners. The last column says which tests and runs exist now and, for
+sizing, its schematic and its op, ac, swing and offset benches, signed off on
+the schematic at all 45 corners and over 40 mismatch samples. The last column says which tests and runs exist now and, for
 the others, which step of the release plan (the architecture, section Release
 plan) builds them. The runs are recorded under Review runs on the schematic.
 
@@ -43,12 +43,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        bias the inputs to ``vcmi``. The loop bench does so through 1 GΩ, with
        no resistor across the feedback capacitor (the architecture, section
        Circuit).
-     - In part. op and ac run at all 45 corners in ``signoff run
+     - In part. op, ac and swing run at all 45 corners in ``signoff run
        signoff/telescopic_ota.toml``, with the inputs biased to ``vcmi``.
-       The devices run shows M1 below saturation at balance (Vds - Vdsat of
-       -51 mV at ``tt_27c_1v20``), which is the finding under R9 below. The
-       swing bench, the runs at ±0.25 V differential output and the
-       benches after extraction (step 4) are still to come.
+       The edges run (Review runs, R1) misses the 50 mV at all five corners.
+       M1 and M2 sit 22 mV to 87 mV below Vdsat and the tail keeps only
+       25 mV to 67 mV, for the cause under R9, while M3 and M4 keep 74 mV or
+       more at ±0.25 V. The benches after extraction come with step 4.
    * - R2
      - high
      - Without boosting, the PMOS cascode pair at 1.08 V shares 0.48 V at
@@ -59,9 +59,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - Both cascode pairs are boosted in the baseline. The sizing code
        predicts the gain at both swing edges at 1.08 V with the harmonic-mean
        formula (the architecture, sections Circuit and Sizing).
-     - Not built yet. Step 3 brings swing at the fifteen 1.08 V corners, ac
-       at ``tt_27c_1v08`` and ``tt_85c_1v08``, and the sizing prediction
-       compared with a schematic run with the outputs at ±0.125 V.
+     - In part. swing runs at the fifteen 1.08 V corners and misses at the
+       five at 85 °C (Review runs, R2). ac runs at ``tt_27c_1v08`` and
+       ``tt_85c_1v08`` in every sign-off. ``tests/test_ota_benches.py``
+       compares the gain that the swing bench reads at ±0.25 V of
+       differential output at ``tt_27c_1v08`` with the sizing's
+       harmonic-mean prediction, and lists the 3.1 dB gap as a miss.
    * - R3
      - high
      - The auxiliary amplifiers could not meet their own bandwidth rule within
@@ -124,9 +127,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        exceeds the room that Y leaves at 1.08 V. The clean design must pass
        dc_gain at the 1.08 V corners before the fault counts (the
        architecture, section Verification).
-     - Not built yet. Step 4 brings the planted fault, which must fail
-       spec:dc_gain, and a schematic run under the patch showing M7 out of
-       saturation at every 1.08 V corner and in saturation at 1.32 V.
+     - Built, pending. The sign-off plants
+       ``tests/faults/undersized_cascode.patch`` and expects spec:dc_gain to
+       fail, but the clean schematic misses dc_gain at 85 °C, so the fault
+       cannot count yet. The run under the patch (Review runs, R6) keeps M7
+       in saturation and pushes the sources M5 and M6 out of it instead, at
+       both supplies.
    * - R7
      - medium
      - The bench helper forced the output common mode to ``vcm`` exactly,
@@ -155,12 +161,11 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        helper, and each yield sample has one clocked start. The whole run is
        timed on two CPUs at each release step and must end within 45 minutes
        (the architecture, section Verification).
-     - In part. ``signoff run signoff/telescopic_ota.toml``, with op and ac
-       at all 45 corners on the schematic, takes 55 s on two cores. The
-       whole ``signoff run`` is to be timed under ``taskset -c 0,1`` with
-       each bench's wall time in the log. The clocked benches that dominate
-       it come with step 3, the faults and extraction at all corners with
-       step 4, and the second extraction with step 5.
+     - In part. The whole ``signoff run signoff/telescopic_ota.toml``, with
+       op, ac, swing and offset on the schematic and the cascode fault, takes
+       212 s on two cores (Review runs, R8). The clocked benches that
+       dominate it come with step 3, extraction at all corners with step 4,
+       and the second extraction with step 5.
    * - R9
      - medium
      - The UGBW budget left out the CMFB capacitors in phase 2, the junctions
@@ -308,9 +313,9 @@ Review runs on the schematic
 ----------------------------
 
 These runs probe devices, so they run only on the schematic and stay out of
-CI. Their decks are ``tests/cases/ota_devices.sp`` and
-``tests/cases/ota_dead_helper.sp``, which ``make review`` writes from the
-design file and the op bench, and ``tests/cases/telescopic_ota_review.toml``
+CI. Their decks are ``tests/cases/ota_devices.sp``,
+``tests/cases/ota_dead_helper.sp`` and ``tests/cases/ota_edges.sp``, which
+``make review`` writes from the design file and the op bench, and ``tests/cases/telescopic_ota_review.toml``
 lists them. Each run below names its command. The op and ac figures come from
 ``signoff run signoff/telescopic_ota.toml``, which runs both benches at all 45
 corners.
@@ -499,3 +504,186 @@ The NMOS cascode gate sits well inside the range of its auxiliary amplifier,
 with 238 mV left across the PMOS load, so the case of R15 does not occur with
 the 0.3 µm cascode. M1 is still 22 mV below Vdsat, for the reason given under
 R9, although the gain holds at 67.1 dB at this corner.
+
+R1, the lower stack at balance and at the swing edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim tests/cases/telescopic_ota_review.toml edges --corner
+tt_27c_1v20,tt_85c_1v20,ff_85c_1v08,fs_85c_1v32,ss_m40c_1v08 --schematic``.
+The edges deck finds, with a fine sweep, the inputs that give -0.25 V, 0 V and
++0.25 V of differential output, and prints Vds - Vdsat of the tail and of M1
+to M4 at each of the three points. The table gives the least of the three.
+
+.. list-table:: Least Vds - Vdsat over balance and ±0.25 V of differential output (mV)
+   :header-rows: 1
+
+   * - corner
+     - tail M11
+     - M1, M2
+     - M3, M4
+   * - tt_27c_1v20
+     - 48.4
+     - -51.6
+     - 82.8
+   * - tt_85c_1v20
+     - 25.3
+     - -84.4
+     - 82.3
+   * - ff_85c_1v08
+     - 26.6
+     - -86.9
+     - 78.4
+   * - fs_85c_1v32
+     - 32.4
+     - -82.8
+     - 74.1
+   * - ss_m40c_1v08
+     - 67.1
+     - -23.0
+     - 102.1
+
+The finding asks for 50 mV on every device, and the schematic misses it. M1
+and M2 work below Vdsat at every corner and the tail keeps less than 50 mV at
+four of the five, because X sits too low (see R9). The swing itself costs the
+lower stack little. The tail and M1 move by less than 1 mV between balance and
+the edges, while the cascode on the falling side loses about 130 mV and keeps
+74 mV at the least.
+
+R2, swing at 1.08 V
+~~~~~~~~~~~~~~~~~~~
+
+The swing bench sweeps the differential input finely across the output range
+around balance and writes the sweep. Its post script ``russet.swing`` takes
+the gain of each step and walks out from balance on both sides to the first
+step under 60 dB. The weaker side sets the span. The figures below come from
+the run of R8.
+
+.. list-table:: swing_vpp at the fifteen 1.08 V corners (Vpp)
+   :header-rows: 1
+
+   * - process
+     - -40 °C
+     - 27 °C
+     - 85 °C
+   * - tt
+     - 0.952
+     - 0.677
+     - 0
+   * - ss
+     - 0.971
+     - 0.642
+     - 0
+   * - ff
+     - 0.931
+     - 0.699
+     - 0
+   * - sf
+     - 0.964
+     - 0.703
+     - 0
+   * - fs
+     - 0.947
+     - 0.676
+     - 0
+
+At 85 °C the gain at balance is already under 60 dB (55.4 dB to 57.1 dB at
+1.08 V), so no span holds the bound and the swing is 0. The same holds at the
+85 °C corners of 1.2 V and 1.32 V. At ``tt_27c_1v08`` the bench reads
+61.4 dB at ±0.25 V, where the sizing's harmonic-mean formula predicts 64.5 dB.
+The gap of 3.1 dB lies just outside the 3 dB tolerance of the comparison and
+has the cause of R9. The swing there, 0.677 Vpp, agrees with the sizing's
+0.66 Vpp.
+
+R6, the undersized cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/undersized_cascode.patch`` makes the netlist writer draw M7 and
+M8 with fingers of 1.25 µm instead of 10 µm, and leaves the bias replica
+alone. We applied it to a copy of the project (``patch -p1`` and ``make
+schematics``) and there ran ``signoff sim tests/cases/telescopic_ota_review.toml
+devices --corner CORNERS --schematic`` at the 30 corners at 1.08 V and
+1.32 V, and ``signoff sim signoff/telescopic_ota.toml ac --schematic`` at all
+45.
+
+.. list-table:: Under the patch, Vds - Vdsat at balance (mV) and dc_gain
+   :header-rows: 1
+
+   * - corners
+     - M7
+     - M5
+     - dc_gain
+   * - the 1.08 V corners but ss_m40c_1v08
+     - 269 to 693
+     - -443 to -157
+     - -9.0 dB to 50.0 dB
+   * - ss_m40c_1v08
+     - -216
+     - -81
+     - -11.9 dB
+   * - the 1.32 V corners
+     - 361 to 571
+     - -201 to -59
+     - 47.0 dB to 61.6 dB
+
+The run does not show what the finding expects. The auxiliary amplifier gives
+the narrow cascode its larger Vsg by lowering the cascode gate, and Y rises to
+within 17 mV to 50 mV of vdd at 1.08 V. M7 thus
+keeps a wide margin, and the sources M5 and M6 fall out of saturation at both
+supplies. Only at ``ss_m40c_1v08`` is M7 below Vdsat, in an operating point
+where X has risen to 0.83 V. dc_gain falls under 60 dB at 44 of the 45 corners,
+so the patch fails its row at every supply rather than at 1.08 V only. The
+fault stays pending until the clean design passes dc_gain at every 1.08 V
+corner.
+
+R8, time of the whole sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``make build && taskset -c 4,5 signoff run signoff/telescopic_ota.toml``
+once on the two cores 4 and 5, with nothing else on them. The run took 212 s.
+signoff reports the time of each check, and we took each bench's share from
+the times of its run folders, from the first deck written to the last log.
+
+.. list-table:: Wall time of the sign-off run on two cores
+   :header-rows: 1
+
+   * - part
+     - runs
+     - wall time (s)
+   * - op
+     - 45
+     - 11.5
+   * - ac
+     - 45
+     - 52.8
+   * - swing
+     - 45
+     - 44.8
+   * - offset
+     - 40 samples
+     - 49.9
+   * - spec, all benches
+     -
+     - 156
+   * - faults, undersized_cascode
+     - 45
+     - 56
+   * - whole run
+     -
+     - 212
+
+Offset sigma against the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset bench of the run of R8 gives a sigma of 3.38 mV over its 40
+samples, where the reviewers' budget and the sizing both put it at about
+1.1 mV. Two effects show in the samples. First, M1 works below Vdsat, so its
+gm/gds is 4.6 to 6.6 where the sizing takes 10.4, and the offset of the
+auxiliary amplifier at X reaches the input about twice as large. In sample 18,
+with an offset of -8.4 mV, X differs by 11.4 mV between the two sides at
+balance. Second, six samples (7, 10, 15, 17, 33 and 36) show hysteresis in the
+DC sweep. In sample 7 the upward sweep jumps over balance at 3.96 mV, from
+-0.79 V to +0.59 V of output, and the downward sweep jumps back at 1.94 mV.
+On the lower branch the PMOS cascode gates sit at 0.31 V and 0.55 V, so the
+auxiliary amplifier of the PMOS cascodes is held at one end of its range. The
+offset bench therefore repeats the search from the upper rail when the upward
+search finds no balance.

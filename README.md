@@ -52,4 +52,6 @@ After a change to a generator's parameters, `make schematics` refreshes the comm
 
 `signoff/telescopic_ota.toml` signs off the OTA. It includes the locked limits, names the cell with no layout yet, and runs the op and ac benches of `benches/` at all 45 corners on `cells/telescopic_ota.spice`, which `make schematics` writes from the design file. Each bench holds the CMFB clocks in phase 2 and drives `cmfb` from a helper through 1 MOhm, and our own rows `op.helper_drop_mv` and `ac.helper_drop_mv` keep the drop across that resistor at 1 mV or less. The whole configuration takes about a minute on two cores. The rows whose benches are not written yet stand in `signoff/pending`.
 
+The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`. The swing bench writes a fine sweep that its post script `russet/swing.py` turns into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. With them and the undersized-cascode fault the whole sign-off takes about 3.5 minutes on two cores. `doc/datasheet.rst` holds the results of the latest whole run; `.venv/bin/python doc/make_datasheet.py` and `.venv/bin/python doc/plots.py` remake its table and Bode plot from `build/signoff/telescopic_ota` after the next one.
+
 Runs that probe devices need the schematic, so they stay out of CI. `tests/cases/telescopic_ota_review.toml` lists their two decks, which `make review` writes from the design file and the op bench, and we start them as `signoff sim tests/cases/telescopic_ota_review.toml devices --corner ff_85c_1v32 --schematic`. `doc/design_review.rst` records what they showed.
