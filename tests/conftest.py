@@ -24,7 +24,10 @@ def project(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def bench_figures(project):
-    """A function that runs one bench at one corner and returns the named figures of its log."""
+    """A function that runs one bench at one corner and returns the named figures of its log.
+
+    A bench with a post script prints its own figures into post.log, which is read with run.log.
+    """
     def simulate(config, bench, corner, names, *options):
         command = ["signoff", "sim", config, bench, "--corner", corner, *options]
         run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)

@@ -21,3 +21,7 @@ deck = "tests/cases/ota_dead_helper.sp"
 name = "cmfb_steady"
 deck = "tests/cases/ota_cmfb_steady.sp"
 post = "python3 -m russet.clocked cmfb_steady"
+
+[[bench]]
+name = "edges"
+deck = "tests/cases/ota_edges.sp"
