@@ -37,7 +37,7 @@ HELD_CLOCKS = ["Vphi1 phi1 0 0", "Vphi1_b phi1_b 0 {vdd}", "Vphi2 phi2 0 {vdd}",
 
 @pytest.mark.parametrize("path", ["benches/cmfb.sp", "benches/settle.sp"])
 def test_each_clocked_bench_carries_the_op_benchs_circuit(path):
-    assert all(line in lines("benches/op.sp") for line in OP_LINES)
+    assert all(line in lines("benches/ota_bench.inc") for line in OP_LINES)
     missing = [line for line in OP_LINES if line not in lines(path)]
     assert missing == []
 

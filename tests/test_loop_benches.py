@@ -224,7 +224,9 @@ def bridged(project, bench_figures):
     cells = text[text.index("[[cell]]"):text.index("[[bench]]")]
     benches = []
     for name in ("op", "ac"):
-        deck = (project / "benches" / f"{name}.sp").read_text()
+        # the op and ac decks include their shared circuit, which the bridged copy carries inline
+        shared = (project / "benches" / "ota_bench.inc").read_text()
+        deck = (project / "benches" / f"{name}.sp").read_text().replace(".include ota_bench.inc", shared)
         assert BLOCK_LINE in deck
         (project / "tests" / "cases" / f"{name}_bridged.sp").write_text(deck.replace(BLOCK_LINE, "\n".join(BRIDGES)))
         benches.append(f'[[bench]]\nname = "{name}_bridged"\ndeck = "tests/cases/{name}_bridged.sp"\n')

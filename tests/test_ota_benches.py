@@ -20,7 +20,7 @@ BENCHES = ["benches/ota_bench.inc", "benches/loop.sp", "benches/boost.sp", "benc
 
 def bench_parameters(path):
     found = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", (ROOT / path).read_text(), re.MULTILINE))
-    return {name: float(value.rstrip("fn")) for name, value in found.items()}
+    return {name: float(found[name].rstrip("fn")) for name in ("vcm_v", "cs_f", "clock_s")}
 
 
 @pytest.mark.parametrize("path", BENCHES)
@@ -187,15 +187,13 @@ def swing_simulated(bench_figures, project):
     return dict(figures, offset_sigma_mv=offset_sigma(project))
 
 
-EDGE_MISS = ("X sits low and M1 works below Vdsat, as in the dc_gain case above, so the schematic's gain "
-             "lies about 3.1 dB under the sizing's 64.5 dB at the swing edges at tt_27c_1v08")
-OFFSET_MISS = ("M1 works below Vdsat, with gm1/gds1 of 4.6 to 6.6 against the sizing's 10.4, so the offset of the "
-               "auxiliary amplifier at X reaches the input about twice as large, and 6 of the 40 samples show "
-               "hysteresis in the DC sweep; the schematic gives a sigma of 3.4 mV against the sizing's 1.08 mV")
+OFFSET_MISS = ("the schematic gives a sigma of 1.89 mV from 40 samples against the sizing's 1.08 mV; the sizing adds "
+               "the pair, the PMOS sources and the auxiliary input pairs and leaves out the tail and the boosted "
+               "cascodes, and the cause of the difference is not found yet")
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("edge_gain_db", marks=pytest.mark.xfail(strict=True, reason=EDGE_MISS)),
+    "edge_gain_db",
     "swing_vpp",
     pytest.param("offset_sigma_mv", marks=pytest.mark.xfail(strict=True, reason=OFFSET_MISS)),
 ])
