@@ -50,10 +50,8 @@ After a change to a generator's parameters, `make schematics` refreshes the comm
 
 `make sizing` sizes the telescopic OTA from those tables and the limits in `signoff/`, refuses a design that breaks a sizing rule, and writes the sizes, nets, bias voltages and predicted worst figures to `design/telescopic_ota.yaml`, which is committed and from which the schematic is written. `doc/sizing.rst` explains the design point.
 
-`signoff/telescopic_ota.toml` signs off the OTA. It includes the locked limits, names the cell with no layout yet, and runs the op and ac benches of `benches/` at all 45 corners on `cells/telescopic_ota.spice`, which `make schematics` writes from the design file. Each bench holds the CMFB clocks in phase 2 and drives `cmfb` from a helper through 1 MOhm, and our own rows `op.helper_drop_mv` and `ac.helper_drop_mv` keep the drop across that resistor at 1 mV or less. The whole configuration takes about a minute on two cores. The rows whose benches are not written yet stand in `signoff/pending`.
+`signoff/telescopic_ota.toml` signs off the OTA. It includes the locked limits and names the block and its probe variant `telescopic_ota_probe` with no layout yet, so every row is judged on `cells/telescopic_ota.spice` and `cells/telescopic_ota_probe.spice`, which `make schematics` writes from the design file. The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`, which holds the CMFB clocks in phase 2 and drives `cmfb` from a helper through 1 MOhm. Our own helper-drop rows keep the drop across that resistor at 1 mV or less in every bench that uses it. The loop and boost benches read loop margins with the two-injection probe of `benches/loop_probe.inc`, the probe variant bringing out both sides of `cmfb` and of each cascode gate net. The cmfb and settle benches run transients, and their post script `python3 -m russet.clocked` reads the settled common mode or the settling time from the waveforms and voids the run when it cannot. The swing bench's post script `russet/swing.py` turns a fine sweep into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. The rows that are not met yet stand in `signoff/pending`, each with its best figure.
 
-The cmfb and settle benches run transients. The cmfb bench runs the real clocks from `cmfb` at each rail and compares the settled common mode with the helper's operating point, and the settle bench steps the output in a gain of two with phase 2 held. Each deck writes its waveforms into its run folder, and `python3 -m russet.clocked`, the bench's `post`, reads the settled common mode or the settling time from them and voids the run when it cannot. With them the whole configuration takes about four minutes on two cores.
-
-The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`. The swing bench writes a fine sweep that its post script `russet/swing.py` turns into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. `doc/datasheet.rst` holds the results of the latest whole run; `.venv/bin/python doc/make_datasheet.py` and `.venv/bin/python doc/plots.py` remake its table and Bode plot from `build/signoff/telescopic_ota` after the next one.
+`doc/datasheet.rst` holds the results of a whole run. `.venv/bin/python doc/make_datasheet.py` and `.venv/bin/python doc/plots.py` remake its table and Bode plot from `build/signoff/telescopic_ota` after the next one.
 
 Runs that probe devices need the schematic, so they stay out of CI. `tests/cases/telescopic_ota_review.toml` lists their decks, which `make review` writes from the design file and the op and cmfb benches, and we start them as `signoff sim tests/cases/telescopic_ota_review.toml devices --corner ff_85c_1v32 --schematic`. `doc/design_review.rst` records what they showed.
