@@ -144,8 +144,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        term of R14. The cmfb bench prints cm_agree_mv, a row of our own of at
        most 2 mV, but gives no figure yet, because its loop does not start
        from the rails (Review runs, start-up of the CMFB). Started at the
-       helper's point, the clocked loop agrees with op within 1.02 mV at
-       ``ss_m40c_1v08`` and 0.59 mV at ``ff_85c_1v32`` (Review runs, R7 and
+       helper's point, the clocked loop agrees with op within 0.14 mV at
+       ``ss_m40c_1v08`` and 0.57 mV at ``ff_85c_1v32`` (Review runs, R7 and
        R14). Step 4 repeats it under the cascode patch.
    * - R8
      - medium
@@ -199,9 +199,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        ``vcmi``.
      - Built. The loop bench reads both runs at all 45 corners, and
        ``tests/test_loop_benches.py`` gives its pick each run as the lower
-       one in turn. The run with the network is the lower at every corner on
-       the schematic, worst 38.7° at ``fs_m40c_1v20``, so the row stays
-       pending (Loop and boost margins below).
+       one in turn. The run with the network was the lower at every corner,
+       worst 38.7° at ``fs_m40c_1v20``, because an undamped loop in the bias
+       put a pole pair into it (Review runs, the reference loop). With that
+       loop damped the run without the network is the lower, and the row
+       holds at all 45 corners on the schematic, worst 90.3° at
+       ``ff_27c_1v32``.
    * - R11
      - high
      - The boost loops had no stability check, and f_aux was bounded only
@@ -214,7 +217,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        at least 60°, and the sizing bounds f_aux from above at 0.4 times the
        sensed node pole.
      - Built. The boost bench probes both pairs in both modes at all 45
-       corners, worst 53.0° at ``ss_m40c_1v32``, so the row stays pending.
+       corners, and the row holds at all of them on the schematic, worst
+       61.8° at ``ss_m40c_1v32`` (Loop and boost margins below).
        ``tests/test_sizing.py`` holds cases just inside and just outside each
        bound of the f_aux window and a closed window, and
        ``tests/test_loop_benches.py`` compares the sizing's f_aux, window and
@@ -559,6 +563,45 @@ Both auxiliary amplifiers are faster than the main loop, by 1.94 and 1.76
 times, so the boost doublet lies above the closed-loop bandwidth at this
 corner.
 
+The reference loop
+~~~~~~~~~~~~~~~~~~
+
+The bias makes ``vbn`` with the follower MBF from ``iref``, and the tail
+reference MB1 answers through its cascode MB2 at ``iref``. That is a loop with
+an integrator at ``iref`` and a slow pole at ``vbn``, which carries the 0.85 pF
+gate of the tail. We broke it at the gate of MBF with the loop probe of the
+loop bench, in a copy of the op bench with the probe placed inside a copy of
+the schematic. Those runs, and the kick below, were made outside the
+repository and are not kept as review decks.
+
+.. list-table:: Margin of the reference loop, probed at the gate of MBF
+   :header-rows: 1
+
+   * - corner
+     - undamped
+     - damped, 37.5 kΩ and 0.75 pF
+   * - ``tt_27c_1v20``
+     - -3.7° at 67 MHz
+     - 63°
+   * - ``ss_m40c_1v08``
+     - -5.1° at 80 MHz
+     - 61°
+   * - ``ff_85c_1v32``
+     - 2.8° at 55 MHz
+     - 59°
+
+Undamped, a current step of 2 µA for 5 ns into ``iref`` left an oscillation of
+150 mV to 210 mV at ``iref`` and 50 mV to 80 mV at the outputs that had not
+decayed 1 µs later, at ``tt_27c_1v20`` and ``ss_m40c_1v08``. The DC benches do
+not see it, but every clocked run kicks the loop. The damping branch RB and CB
+from ``iref`` to vss, written by the sizing code, puts a zero on the pole of
+``vbn``. The sizing note, "Sizing of the telescopic OTA" (section Bias and
+references), gives its values. We also tried 0.3 pF with 100 kΩ (32° to 48°),
+0.6 pF with 47 kΩ (54° to 62°), a resistor of 50 kΩ between ``vbn`` and the
+tail's gate with 0.15 pF to 0.3 pF on ``iref`` (45° to 56°), and ``iref``
+joined to ``vbn`` without the follower, which is stable but leaves MB2 in
+triode at ``ff_85c_1v32`` and draws 299 µA there.
+
 Loop and boost margins
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -573,25 +616,31 @@ corners on the schematic. The table gives the worst corner of each row.
      - corner
      - limit
    * - phase_margin
-     - 68.9°
-     - ``ss_85c_1v08``
+     - 74.7°
+     - ``ss_m40c_1v08``
      - 60°
    * - cm_phase_margin
-     - 38.7°
-     - ``fs_m40c_1v20``
+     - 90.3°
+     - ``ff_27c_1v32``
      - 60°
    * - boost_phase_margin
-     - 53.0°
+     - 61.8°
      - ``ss_m40c_1v32``
      - 60°
 
-The CMFB margin is set by the run with the feedback network at every corner,
-which is the reverse of what R10 expected. Its loop gain falls through 0 dB at a
-lightly damped pole pair, near 70 MHz at ``tt_27c_1v20``, where the sizing
-sees an integrator with one pole at Y and predicts 81.7°. Without the network
-the margin is 91° or more. The lowest boost margin belongs to the differential
-loop of the NMOS cascodes at 39 corners and to its common-mode loop at the
-other 6. Both rows stay pending with these figures.
+Before the reference loop was damped, the CMFB margin was set by the run with
+the feedback network at every corner, worst 38.7°. Through the feedback
+capacitors the tail node follows the output common mode, and the gate-drain
+capacitance of the tail couples it into the reference loop, whose pole pair
+near 70 MHz cut a notch of about 20 dB into the CMFB loop gain. Now the run with
+the network reads 111° or more and the run without it sets the row. The
+damping also lifted the common-mode boost loop of the NMOS cascodes, from 54°
+to 68° at ``tt_27c_1v20``, since the CMFB of that amplifier takes its tails
+from ``vbn``. The differential boost loop of the NMOS cascodes sets
+boost_phase_margin at every corner. With the input devices AN1 and AN2 at one
+finger of 3 µm instead of two fingers of 2 µm, its crossover at
+``ff_m40c_1v32`` falls from 250 MHz to 230 MHz and its margin there rises from
+60.5° to 62.6°.
 
 Start-up of the CMFB
 ~~~~~~~~~~~~~~~~~~~~
@@ -618,6 +667,22 @@ so the bench's input bias is not the cause. The remedy is in the
 circuit: the refresh capacitors need a reference that their charge cannot
 move, such as a buffered ``vbp`` or a diode branch of their own, with the
 replica of ``vcmi`` kept off it.
+
+We tried a reference of the refresh capacitors' own on copies of the schematic
+at ``tt_27c_1v20``, with the cmfb bench, the reference loop damped and Cc cut to
+one unit, so that Cs is twice Cc. With an ideal copy of ``vbp`` on the
+refresh switches both starts come off the rails within five cycles, but the
+last cycle still moves cmfb by 0.13 mV to 0.19 mV, because ``vcmi`` and the
+cascode gates recover from the start for ten cycles more. A copy of the
+``vbp`` branch at 2.5 µA cannot take the charge. In the start from vdd the
+charge on ``cmfb`` and the sense capacitors, about 0.5 pC, must leave through
+that branch's sink, and the output common mode is still 0.2 V to 0.3 V low
+after 15 cycles. A PMOS clamp from the copy to vss, gated by ``vpc_ref``, lets
+the start from vdd reach 0.58 V, but then the start from 0 V stays at vdd for
+eight cycles, because the cascode of the copy sources too little when the
+capacitors pull it down. A copy at 10 µA or 20 µA still moves by 0.17 mV to
+1.0 mV in the last cycle, which the current budget of 290 µA cannot carry. None of these
+meets the 0.1 mV of the bench, so cm_error and cm_agree stay pending.
 
 During the transients the bench biases the inputs through 1 kΩ rather than
 the op bench's 10 MΩ. On 10 MΩ alone the input common mode floats for
@@ -649,25 +714,27 @@ leakage on ``cmfb``.
      - difference (mV)
    * - ss_m40c_1v08
      - 20.0
-     - 5.64
-     - 4.62
-     - 1.02
+     - 4.38
+     - 4.24
+     - 0.14
    * - tt_27c_1v20
-     - 51.4
-     - 16.53
-     - 16.85
-     - 0.33
+     - 52.0
+     - 13.93
+     - 14.20
+     - 0.27
    * - ff_85c_1v32
-     - 116.8
-     - 24.13
-     - 24.72
-     - 0.59
+     - 120.5
+     - 20.13
+     - 20.69
+     - 0.57
 
 The helper's assumption holds within the 2 mV of cm_agree at all three. The
 error itself is a DC error of the bias that op and the clocked loop share. It
-comes to 16.9 mV at ``tt_27c_1v20`` against the sizing's 1.37 mV, and the op
-bench puts it above the 20 mV row at 11 corners at 85 °C, worst 24.6 mV at
-``tt_85c_1v32``.
+comes to 14.2 mV at ``tt_27c_1v20`` against the sizing's 5.3 mV, and the op
+bench puts it above the 20 mV row at three corners at 85 °C and 1.32 V, worst
+20.3 mV at ``sf_85c_1v32``. These figures are of the design with the damped
+reference loop. Before it, they were 16.9 mV at ``tt_27c_1v20`` and 24.7 mV at
+``ff_85c_1v32``.
 
 For R14 we doubled the clock period at ``ff_85c_1v32`` with ``--at
 clock_s=10n,20n``. Doubling T also halves the charge that the refresh
@@ -713,8 +780,9 @@ the helper. A step on the far plates of Cs moves the output from -0.25 V to
 +0.25 V, which keeps each output within 0.125 V of ``vcm``. The settling time
 runs from that step until the output stays within 0.1 % of the step, and the
 last 5 ns of the run must lie within that band. In ``signoff run
-signoff/telescopic_ota.toml`` it takes 15.7 ns to 29.6 ns and misses the
-stretch row of 20 ns at 23 corners, worst at ``ss_27c_1v08``. At
-``tt_27c_1v20`` it takes 18.9 ns against the sizing's 17.7 ns. At the slow
+signoff/telescopic_ota.toml`` it takes 15.7 ns to 26.0 ns and misses the
+stretch row of 20 ns at 16 corners, worst at ``ss_27c_1v08``. At
+``tt_27c_1v20`` it takes 18.5 ns against the sizing's 17.7 ns. Before the
+reference loop was damped the worst was 29.6 ns at 23 corners. At the slow
 corners a tail of about 1 mV remains 22 ns after the step, long after the main
 pole has settled, which the sizing leaves out with the boost doublet.

@@ -117,13 +117,32 @@ cover. Each resistor is 0.5 um wide, and the code gives it the length at which
 the kit's model reaches its value, with 254 Ohm per square and 140 Ohm for the
 two heads (one-resistor runs at tt_27c).
 
+The follower MBF, the tail reference MB1 and the cascode MB2 form a loop. A rise
+at ``iref`` lifts ``vbn`` through MBF, and MB1 then draws more through MB2 out of
+``iref``. Nothing else loads ``iref``, so the loop integrates there, and behind
+that integrator sits the pole of ``vbn``, which carries the 0.85 pF gate of the
+tail and has only the 1.25 µA of MBF and MBS to drive it. Without damping this
+loop crosses over at 55 MHz to 80 MHz with 5° or less of margin, and at
+``tt_27c_1v20`` and ``ss_m40c_1v08`` the margin is negative. The damping branch,
+the resistor RB (37.5 kΩ) in series with the capacitor CB (ten ``cap_cmim``
+units, 0.75 pF) from ``iref`` to vss, puts a zero on the pole of ``vbn``. The
+code sets that zero at 5.7 MHz, where loop runs of the schematic put the pole
+(see Against the schematic), because its own tables put the pole near 11 MHz.
+It predicts the margin of the damped loop at every corner and refuses a design
+with less than 50°.
+
 The auxiliary amplifiers are two fully differential current-mirror amplifiers,
 one for each cascode pair. They cost 37.5 uA against 50 uA for four single-ended
 ones of the same gm per output, so the code takes them. Each has its own CMFB of
 two differential pairs that compare the gate nets, on the cascode side of the
 probe jumpers, with ``vgn_ref`` or ``vpc_ref``. The amplifier of the NMOS
 cascodes has a PMOS input on ``xp`` and ``xn``, a 7.5 uA tail and 5 uA in each
-CMFB pair. The amplifier of the PMOS cascodes has an NMOS input on ``yp`` and
+CMFB pair. Its input devices AN1 and AN2 are single fingers of 3 µm. With two
+fingers of 2 µm each the boost loop of the NMOS cascodes crossed over at 250 MHz
+at ``ff_m40c_1v32`` and kept under 60° at several cold corners. The smaller input
+lowers gm and the load on X together, which brings the crossover to 230 MHz
+there and keeps the window's lower bound (f_aux over 0.8 times the ugbw, 1.08 at
+``ss_m40c_1v08``). The amplifier of the PMOS cascodes has an NMOS input on ``yp`` and
 ``yn``, a 5 uA tail and 1.25 uA in each CMFB pair.
 
 The output mirror of each amplifier works at the height of the cascode gate,
@@ -306,11 +325,11 @@ the yield, which the specification reads at one corner.
      - ff_85c_1v32
      - at most 300 uA (our bound 290 uA)
    * - ac.dc_gain_db
-     - 64.7 dB
+     - 64.3 dB
      - ss_85c_1v08
      - at least 60 dB
    * - gain at the swing edges, 1.08 V
-     - 62.4 dB
+     - 61.8 dB
      - tt_85c_1v08
      - at least 60 dB
    * - ac.ugbw_mhz
@@ -330,7 +349,7 @@ the yield, which the specification reads at one corner.
      - sf_m40c_1v32
      - at least 60°
    * - swing.swing_vpp
-     - 0.60 Vpp
+     - 0.58 Vpp
      - tt_85c_1v08
      - at least 0.5 Vpp
    * - cmfb.cm_error_mv
@@ -342,7 +361,7 @@ the yield, which the specification reads at one corner.
      - tt_85c_1v08
      - at most 20 ns
    * - offset.vos_mv (sigma)
-     - 1.08 mV
+     - 1.09 mV
      - tt_27c_1v20
      - at most 2 mV
    * - yield.pass (stretch)
@@ -350,34 +369,40 @@ the yield, which the specification reads at one corner.
      - tt_27c_1v08
      - at least 0.95
    * - telescopic_ota.area_um2 (stretch)
-     - 6000 um2
+     - 7150 um2
      - layout estimate
      - at most 5000 um2
    * - CMFB shift from gate leakage
      - 0.007 mV
      - ff_85c_1v32
      - under 5 mV
+   * - reference loop margin
+     - 77.3°
+     - ss_m40c_1v08
+     - at least 50° (our own rule)
    * - f_aux over 0.8 x ugbw
-     - 1.19
+     - 1.08
      - ss_m40c_1v08
      - above 1
    * - f_aux over 0.4 x the sensed node pole
-     - 0.31
+     - 0.29
      - ss_85c_1v32
      - below 1
 
-One prediction misses its row: the area estimate of 6000 um2 is 1000 um2 over
+One prediction misses its row: the area estimate of 7150 um2 is 2150 um2 over
 the stretch row of 5000 um2. The estimate counts each device row with two
 dummies, doubles it for routing and guard rings, and adds the capacitor array
-and the three ``rppd`` resistors. The resistors hold 1150 squares, about
-860 um2 at 0.5 um width with spacing, so a narrower resistor or a higher
-replica current would be the first place to look.
+and the four ``rppd`` resistors. The resistors hold 1300 squares, about
+980 um2 at 0.5 um width with spacing, and the damping capacitor of the
+reference loop adds ten units, so a narrower resistor, a higher replica current
+or a denser damping capacitor would be the first place to look.
 
 Three other predictions pass with little margin. The gain at the swing edges
-is 62.4 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only
+is 61.8 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only
 about 0.15 V at the bottom of the swing, and the boost loop margin is 60.1°
 against 60° at sf_m40c_1v32, set by the differential loop of the auxiliary
-amplifier of the PMOS cascodes. The settling estimate leaves 0.3 ns to its
+amplifier of the PMOS cascodes. The boost bench puts the least margin in the
+differential loop of the NMOS cascodes instead, 61.8° at ``ss_m40c_1v32``. The settling estimate leaves 0.3 ns to its
 stretch row at tt_85c_1v08 (see below). The gain at balance, 65 dB at its
 worst, is below the 70 dB of the plan, because the auxiliary gains come to 14
 to 23 rather than 20 or more. The common-mode error of 8.8 mV at ss_85c_1v32
@@ -418,6 +443,20 @@ capacitance of ``cmfb``. The estimate leaves out the resistance of the
 switches in series with Cs, the common-mode response of the auxiliary
 amplifiers and the zero through the gate-drain capacitance of the sources, so
 the loop bench decides.
+
+With the feedback network in place, the outputs drive the input common mode
+through the 1 pF capacitors, and the tail node follows it. The tail current
+then moves with the tail's Vds and with the charge of the tail node, and the
+gate-drain capacitance of M11 couples the tail node into the reference loop on
+``vbn`` (see Bias and references). While that loop was undamped, its lightly
+damped pole pair near 70 MHz put a notch of about 20 dB into the CMFB loop gain
+with the network, and the bench read 40° or less. The damping branch removes
+the notch, and the loop bench now reads 111° or more with the network and 90°
+or more without it. The code does not model the coupling into the CMFB loop.
+It bounds the reference loop's own margin instead, because only an underdamped
+reference loop puts a pole pair there. The prediction of 80.9° for the run
+without the network lies 9° under the bench's worst of 90.3° at
+``ff_27c_1v32``.
 
 Settling
 ~~~~~~~~
@@ -488,12 +527,12 @@ differential current into the outputs at 10 MHz.
      - 2.74 mS
      - 20 %
    * - gain at balance
-     - 68.9 dB
-     - 69.2 dB
+     - 68.3 dB
+     - 68.7 dB
      - 3 dB
    * - ugbw
      - 182 MHz
-     - 187 MHz
+     - 184 MHz
      - 20 %
    * - total current
      - 281.1 uA
@@ -512,3 +551,11 @@ reason given under Bias and references. The schematic figures come from
 ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
 tt_27c_1v20 --schematic``. In that run X sits at 0.34 V against the sizing's
 0.31 V, and the gates of the NMOS cascodes sit 19 mV under ``vgn_ref``.
+
+The reference loop is the one figure where the code is clearly optimistic. It
+predicts 83° at ``tt_27c_1v20`` and at least 77° over the corners, while the
+loop probe at the gate of MBF reads 59° to 63° on the schematic (the design
+review, section Review runs, the reference loop). The tables put the pole of
+``vbn`` near 11 MHz where the schematic has it near 5.7 MHz, which is why the
+damping resistor is a choice set from the schematic rather than from the
+code's own pole.

@@ -74,8 +74,8 @@ def test_the_cmfb_bench_runs_15_cycles_from_both_rails():
 START_MISS = ("neither start of the cmfb bench settles within 15 cycles at tt_27c_1v20: in the first phase 1 the "
               "refresh capacitors, left at the rail by cmfb, are switched onto vbp and pull it about 0.3 V off; "
               "through MPR that lifts vcmi and the bias of the NMOS cascodes collapses. Started at the helper's "
-              "point (the review run cmfb_steady) the loop settles at 16.9 mV from vcm against the sizing's "
-              "1.37 mV, because the sizing leaves out the systematic error of the vbp reference")
+              "point (the review run cmfb_steady) the loop settles at 14.2 mV from vcm against the sizing's "
+              "5.3 mV, because the sizing leaves out the systematic error of the vbp reference")
 
 
 @pytest.mark.xfail(strict=True, reason=START_MISS)

@@ -247,9 +247,9 @@ def test_the_bridged_probe_variant_matches_the_block(bridged, name):
 
 # The sizing's loop predictions against the loop and boost benches at the nominal corner
 
-CM_MISS = ("with the feedback network the CMFB loop gain falls through 0 dB at a lightly damped pole pair near "
-           "70 MHz and the bench reads 42.6 deg; the sizing models the loop as an integrator with the pole at Y "
-           "and predicts 81.7 deg")
+CM_MISS = ("the loop bench reads 94.3 deg at tt_27c_1v20, set by the run without the feedback network, and the "
+           "sizing predicts 81.1 deg: its loop crosses over at 386 MHz against the bench's 223 MHz, so the pole at Y "
+           "costs it about 13 deg more")
 
 
 @pytest.fixture(scope="module")

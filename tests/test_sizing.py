@@ -36,7 +36,7 @@ def passing(name="tt_27c_1v20", vdd=1.2, temp=27):
         "total_current_ua": 280.0, "pair_gm_id": 22.0, "gm1_ms": 2.4, "ugbw_mhz": 160.0,
         "aux_n_f_unity": 200e6, "aux_p_f_unity": 200e6, "aux_n_node_pole": 1.5e9, "aux_p_node_pole": 1.5e9,
         "aux_n_range_low": 0.15, "aux_n_range_high": 0.95, "aux_p_range_low": 0.15, "aux_p_range_high": 0.95,
-        "leak_shift_mv": 0.01, "cm_pm_deg": 80.0,
+        "leak_shift_mv": 0.01, "cm_pm_deg": 80.0, "reference_pm_deg": 70.0,
     }
     nodes = {"vgn": 0.7, "vgn_high": 0.7, "vgn_low": 0.7, "vgp": 0.4, "vgp_high": 0.4, "vgp_low": 0.4}
     process = name.split("_")[0]
@@ -190,6 +190,40 @@ def test_the_cmfb_loop_keeps_60_degrees_at_every_corner(corner, margin, broken):
         assert f"CMFB loop margin of 59.99 deg at {corner} is below 60 deg" in found[0]
         with pytest.raises(SizingError, match="CMFB loop margin"):
             sizing.check(Choices(), results(**{f"{corner}__cm_pm_deg": margin}))
+
+
+@pytest.mark.parametrize("corner", ["tt_27c_1v20", "ff_85c_1v32"])
+@pytest.mark.parametrize("margin, broken", [(49.99, True), (50.01, False)])
+def test_the_reference_loop_keeps_50_degrees_at_every_corner(corner, margin, broken):
+    found = errors(**{f"{corner}__reference_pm_deg": margin})
+    assert bool(found) == broken
+    if broken:
+        assert f"reference loop margin of 49.99 deg at {corner} is below 50 deg" in found[0]
+
+
+def test_a_reference_margin_that_is_not_a_number_is_refused():
+    assert "reference loop margin of nan deg" in errors(tt_27c_1v20__reference_pm_deg=math.nan)[0]
+
+
+def test_the_reference_crossover_against_a_hand_calculation():
+    # an integrator of 20 MHz behind a pole at 100 MHz crosses where f sqrt(1 + (f / 100 MHz)^2) = 20 MHz
+    crossover = sizing.reference_crossover(lambda f: 20e6 / (1j * f) / (1 + 1j * f / 100e6))
+    assert crossover == pytest.approx(19.63e6, rel=1e-3)
+
+
+def test_a_reference_loop_that_never_reaches_unity_is_refused():
+    with pytest.raises(SizingError, match="never crosses unity"):
+        sizing.reference_crossover(lambda f: 0.5 / (1 + 1j * f / 1e6))
+
+
+def test_the_damping_branch_raises_the_reference_margin(tables, sized):
+    result, results, _ = sized
+    damped = sizing.reference_loop_figures(tables, result, "tt_27c")
+    bare = dict(result.devices)
+    bare["CB"] = replace(bare["CB"], value=1e-3)
+    undamped = sizing.reference_loop_figures(tables, replace(result, devices=bare), "tt_27c")
+    assert damped["margin_deg"] > undamped["margin_deg"] + 30
+    assert results["tt_27c_1v20"].figures["reference_pm_deg"] == pytest.approx(damped["margin_deg"])
 
 
 def test_a_cmfb_margin_that_is_not_a_number_is_refused():

@@ -51,6 +51,7 @@ AUX_WINDOW = (0.8, 0.4)   # f_aux above 0.8 x ugbw, below 0.4 x the sensed node 
 MOST_LEAK_SHIFT_MV = 5.0
 LEAST_GAIN_DB = 60.0
 LEAST_CM_MARGIN_DEG = 60.0
+LEAST_REFERENCE_MARGIN_DEG = 50.0
 
 # Mismatch coefficients of the kit's models, per device
 AVT_MV_UM = {NMOS: 3.9, PMOS: 2.2}
@@ -175,7 +176,7 @@ class Choices:
     aux_n_cmfb_units: int = 2
     aux_p_cmfb_units: float = 0.5
     aux_mirror_ratio: int = 1
-    aux_n_input: tuple = (0.2, 2.0, 2)
+    aux_n_input: tuple = (0.2, 3.0, 1)
     aux_p_input: tuple = (0.2, 2.0, 1)
     aux_nmos_mirror: tuple = (0.5, 1.0)
     aux_pmos_mirror: tuple = (0.2, 2.0)
@@ -189,6 +190,9 @@ class Choices:
     vt_target: float = 0.18
     x_target: float = 0.3
     y_drop_target: float = 0.21
+    # damping of the reference loop: a resistor and cap_cmim units in series from iref to vss
+    damping_units: int = 10
+    damping_ohm: float = 37500.0
     # CMFB capacitors, in units of cap_cmim
     cap_unit_um: float = 7.0
     cc_units: int = 2
@@ -330,6 +334,7 @@ def design(tables, choices=None):
 
     _size_bias(tables, result)
     _size_aux(tables, result)
+    _size_damping(tables, result)
     _size_capacitors(result)
     return result
 
@@ -404,6 +409,26 @@ def _size_bias(tables, result):
     result.add(Device("RT", "rppd", {"p": "rt", "n": "vss", "b": "vss"},
                       "sets the tail's Vds through the replica", value=round(result.resistor_ohm, -2),
                       current_ua=replica))
+
+
+def _size_damping(tables, result):
+    """The series resistor and capacitor that damp the reference loop from iref through MBF and MB1.
+
+    MB1 answers a rise at iref through MB2, and MBF drives the tail's large gate on vbn, so the loop
+    has an integrator at iref and a slow pole at vbn. The branch puts a zero near that pole.
+    """
+    choices = result.choices
+    side = choices.cap_unit_um
+    unit_ff = MIM_FF_UM2 * side * side + MIM_FF_UM * 4 * side
+
+    # The zero sits at 5.7 MHz, where loop runs of the schematic at tt_27c_1v20 put the pole of vbn.
+    # The tables put that pole at 11 MHz, and a zero there leaves the schematic 46 deg at ff_85c_1v32.
+    result.add(Device("RB", "rppd", {"p": "iref", "n": "iref_zero", "b": "vss"},
+                      "damping resistor of the reference loop", value=choices.damping_ohm))
+    capacitor = Device("CB", "cap_cmim", {"p": "iref_zero", "n": "vss"}, "damping capacitor of the reference loop",
+                       fingers=choices.damping_units, finger_width=side,
+                       value=round(choices.damping_units * unit_ff, 1))
+    result.add(capacitor)
 
 
 def _resistor_drop(tables, device, gate):
@@ -843,6 +868,10 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     figures["cm_error_mv"] = abs(figures["cm_offset_mv"]) + figures["leak_shift_mv"]
     figures["gm5_ms"] = gm5 * 1e3
 
+    reference = reference_loop_figures(tables, result, c)
+    figures["reference_pm_deg"] = reference["margin_deg"]
+    figures["reference_crossover_mhz"] = reference["crossover"] / 1e6
+
     def gates(offset):
         q3, q7 = cascodes(ch.vcm + offset)
         return x + q3["vgs"], y - q7["vgs"]
@@ -1036,6 +1065,59 @@ def _cgg(tables, kind, corner, device):
     return figures["cgg_wl"] * device.width * device.length
 
 
+def reference_loop_figures(tables, result, corner):
+    """The reference loop at a corner: the pole at vbn, the crossover (both in Hz) and the margin in degrees.
+
+    A rise at iref lifts vbn through the follower MBF, which its diode load MBS shares, and MB1 then
+    draws more through the cascode MB2 out of iref. Nothing but the damping branch loads iref, so
+    the loop is an integrator there with the pole of vbn behind it.
+    """
+    dev = result.devices
+    mb1, mb2, mbf, mbs = dev["MB1"], dev["MB2"], dev["MBF"], dev["MBS"]
+
+    def gm(device, current, vds=0.3):
+        figures = at_density(tables, device.kind, corner, device.length, vds, current / device.width, what=device.name)
+        return figures["gm_id"] * current * 1e-6
+
+    g_reference = gm(mb1, IREF_UA, 0.18)
+    g_cascode = gm(mb2, IREF_UA)
+    g_follower = gm(mbf, mbf.current_ua)
+    g_load = diode(tables, NMOS, corner, mbs.length, mbs.current_ua / mbs.width, what="MBS")["gm_id"] \
+        * mbs.current_ua * 1e-6
+    c_vbn = (sum(_cgg(tables, d.kind, corner, d) for d in dev.values() if d.nets.get("g") == "vbn")
+             + JUNCTION_FF_UM[NMOS] * (mbf.width + mbs.width) + WIRING_FF) * 1e-15
+    c_tr = (JUNCTION_FF_UM[NMOS] * (mb1.width + mb2.width) + WIRING_FF) * 1e-15
+    c_iref = (OVERLAP_FF_UM[NMOS] * (mbf.width + mb2.width) + JUNCTION_FF_UM[NMOS] * mb2.width
+              + WIRING_FF) * 1e-15
+    resistor, capacitor = dev["RB"].value, dev["CB"].value * 1e-15
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        iref = 1 / (s * c_iref + 1 / (resistor + 1 / (s * capacitor)))
+        return g_reference * g_follower / (g_follower + g_load + s * c_vbn) * iref / (1 + s * c_tr / g_cascode)
+
+    crossover = reference_crossover(loop)
+    gain = loop(crossover)
+    return {"vbn_pole": (g_follower + g_load) / (2 * math.pi * c_vbn), "crossover": crossover,
+            "margin_deg": 180 + math.degrees(math.atan2(gain.imag, gain.real))}
+
+
+def reference_crossover(loop, low=1e4, high=1e11):
+    """Where the gain of a loop, given as a function of frequency, last falls through 1."""
+    points = [low * (high / low) ** (index / 400) for index in range(401)]
+    falls = [index for index in range(400) if abs(loop(points[index])) >= 1 > abs(loop(points[index + 1]))]
+    if not falls:
+        raise SizingError("the reference loop never crosses unity gain, so it has no margin")
+    below, above = points[falls[-1]], points[falls[-1] + 1]
+    for _ in range(40):
+        middle = math.sqrt(below * above)
+        if abs(loop(middle)) >= 1:
+            below = middle
+        else:
+            above = middle
+    return math.sqrt(below * above)
+
+
 # Nets that form cmfb in phase 2: the control node and the bottom plates of the two Cs
 CMFB_NETS = ("cmfb", "csp_bottom", "csn_bottom")
 
@@ -1173,6 +1255,13 @@ def rule_errors(choices, results):
         margin = r.figures["cm_pm_deg"]
         if not margin >= LEAST_CM_MARGIN_DEG:
             errors.append(f"CMFB loop margin of {margin:.2f} deg at {name} is below {LEAST_CM_MARGIN_DEG:g} deg")
+
+    # the reference loop from iref through MBF and MB1 at every corner
+    for name, r in results.items():
+        margin = r.figures["reference_pm_deg"]
+        if not margin >= LEAST_REFERENCE_MARGIN_DEG:
+            errors.append(f"reference loop margin of {margin:.2f} deg at {name} is below "
+                          f"{LEAST_REFERENCE_MARGIN_DEG:g} deg")
 
     # leakage shift of the CMFB at the fast hot high corner
     for r in budget:
@@ -1330,6 +1419,8 @@ def predictions(tables, result, results, rows):
     share, _ = mc_yield(sigma, results[corner.name].figures, rows)
     table.append(_row("yield.pass", share, corner.name, rows.get("yield.pass"), statistic="mean"))
     table.append(_row("telescopic_ota.area_um2", area_um2(result), "layout", rows.get("telescopic_ota.area_um2")))
+    value, corner = worst({name: r.figures["reference_pm_deg"] for name, r in results.items()})
+    table.append(_row("reference loop margin", value, corner, {"min": LEAST_REFERENCE_MARGIN_DEG, "unit": "deg"}))
     leak = results["ff_85c_1v32"].figures["leak_shift_mv"]
     table.append(_row("CMFB shift from gate leakage", leak, "ff_85c_1v32", {"max": MOST_LEAK_SHIFT_MV, "unit": "mV"}))
     aux = {name: min(r.figures["aux_n_f_unity"] / (AUX_WINDOW[0] * r.figures["ugbw_mhz"] * 1e6),
@@ -1411,7 +1502,7 @@ def design_document(tables, result, results, rows):
                            if key in ("total_current_ua", "a0_db", "edge_gain_db", "ugbw_mhz", "pm_deg",
                                       "cm_pm_deg", "cm_crossover_mhz", "cmfb_ff", "boost_pm_deg", "swing_vpp",
                                       "cm_error_mv", "settle_ns", "settle_tau_ns", "gm1_ms", "pair_gm_id",
-                                      "f_aux_mhz") and not math.isnan(value)}
+                                      "f_aux_mhz", "reference_pm_deg") and not math.isnan(value)}
                     for name, r in results.items()},
     }
 
@@ -1447,7 +1538,8 @@ def _rule_names(errors):
     """The kinds of rule that errors break, in a few words each."""
     kinds = {"total current": "current budget", "pair gm/Id": "pair gm/Id", "gm1 of": "gm1",
              "vcm of": "vcm", "cascode L": "cascode length", "cascode gate": "gate range",
-             "f_aux": "f_aux window", "CMFB loop margin": "CMFB margin", "CMFB shift": "leakage shift"}
+             "f_aux": "f_aux window", "CMFB loop margin": "CMFB margin",
+             "reference loop margin": "reference margin", "CMFB shift": "leakage shift"}
     found = [name for key, name in kinds.items() if any(key in error for error in errors)]
     if any(not any(key in error for key in kinds) for error in errors):
         found.append("device out of the tables")
