@@ -30,6 +30,10 @@ class MeasureError(ValueError):
     """A waveform that is missing or garbled, or one from which the figure cannot be read."""
 
 
+class NotSettledError(MeasureError):
+    """A readable start whose waveform still moves over its last cycle."""
+
+
 def read_table(path):
     """The columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -93,8 +97,8 @@ def settled(readings, name, limit_mv=SETTLED_MV):
         raise MeasureError(f"{name} holds {len(readings)} ends of phase 2, too few to judge settling")
     step_mv = abs(readings[-1] - readings[-2]) * 1e3
     if not step_mv <= limit_mv:
-        raise MeasureError(f"{name} has not settled by the last cycle: it moved {step_mv:.3g} mV over that "
-                           f"cycle, more than {limit_mv:g} mV, and ended at {readings[-1]:.4f} V")
+        raise NotSettledError(f"{name} has not settled by the last cycle: it moved {step_mv:.3g} mV over that "
+                              f"cycle, more than {limit_mv:g} mV, and ended at {readings[-1]:.4f} V")
     return readings[-1]
 
 

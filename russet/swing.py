@@ -26,7 +26,8 @@ class SweepError(ValueError):
 def read_sweep(path):
     """The differential inputs and outputs of a sweep written by ngspice's wrdata, in rising input order.
 
-    A first line of names is passed over. Every other line must hold exactly two finite numbers.
+    A first line of names is passed over. Every other line must hold exactly two finite numbers. A sweep
+    run downwards is turned round.
     """
     path = Path(path)
     if not path.is_file():
@@ -45,8 +46,11 @@ def read_sweep(path):
 
     if len(inputs) < FEWEST_POINTS:
         raise SweepError(f"{path} holds {len(inputs)} points, fewer than the {FEWEST_POINTS} of a fine sweep")
+    if all(later < earlier for earlier, later in zip(inputs, inputs[1:])):
+        inputs.reverse()
+        outputs.reverse()
     if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
-        raise SweepError(f"{path}: the inputs do not rise at every step")
+        raise SweepError(f"{path}: the inputs do not rise at every step, nor fall at every step")
     return inputs, outputs
 
 
@@ -71,8 +75,31 @@ def _balance_step(steps):
     raise SweepError("the output never passes through balance in the sweep")
 
 
-def _reach(steps, start, direction, least):
-    """The output, counted from balance, where the gain first falls under least, walking one way."""
+def _jumps(outputs):
+    """For each step of the sweep, whether the output leaves its branch there."""
+    return [abs(later - earlier) > LARGEST_STEP_V for earlier, later in zip(outputs, outputs[1:])]
+
+
+def _branch(outputs, start):
+    """The first and the last step of the branch that holds the balance step, between jumps."""
+    jumps = _jumps(outputs)
+    if jumps[start]:
+        raise SweepError("the output jumps across balance, so the sweep holds no balance on one branch")
+    first = start
+    while first > 0 and not jumps[first - 1]:
+        first -= 1
+    last = start
+    while last < len(jumps) - 1 and not jumps[last + 1]:
+        last += 1
+    return first, last
+
+
+def _reach(steps, start, direction, least, cut=False):
+    """The output, counted from balance, where the gain first falls under least, walking one way.
+
+    With cut, the steps end where the output leaves its branch, and a side whose gain holds to that
+    end reaches as far as its last step.
+    """
     previous = steps[start]
     if previous[1] < least:
         return 0.0
@@ -85,16 +112,28 @@ def _reach(steps, start, direction, least):
             return max(0.0, direction * edge)
         previous = steps[k]
         k += direction
+    if cut:
+        return max(0.0, direction * previous[0])
     side = "positive" if direction > 0 else "negative"
     raise SweepError(f"the gain stays at {20 * math.log10(least):g} dB or more to the {side} end of the sweep "
                      f"at {previous[0]:+.4f} V, so the edge lies outside it")
 
 
-def edges(inputs, outputs, least_gain_db=LEAST_GAIN_DB):
-    """How far the output goes below and above balance with the incremental gain at least least_gain_db."""
+def edges(inputs, outputs, least_gain_db=LEAST_GAIN_DB, stop_at_jumps=False):
+    """How far the output goes below and above balance with the incremental gain at least least_gain_db.
+
+    A jump between branches inside the span is refused, unless stop_at_jumps ends each side at its
+    first jump: the yield bench's mismatch samples may leave their branch far out, and the gain is
+    known only up to there.
+    """
     steps = incremental_gains(inputs, outputs)
     start = _balance_step(steps)
     least = 10 ** (least_gain_db / 20)
+    if stop_at_jumps:
+        first, last = _branch(outputs, start)
+        branch = steps[first:last + 1]
+        return (_reach(branch, start - first, -1, least, cut=first > 0),
+                _reach(branch, start - first, 1, least, cut=last < len(steps) - 1))
     below, above = _reach(steps, start, -1, least), _reach(steps, start, 1, least)
 
     # A DC sweep that falls from one branch of a hysteresis to another shows a steep step, not gain.
@@ -106,9 +145,9 @@ def edges(inputs, outputs, least_gain_db=LEAST_GAIN_DB):
     return below, above
 
 
-def swing_vpp(inputs, outputs, least_gain_db=LEAST_GAIN_DB):
+def swing_vpp(inputs, outputs, least_gain_db=LEAST_GAIN_DB, stop_at_jumps=False):
     """Twice the reach of the weaker side: the span around balance that holds the gain both ways."""
-    below, above = edges(inputs, outputs, least_gain_db)
+    below, above = edges(inputs, outputs, least_gain_db, stop_at_jumps)
     return 2 * min(below, above)
 
 

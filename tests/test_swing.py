@@ -165,3 +165,40 @@ def test_the_post_script_fails_without_a_sweep(tmp_path):
     done = post(tmp_path)
     assert done.returncode == 1
     assert done.stdout == "" and "no sweep file" in done.stderr
+
+
+# A sweep run downwards, and the yield bench's reading up to a jump
+
+def test_a_sweep_run_downwards_reads_back_in_rising_order(tmp_path):
+    inputs, outputs = sweep(0.3, 0.4)
+    read_inputs, read_outputs = swing.read_sweep(write(tmp_path / "down.txt", inputs[::-1], outputs[::-1]))
+    assert read_inputs == pytest.approx(inputs, rel=1e-9, abs=1e-15)
+    assert read_outputs == pytest.approx(outputs, rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("jump_at, above", [(0.45, 0.40), (0.35, 0.35)])
+def test_a_side_ends_at_its_first_jump_when_asked(jump_at, above):
+    inputs, outputs = sweep(0.3, 0.4)
+    first = next(k for k, value in enumerate(outputs) if value > jump_at)
+    jumped = outputs[:first] + [value + 0.2 for value in outputs[first:]]
+    if jump_at < 0.4:
+        with pytest.raises(SweepError, match="jumps by"):
+            swing.edges(inputs, jumped)
+    below, reach = swing.edges(inputs, jumped, stop_at_jumps=True)
+    assert below == pytest.approx(0.3, abs=1e-4)
+    assert reach == pytest.approx(above, abs=1e-3)
+
+
+def test_a_jump_below_balance_ends_that_side_too():
+    inputs, outputs = sweep(0.4, 0.4)
+    first = next(k for k, value in enumerate(outputs) if value > -0.2)
+    jumped = [value - 0.2 for value in outputs[:first]] + outputs[first:]
+    assert swing.swing_vpp(inputs, jumped, stop_at_jumps=True) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_a_jump_across_balance_is_refused_even_when_asked():
+    inputs, outputs = sweep(0.4, 0.4)
+    middle = len(outputs) // 2
+    jumped = [value - 0.1 for value in outputs[:middle]] + [value + 0.1 for value in outputs[middle:]]
+    with pytest.raises(SweepError, match="across balance"):
+        swing.edges(inputs, jumped, stop_at_jumps=True)
