@@ -15,7 +15,8 @@ from russet.sizing.compare import (SWING_TOLERANCES, TOLERANCES, ComparisonError
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_27c_1v20"
-BENCHES = ["benches/ota_bench.inc", "benches/loop.sp", "benches/boost.sp", "benches/cmfb.sp", "benches/settle.sp"]
+BENCHES = ["benches/ota_bench.inc", "benches/loop.sp", "benches/boost.sp", "benches/cmfb.sp", "benches/settle.sp",
+           "benches/yield.sp"]
 
 
 def bench_parameters(path):
