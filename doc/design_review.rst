@@ -16,7 +16,7 @@ Findings made by more than one reviewer are merged into one row, and every fix
 is already written into the architecture. A second review added the rows R10
 to R17 (see Second review below). We are within release step 3: the OTA has its
 sizing, its schematic with its probe variant, and its op, ac, swing, offset,
-loop, boost, cmfb and settle benches, signed off on the schematic at all 45
+loop, boost, cmfb, settle and yield benches, signed off on the schematic at all 45
 corners and over 40 mismatch samples. The last column says which tests and runs exist now and, for
 the others, which step of the release plan (the architecture, section Release
 plan) builds them. The runs are recorded under Review runs on the schematic.
@@ -296,7 +296,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        0.605 V, at most 0.012 mV). ``tests/test_loop_benches.py`` runs op and
        ac on the probe variant with its jumpers bridged and on the block at
        ``tt_27c_1v20`` and requires the same figures within 0.01 %. The
-       yield bench comes later in step 3.
+       yield bench reads every figure of a sample on one bridged probe
+       variant (Review runs, Mismatch yield at 1.08 V).
    * - R17
      - medium
      - With a fully differential auxiliary amplifier, a CMFB that senses on
@@ -908,3 +909,124 @@ On the lower branch the PMOS cascode gates sit at 0.31 V and 0.55 V, so the
 auxiliary amplifier of the PMOS cascodes is held at one end of its range. The
 offset bench therefore repeats the search from the upper rail when the upward
 search finds no balance.
+
+Mismatch yield at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The yield bench judges one mismatch sample per run, at ``tt_27c_1v20`` with
+the supply lowered to 1.08 V. Each instance in a deck draws its own mismatch,
+so the whole sample runs on one ``telescopic_ota_probe``, with its four boost
+jumpers bridged by 0 V sources and the loop probe at ``cmfb`` as in the loop
+bench. The deck first finds the sample's offset with the search of the offset
+bench and applies it. At that balance it reads the supply current, sweeps the
+input as the swing bench does, runs the open-loop response of the ac bench,
+and reads the differential loop and the CMFB loop, with and without the
+feedback network, with the loop bench's probe measure. Last, the helper is cut
+off and the clocks run for 15 cycles at 100 MHz from ``cmfb`` at 0 V, with the
+inputs on 1 kΩ, as in the first start of the cmfb bench. Its post script
+``russet/yield_rule.py`` reads the swing and the settled common mode of the
+start and prints ``pass`` as 1 only when every figure below holds.
+
+.. list-table:: What a sample must meet
+   :header-rows: 1
+
+   * - figure
+     - row
+     - limit
+   * - dc_gain_db
+     - dc_gain
+     - at least 60 dB
+   * - ugbw_mhz
+     - ugbw
+     - at least 150 MHz
+   * - pm_deg
+     - phase_margin
+     - at least 60°
+   * - cm_pm_deg
+     - cm_phase_margin
+     - at least 60°
+   * - swing_vpp
+     - swing
+     - at least 0.5 Vpp
+   * - total_current_ua
+     - current
+     - at most 300 µA
+   * - cm_error_mv
+     - cm_error
+     - at most 20 mV
+   * - vos_mv
+     - the yield row itself
+     - within ±6 mV
+
+The script takes the limits from the binding rows of the locked
+specification. A sample with no balance within ±20 mV of input, or whose
+clocked start still moves by more than 0.1 mV over its last cycle, fails.
+A log or waveform that cannot be read voids the run. Where the offset search
+found balance only from the upper rail, as in the hysteresis samples of the
+offset bench, the swing sweep runs downwards too, and a sweep that jumps
+between branches far from balance is read up to the jump.
+
+We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
+yield --schematic -j 2``. The 40 samples took 163 s on the two cores, about
+8 s per sample on one core. In the whole run ``make build && taskset -c 4,5
+signoff run signoff/telescopic_ota.toml``, which took 785 s, the yield
+bench's runs took 160 s and gave the same figures. No sample passes, so the
+yield is 0, where the sizing predicts 1.
+
+.. list-table:: Figures over the 40 samples
+   :header-rows: 1
+
+   * - figure
+     - least
+     - greatest
+     - samples that miss
+   * - dc_gain_db
+     - 65.4
+     - 68.4
+     - 0
+   * - ugbw_mhz
+     - 177.8
+     - 197.8
+     - 0
+   * - pm_deg
+     - 74.9
+     - 77.1
+     - 0
+   * - cm_pm_deg
+     - 43.8
+     - 58.1
+     - 40
+   * - swing_vpp
+     - 0.517
+     - 0.793
+     - 0
+   * - total_current_ua
+     - 265.9
+     - 301.1
+     - 2
+   * - cm_error_mv
+     - not settled
+     -
+     - 40
+   * - vos_mv
+     - -6.78
+     - 4.13
+     - 1
+
+Two rows that miss on the circuit at every corner fail every sample. The
+run with the feedback network sets the CMFB margin in every sample, as in the
+loop bench, and the clocked start has the start-up fault described under
+Start-up of the CMFB, with ``cmfb`` still moving by 0.7 mV to 201 mV over
+the last cycle. Without
+these two, 37 samples would pass. Sample 18 has an offset of -6.78 mV, and
+samples 1 and 16 draw 300.6 µA and 301.1 µA, because the tail current
+follows the mismatch of its 22-to-1 mirror. The sizing's estimate of 1 takes
+the offset as the only figure that mismatch moves, and the current shows that
+it moves the tail too. The offset sigma over these samples is 1.87 mV.
+
+The bench's figures without mismatch match those of the single benches.
+``tests/test_yield_bench.py`` runs it at ``tt_27c_1v08`` and compares it with
+op, ac, loop and swing at the same corner. Both give 281.6 µA, 67.77 dB,
+186.8 MHz, 76.3° and 48.1°, and swing_vpp agrees within 0.6 mVpp (0.6876 Vpp
+against 0.6871 Vpp). The clocked start follows the cmfb bench's start from
+0 V within 2 mV at each of its 15 cycles.

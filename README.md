@@ -54,6 +54,6 @@ After a change to a generator's parameters, `make schematics` refreshes the comm
 
 The cmfb and settle benches run transients. The cmfb bench runs the real clocks from `cmfb` at each rail and compares the settled common mode with the helper's operating point, and the settle bench steps the output in a gain of two with phase 2 held. Each deck writes its waveforms into its run folder, and `python3 -m russet.clocked`, the bench's `post`, reads the settled common mode or the settling time from them and voids the run when it cannot. With them the whole configuration takes about four minutes on two cores.
 
-The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`. The swing bench writes a fine sweep that its post script `russet/swing.py` turns into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. `doc/datasheet.rst` holds the results of the latest whole run; `.venv/bin/python doc/make_datasheet.py` and `.venv/bin/python doc/plots.py` remake its table and Bode plot from `build/signoff/telescopic_ota` after the next one.
+The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`. The swing bench writes a fine sweep that its post script `russet/swing.py` turns into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. The yield bench reads every binding figure of one mismatch sample at 1.08 V on the probe variant with its jumpers bridged, ends with one clocked start of the CMFB, and its post script `russet/yield_rule.py` prints `pass` for the mc_yield row. `doc/datasheet.rst` holds the results of the latest whole run; `.venv/bin/python doc/make_datasheet.py` and `.venv/bin/python doc/plots.py` remake its table and Bode plot from `build/signoff/telescopic_ota` after the next one.
 
 Runs that probe devices need the schematic, so they stay out of CI. `tests/cases/telescopic_ota_review.toml` lists their decks, which `make review` writes from the design file and the op and cmfb benches, and we start them as `signoff sim tests/cases/telescopic_ota_review.toml devices --corner ff_85c_1v32 --schematic`. `doc/design_review.rst` records what they showed.
