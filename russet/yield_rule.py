@@ -1,10 +1,11 @@
 """Pass or fail of one mismatch sample of the yield bench, from the files of its run.
 
 The yield deck prints the sample's figures at its balance and writes its swing sweep and its clocked
-start. We read the swing with russet.swing and the settled common mode of the start with
-russet.clocked, then hold every figure against its binding row in the locked limits and the offset
-against OFFSET_LIMIT_MV. A figure that the sample truly misses (no balance, or a start still moving at
-its end) fails the sample; a figure or file that cannot be read raises YieldError, which voids the run.
+start. We read the swing with russet.swing, up to the first jump between branches if the sample has
+one, and the settled common mode of the start with russet.clocked. Every figure is then held against
+its binding row in the locked limits, and the offset against OFFSET_LIMIT_MV. A figure that the
+sample truly misses (no balance, or a start still moving at its end) fails the sample; a figure or
+file that cannot be read raises YieldError, which voids the run.
 """
 
 import math
