@@ -691,6 +691,95 @@ capacitors pull it down. A copy at 10 µA or 20 µA still moves by 0.17 mV to
 1.0 mV in the last cycle, which the current budget of 290 µA cannot carry. None of these
 meets the 0.1 mV of the bench, so cm_error and cm_agree stay pending.
 
+The start from vdd is a latch of the bias. ``vbp`` rises to 1.33 V, above
+vdd, so MPR turns off and ``vcmi`` falls to 0.17 V. The sink's cascode MNC has
+its gate on ``vcmi``, so it stops sinking and nothing pulls ``vbp`` back. The
+start from 0 V is the same loop the other way round, with ``vbp`` at 0.3 V and
+``vcmi`` at 1.15 V.
+
+We then tried the remedies below on copies of the schematic, with the cmfb
+bench writing the bias nodes as well. These runs, too, were made outside the
+repository. Each cell gives how far ``cmfb`` or the common mode moved in the
+last cycle of the start from 0 V and of the start from vdd, or "settles" where
+both stayed within 0.1 mV. An ideal copy means a voltage-controlled source
+that copies ``vbp`` onto the refresh switches.
+
+.. list-table:: Last-cycle movement of each start (mV), 0 V and vdd
+   :header-rows: 1
+
+   * - change
+     - ``tt_27c_1v20``
+     - ``ss_m40c_1v08``
+     - ``ff_85c_1v32``
+   * - none
+     - 1.8 and 2.6
+     -
+     -
+   * - 3 pF from ``vbp`` to vdd
+     - 11.8 and 2.5
+     -
+     -
+   * - 3 pF from ``vcmi`` to vss
+     - 5.2 and 21.3
+     -
+     -
+   * - Cc of one unit, so that Cs is twice Cc
+     - 337 and 2.8
+     -
+     -
+   * - Cc of one unit, M5 and M6 on 11 of 44 fingers
+     - 124 and 2.8
+     -
+     -
+   * - Cc of one unit, ideal copy
+     - settles and 0.20
+     - 10.7 and 8.5
+     - 0.22 and 0.27
+   * - the same with 1.8 pF on ``vcmi``
+     - settles and 0.19
+     -
+     -
+   * - the same with MPR's gate on an ideal source
+     - settles and 0.18
+     -
+     -
+   * - Cc of one unit, ideal copy, switches 5 µm wide
+     - settles and 0.19
+     - 0.34 and 1.12
+     - 0.21 and 0.27
+   * - the same with all 44 fingers of M5 and M6 on ``cmfb``
+     - settles and 0.60
+     - 0.97 and 0.52
+     - 0.13 and 0.50
+   * - the same with 2.4 pF on ``vcmi`` and on ``vbp``, 1.2 pF on ``vgn_ref`` and on ``vpc_ref``
+     - 0.29 and 0.17
+     -
+     -
+
+A capacitor on ``vbp`` or ``vcmi`` alone makes the start worse. It shrinks the
+kick of the refresh charge but slows the recovery by as much, because the
+branches that hold these nodes carry 2.5 µA. With an ideal copy the loop
+leaves both rails within five cycles at ``tt_27c_1v20``. At ``ss_m40c_1v08``
+the common mode still crept by 10 mV a cycle while ``cmfb`` stood still,
+because the 1 µm transmission gates, with 1.08 V on their gates, hardly
+conduct near 0.55 V at -40 °C and Cs does not charge within phase 1. Switches
+of 5 µm remove most of that. What moves in the last cycle after that is the
+bias network recovering from the start. ``vbn`` recovers through the damped
+reference loop, ``vgn_ref`` and ``vcmi`` follow ``vbp`` through MPN and MPR,
+which feed RX (139 kΩ) and RT (72 kΩ), and Y and the gates of the PMOS cascodes
+follow the common-mode loop of their auxiliary amplifier. Decoupling all four
+bias nodes still left 0.17 mV to 0.29 mV. A start within 15 cycles therefore
+needs a refresh reference that takes the charge of the start, about 0.5 pC,
+within the 290 µA budget, and a bias network that the start does not kick. We
+have found neither yet.
+
+The start-up device MSU that we tried for R7 (R7 and R14, below) takes the
+bias out of the latch, but not in time. With it, at ``tt_27c_1v20``, the start
+from 0 V still holds the outputs at vdd until the fourteenth cycle. In the
+start from vdd ``vbp`` comes back within four cycles, but ``vcmi`` then
+overshoots to 1.1 V and the outputs cross from 0 V to vdd, so ``cmfb`` still
+moves by 11.5 mV and 34.5 mV in the last cycle of the two starts.
+
 During the transients the bench biases the inputs through 1 kΩ rather than
 the op bench's 10 MΩ. On 10 MΩ alone the input common mode floats for
 microseconds, and at ``ss_m40c_1v08`` a run from the helper's point grows
@@ -742,6 +831,54 @@ bench puts it above the 20 mV row at three corners at 85 °C and 1.32 V, worst
 20.3 mV at ``sf_85c_1v32``. These figures are of the design with the damped
 reference loop. Before it, they were 16.9 mV at ``tt_27c_1v20`` and 24.7 mV at
 ``ff_85c_1v32``.
+
+We traced the error on copies of the schematic. Most of it comes from the sink
+of the ``vbp`` branch. Its cascode MNC, a 10 µm finger, runs at a third of the
+pair's current density, so the unit sink MNB stands at 0.23 V where the tail
+stands at 0.18 V at ``tt_27c_1v20`` and draws more than its share, while the
+sizing takes MNB at the Vds of the tail reference. The rest comes from Y. The
+cascode replica MPC has its gate on ``vpc_ref``, while the auxiliary amplifier
+of the PMOS cascodes holds the cascode gates 28 mV under it at
+``tt_27c_1v20`` and 88 mV under it at ``ff_85c_1v32``, so M5 works at 38 mV
+and 94 mV more Vsd than MPB.
+
+We tried three versions through the sizing code, each with MNC at the pair's
+density (3.65 µm for 2.5 µA), MNB modelled at the tail's Vds, and X set at
+0.31 V rather than 0.30 V, because the sink then draws less, ``vbp`` rises by
+about 6 mV and ``vgn_ref`` falls with it, and the sizing would otherwise leave
+the pair under 0.1 V of Vds at 85 °C and 1.08 V. The op bench's error is the
+worst over the 45 corners.
+
+.. list-table:: Versions of the ``vbp`` branch against R7
+   :header-rows: 1
+
+   * - version
+     - op bench's error
+     - what broke
+   * - MNC at the pair's density
+     - 7.8 mV at ``ff_85c_1v32``
+     - the op point at ``fs_m40c_1v08`` rests in the second state of the bias
+       (Start-up of the CMFB), with 485 µA drawn
+   * - the same, with MPC split into two halves of 0.5 µm whose gates sit on
+       the two PMOS cascode gates
+     - 3.0 mV at ``ff_85c_1v32``
+     - the op point rests in that state at ``tt_m40c_1v08`` and
+       ``fs_85c_1v08``, 449 µA drawn
+   * - MNC at the pair's density, with a start-up device MSU (1 µm by 0.5 µm,
+       from ``vbp`` to the tail reference, gate on ``vbn``)
+     - 8.7 mV at ``ff_85c_1v32``
+     - the loop bench's operating point does not converge at
+       ``ss_m40c_1v08`` and ``fs_m40c_1v08``
+
+With MSU every op point is right, and ``signoff run
+signoff/telescopic_ota.toml`` holds every other row that holds today, but
+the swing falls to 0.510 Vpp at ``fs_85c_1v08`` and the offset sigma rises to
+1.96 mV. Started at the helper's point, the clocked loop of that version
+settles 6.9 mV, 2.6 mV and 8.9 mV from ``vcm`` at the three corners of the
+table above and agrees with op within 1.3 mV. Its sizing predicts 5.1 mV at
+``tt_27c_1v20`` and 11.9 mV at ``ff_85c_1v32``. The design keeps the old
+branch until the bias has a start-up with which every bench's operating point
+converges.
 
 For R14 we doubled the clock period at ``ff_85c_1v32`` with ``--at
 clock_s=10n,20n``. Doubling T also halves the charge that the refresh
