@@ -1,10 +1,10 @@
 """Writes the results table of the OTA's datasheet from one whole sign-off run.
 
-It reads the rows and limits from the configuration and its locked limits, the figures of every run
-from the run's spec/values.csv, and the verdict and the unmeasured rows from its report.json. Each row
-gets its limit, its worst figure with the corner of that figure, and the margin to the limit. A row that
-the report counts as measured but that has no figure, or a figure that is not a number, stops the
-generator, so that a table is never written from a broken run.
+It reads the rows and limits from the configuration and its locked limits, the figures from the run's
+spec/values.csv, and the verdict and the unmeasured rows from its report.json. Each row gets its limit,
+its worst figure with the corner of that figure, and the margin to the limit, and a row whose runs gave
+no value, wholly or in part, is listed as not measured with the report's reason. A row that the report
+counts as measured but that has no figure, or a figure that is not a number, stops the generator.
 """
 
 import argparse
@@ -85,6 +85,10 @@ def _unmeasured(name, spec):
     for note in spec.get("notes", []):
         if note.startswith(f"stretch row {name}, not measured: "):
             return note.split("not measured: ", 1)[1]
+    for item in spec.get("items", []):
+        netlist = item.get("name", "").partition("/")[2]
+        if item.get("name", "").startswith(f"{name}/") and "runs gave no value" in item.get("text", ""):
+            return f"on the {netlist}, " + item["text"].split("; see ", 1)[0]
     return None
 
 

@@ -135,3 +135,24 @@ def test_the_main_entry_fails_without_a_run(tmp_path, capsys):
     assert make_datasheet.main(["--run", str(tmp_path / "nowhere"), "--output", str(tmp_path / "out.rst")]) == 1
     assert "no report" in capsys.readouterr().err
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_a_row_whose_runs_gave_no_value_says_why(tmp_path):
+    run, config = run_folder(tmp_path, [entry for entry in VALUES if entry[0] != "current"])
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "current/schematic", "status": "error", "text": (
+        "1 of 2 runs gave no value: at ss_27c_1v32, the post of bench op exited with 1; see build/op/post.log")})
+    (run / "report.json").write_text(json.dumps(report))
+    status = by_name(make_datasheet.table(run, config)[1])["current"]["status"]
+    assert status == ("not measured: on the schematic, 1 of 2 runs gave no value: at ss_27c_1v32, "
+                      "the post of bench op exited with 1")
+
+
+def test_a_void_run_of_another_row_does_not_excuse_a_row_without_figures(tmp_path):
+    run, config = run_folder(tmp_path, [entry for entry in VALUES if entry[0] != "current"])
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "currents/schematic", "status": "error",
+                                              "text": "2 of 2 runs gave no value: at tt_27c_1v20"})
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="counts row current as measured"):
+        make_datasheet.table(run, config)
