@@ -46,10 +46,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        Circuit).
      - In part. op, ac and swing run at all 45 corners in ``signoff run
        signoff/telescopic_ota.toml``, with the inputs biased to ``vcmi``.
-       The edges run (Review runs, R1) misses the 50 mV at all five corners.
-       M1 and M2 sit 22 mV to 87 mV below Vdsat and the tail keeps only
-       25 mV to 67 mV, for the cause under R9, while M3 and M4 keep 74 mV or
-       more at ±0.25 V. The benches after extraction come with step 4.
+       The edges run (Review runs, R1) still misses the 50 mV at all five
+       corners, but no longer at the input pair alone. M1 and M2 now keep
+       13 mV to 58 mV above Vdsat and the tail 39 mV to 72 mV, while the
+       cascode on the falling side ends 22 mV to 50 mV below Vdsat at
+       ±0.25 V at four corners. The benches after extraction come with
+       step 4.
    * - R2
      - high
      - Without boosting, the PMOS cascode pair at 1.08 V shares 0.48 V at
@@ -60,12 +62,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - Both cascode pairs are boosted in the baseline. The sizing code
        predicts the gain at both swing edges at 1.08 V with the harmonic-mean
        formula (the architecture, sections Circuit and Sizing).
-     - In part. swing runs at the fifteen 1.08 V corners and misses at the
-       five at 85 °C (Review runs, R2). ac runs at ``tt_27c_1v08`` and
-       ``tt_85c_1v08`` in every sign-off. ``tests/test_ota_benches.py``
-       compares the gain that the swing bench reads at ±0.25 V of
-       differential output at ``tt_27c_1v08`` with the sizing's
-       harmonic-mean prediction, and lists the 3.1 dB gap as a miss.
+     - Run. swing holds its row at all fifteen 1.08 V corners, least
+       0.528 Vpp at ``fs_85c_1v08`` (Review runs, R2). ac runs at
+       ``tt_27c_1v08`` and ``tt_85c_1v08`` in every sign-off.
+       ``tests/test_ota_benches.py`` compares the gain that the swing bench
+       reads at ±0.25 V of differential output at ``tt_27c_1v08`` with the
+       sizing's harmonic-mean prediction, and the two agree.
    * - R3
      - high
      - The auxiliary amplifiers could not meet their own bandwidth rule within
@@ -128,12 +130,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        exceeds the room that Y leaves at 1.08 V. The clean design must pass
        dc_gain at the 1.08 V corners before the fault counts (the
        architecture, section Verification).
-     - Built, pending. The sign-off plants
-       ``tests/faults/undersized_cascode.patch`` and expects spec:dc_gain to
-       fail, but the clean schematic misses dc_gain at 85 °C, so the fault
-       cannot count yet. The run under the patch (Review runs, R6) keeps M7
-       in saturation and pushes the sources M5 and M6 out of it instead, at
-       both supplies.
+     - Built. The sign-off plants ``tests/faults/undersized_cascode.patch``
+       and expects spec:dc_gain to fail. The clean schematic meets dc_gain
+       at all 45 corners, and under the patch the row fails, so the fault
+       counts. The run under the patch (Review runs, R6) keeps M7 in
+       saturation and pushes the sources M5 and M6 out of it instead, at
+       both supplies, so the row fails at 1.32 V as well as at 1.08 V.
    * - R7
      - medium
      - The bench helper forced the output common mode to ``vcm`` exactly,
@@ -254,8 +256,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        of at most 1 mV.
      - In part. op and ac print helper_drop_mv at all 45 corners, worst
        0.176 mV at ``ff_85c_1v08``, and the run with 1 TΩ at ``ff_85c_1v32``
-       is recorded under Review runs (R13). The loop, boost, swing, offset and
-       settle benches of step 3 print it too.
+       is recorded under Review runs (R13). The loop, boost, swing, offset,
+       settle and yield benches of step 3 print it too.
    * - R14
      - high
      - In steady state the two Cs return the gate leakage charge every clock
@@ -323,7 +325,8 @@ differential phase margin is 77° or more before the boost doublet. The CMFB
 phase margin of 60° to 70° is at risk but not failing, and a capacitor on
 ``cmfb`` is the remedy the plan keeps ready. The area estimate of 5000 µm² to
 7000 µm² puts the stretch area row at risk. These are paper figures as well. The
-offset and loop benches of step 3 will measure the first three, and the area is
+offset and loop benches of step 3 now measure the first three (Review runs,
+Offset sigma against the budget, and Loop and boost margins), and the area is
 judged with the stretch rows in step 5.
 
 Second review
@@ -799,10 +802,12 @@ R1, the lower stack at balance and at the swing edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml edges --corner
-tt_27c_1v20,tt_85c_1v20,ff_85c_1v08,fs_85c_1v32,ss_m40c_1v08 --schematic``.
-The edges deck finds, with a fine sweep, the inputs that give -0.25 V, 0 V and
-+0.25 V of differential output, and prints Vds - Vdsat of the tail and of M1
-to M4 at each of the three points. The table gives the least of the three.
+tt_27c_1v20,tt_85c_1v20,ff_85c_1v08,fs_85c_1v32,ss_m40c_1v08 --schematic``
+on the design with the damped reference loop. The edges deck finds, with a
+fine sweep, the inputs that give -0.25 V, 0 V and +0.25 V of differential
+output, and prints Vds - Vdsat of the tail and of M1 to M4 at each of the
+three points. The table gives the least of the three, and for the NMOS
+cascodes also the figure at balance.
 
 .. list-table:: Least Vds - Vdsat over balance and ±0.25 V of differential output (mV)
    :header-rows: 1
@@ -810,34 +815,45 @@ to M4 at each of the three points. The table gives the least of the three.
    * - corner
      - tail M11
      - M1, M2
-     - M3, M4
+     - M3, M4 at balance
+     - M3, M4 at ±0.25 V
    * - tt_27c_1v20
-     - 48.4
-     - -51.6
-     - 82.8
+     - 56.4
+     - 39.4
+     - 105.9
+     - -22.2
    * - tt_85c_1v20
-     - 25.3
-     - -84.4
-     - 82.3
+     - 38.7
+     - 17.4
+     - 86.3
+     - -42.0
    * - ff_85c_1v08
-     - 26.6
-     - -86.9
-     - 78.4
+     - 40.1
+     - 12.6
+     - 85.1
+     - -43.2
    * - fs_85c_1v32
-     - 32.4
-     - -82.8
-     - 74.1
+     - 45.3
+     - 18.9
+     - 78.3
+     - -49.9
    * - ss_m40c_1v08
-     - 67.1
-     - -23.0
-     - 102.1
+     - 71.7
+     - 57.5
+     - 141.6
+     - 13.5
 
-The finding asks for 50 mV on every device, and the schematic misses it. M1
-and M2 work below Vdsat at every corner and the tail keeps less than 50 mV at
-four of the five, because X sits too low (see R9). The swing itself costs the
-lower stack little. The tail and M1 move by less than 1 mV between balance and
-the edges, while the cascode on the falling side loses about 130 mV and keeps
-74 mV at the least.
+The pair and the tail now work in saturation at every corner, since the
+output mirrors of the auxiliary amplifiers were resized and X sits at about
+0.32 V (see R9). They still keep less than the finding's 50 mV at the 85 °C
+corners and at ``tt_27c_1v20``, and the tail and M1 move by less than 3 mV
+between balance and the edges. The margin that the swing costs now shows in
+the NMOS cascodes. At ±0.25 V the cascode on the falling side loses about
+128 mV against balance and ends below Vdsat at four of the five corners,
+worst at ``fs_85c_1v32``. The boost holds the gain there all the same. At
+the 85 °C, 1.08 V corners, ``ff_85c_1v08`` among them, the swing bench reads
+60.7 dB to 61.3 dB at ±0.25 V (R2 below), so the swing row holds there
+although no device of the lower stack keeps 50 mV at the edges.
 
 R2, swing at 1.08 V
 ~~~~~~~~~~~~~~~~~~~
@@ -846,7 +862,9 @@ The swing bench sweeps the differential input finely across the output range
 around balance and writes the sweep. Its post script ``russet.swing`` takes
 the gain of each step and walks out from balance on both sides to the first
 step under 60 dB. The weaker side sets the span. The figures below come from
-the run of R8.
+the whole run ``make build && taskset -c 4,5 signoff run
+signoff/telescopic_ota.toml`` on the design with the damped reference loop,
+the run of the datasheet.
 
 .. list-table:: swing_vpp at the fifteen 1.08 V corners (Vpp)
    :header-rows: 1
@@ -856,74 +874,92 @@ the run of R8.
      - 27 °C
      - 85 °C
    * - tt
-     - 0.952
-     - 0.677
-     - 0
+     - 0.776
+     - 0.670
+     - 0.538
    * - ss
-     - 0.971
-     - 0.642
-     - 0
+     - 0.793
+     - 0.682
+     - 0.546
    * - ff
-     - 0.931
-     - 0.699
-     - 0
+     - 0.760
+     - 0.657
+     - 0.529
    * - sf
-     - 0.964
-     - 0.703
-     - 0
+     - 0.791
+     - 0.686
+     - 0.557
    * - fs
-     - 0.947
-     - 0.676
-     - 0
+     - 0.766
+     - 0.661
+     - 0.528
 
-At 85 °C the gain at balance is already under 60 dB (55.4 dB to 57.1 dB at
-1.08 V), so no span holds the bound and the swing is 0. The same holds at the
-85 °C corners of 1.2 V and 1.32 V. At ``tt_27c_1v08`` the bench reads
-61.4 dB at ±0.25 V, where the sizing's harmonic-mean formula predicts 64.5 dB.
-The gap of 3.1 dB lies just outside the 3 dB tolerance of the comparison and
-has the cause of R9. The swing there, 0.677 Vpp, agrees with the sizing's
-0.66 Vpp.
+The row of 0.5 Vpp holds at all fifteen, with the least margin at 85 °C,
+where the gain at ±0.25 V is 60.7 dB to 61.3 dB. At ``tt_27c_1v08`` the bench
+reads 64.53 dB at ±0.25 V, where the sizing's harmonic-mean formula predicts
+64.5 dB, and the swing there, 0.670 Vpp, agrees with the sizing's 0.66 Vpp.
+Before the output mirrors of the auxiliary amplifiers were resized, the gain
+at balance was already under 60 dB at every 85 °C corner and the swing there
+was 0.
+
+In the same run the swing bench gave no figure at ``ss_27c_1v32``, a corner at
+1.32 V, which voids the swing row and its helper_drop row for the whole run.
+Its DC operating point there is a dead one, with 161.6 mV across the helper's
+resistor and no differential output over the sweep, while op, ac, loop, boost
+and settle at the same corner read normal figures (0.02 mV across the
+helper). The other 29 runs at 1.2 V and 1.32 V give 0.570 Vpp to 0.798 Vpp.
 
 R6, the undersized cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/undersized_cascode.patch`` makes the netlist writer draw M7 and
-M8 with fingers of 1.25 µm instead of 10 µm, and leaves the bias replica
-alone. We applied it to a copy of the project (``patch -p1`` and ``make
-schematics``) and there ran ``signoff sim tests/cases/telescopic_ota_review.toml
-devices --corner CORNERS --schematic`` at the 30 corners at 1.08 V and
-1.32 V, and ``signoff sim signoff/telescopic_ota.toml ac --schematic`` at all
-45.
+M8 with fingers of 1.25 µm instead of 10 µm, 3.75 µm in all instead of 30 µm,
+and leaves the bias replica alone. We applied it to a copy of the project
+(``patch -p1`` and ``make schematics``) and there ran ``signoff sim
+tests/cases/telescopic_ota_review.toml devices --corner CORNERS --schematic``
+at the 30 corners at 1.08 V and 1.32 V. The dc_gain figures come from the
+fault run of the whole run named under R2, which plants the same patch and
+runs ac at all 45 corners.
 
-.. list-table:: Under the patch, Vds - Vdsat at balance (mV) and dc_gain
+.. list-table:: Under the patch, Vds - Vdsat at balance (mV), Y and dc_gain
    :header-rows: 1
 
    * - corners
      - M7
      - M5
-     - dc_gain
-   * - the 1.08 V corners but ss_m40c_1v08
-     - 269 to 693
-     - -443 to -157
-     - -9.0 dB to 50.0 dB
-   * - ss_m40c_1v08
-     - -216
-     - -81
-     - -11.9 dB
-   * - the 1.32 V corners
-     - 361 to 571
-     - -201 to -59
-     - 47.0 dB to 61.6 dB
+     - Y below vdd (mV)
+     - dc_gain (dB)
+   * - the fifteen 1.08 V corners
+     - 248 to 704
+     - -434 to -140
+     - 16 to 55
+     - -10.4 to 51.3
+   * - fourteen 1.32 V corners
+     - 352 to 546
+     - -190 to -51
+     - 44 to 102
+     - 49.5 to 63.4
 
-The run does not show what the finding expects. The auxiliary amplifier gives
-the narrow cascode its larger Vsg by lowering the cascode gate, and Y rises to
-within 17 mV to 50 mV of vdd at 1.08 V. M7 thus
-keeps a wide margin, and the sources M5 and M6 fall out of saturation at both
-supplies. Only at ``ss_m40c_1v08`` is M7 below Vdsat, in an operating point
-where X has risen to 0.83 V. dc_gain falls under 60 dB at 44 of the 45 corners,
-so the patch fails its row at every supply rather than at 1.08 V only. The
-fault stays pending until the clean design passes dc_gain at every 1.08 V
-corner.
+The run does not show what the finding expects. The narrow cascode needs a
+larger Vsg for the same current, but the auxiliary amplifier of the PMOS
+cascodes keeps their gates within 45 mV of ``vpc_ref``, at 0.30 V to 0.40 V
+at 1.08 V. Y therefore rises towards vdd, the sources M5 and M6 lose their
+Vds and work 140 mV to 434 mV below Vdsat at 1.08 V, and the helper can no
+longer hold the output common mode, which falls to 0.12 V to 0.49 V. M7
+itself keeps a wide margin at every corner, because its drain has fallen with
+the outputs. The falling outputs also take the NMOS cascodes out of
+saturation at 14 of the 1.08 V corners, and the pair at nine of them. dc_gain
+falls under 60 dB at all fifteen 1.08 V corners and at 13 of the 15 at
+1.32 V, and the ac bench finds no unity-gain crossing at three of the 45
+corners. The patch thus fails its row at every supply rather than at 1.08 V
+only, through the sources rather than the cascode. Since the clean schematic
+now meets dc_gain at all 45 corners, the fault counts in the sign-off.
+
+At ``sf_27c_1v32`` the devices deck under the patch converged to an operating
+point with 1.78 mA from vdd, X at 0 V and every core branch off, which is not
+a state the circuit can reach from its bias. We left that corner out of the
+table. The ac bench of the fault run reads a gain there like that of its
+neighbours.
 
 R8, time of the whole sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
