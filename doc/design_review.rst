@@ -355,7 +355,11 @@ R3, current of every branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
-ff_85c_1v32 --schematic`` and the same at ``fs_85c_1v32``. Each branch below
+ff_85c_1v32 --schematic`` and the same at ``fs_85c_1v32``. We repeated both runs
+on the design with the damped reference loop and the narrower X-amplifier
+input. The total and every branch but the two auxiliary amplifiers agree with
+the table below to its last digit, and the two amplifiers together draw
+42.0 µA and 41.5 µA, as the table's sums do. Each branch below
 sums the transistors that draw from vdd, and the 10 µA reference is drawn
 from vdd too. The sums equal the supply current of each run.
 
@@ -423,7 +427,8 @@ R9, ugbw and gm1 at 85 °C and 1.08 V
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
 CORNER --schematic`` at the four corners below, and took ugbw from the ac
-bench in ``signoff run signoff/telescopic_ota.toml``. The sizing's Ceff is the
+bench in the whole run named under R2. Both are of the design with the damped
+reference loop and the X amplifier's single input finger. The sizing's Ceff is the
 capacitance of its own GB = gm1 / (2 pi Ceff). The devices deck measures the
 output capacitance with a differential current into the outputs at 10 MHz and
 the inputs held at AC ground.
@@ -442,40 +447,42 @@ the inputs held at AC ground.
      - 2.40
      - 2.45
      - 2.36
-     - 2.41
+     - 2.42
      - 162
-     - 163
+     - 161
    * - sf_85c_1v08
      - 2.37
      - 2.42
      - 2.36
      - 2.43
      - 160
-     - 161
+     - 159
    * - tt_85c_1v08
      - 2.36
      - 2.40
      - 2.36
      - 2.43
      - 159
-     - 159
+     - 157
    * - ff_85c_1v08
      - 2.37
      - 2.41
      - 2.36
      - 2.43
      - 160
-     - 159
+     - 157
 
-The ugbw row holds at all fifteen 85 °C corners, with 163 MHz at
-``ss_85c_1v08`` and 157 MHz at ``ff_85c_1v32``, the worst of all 45 corners.
+The ugbw row holds at all fifteen 85 °C corners, with 161 MHz at
+``ss_85c_1v08`` and 155 MHz at ``ff_85c_1v32``, the worst of all 45 corners.
 The sizing's gm1 lies 2 % under the schematic's, its Ceff 2 % to 3 % under the
 measured output capacitance, and the simulated ugbw within 1 % of
 gm1 / (2 pi C) of the schematic. The auxiliary amplifier of the NMOS cascodes
-holds their gates 18 mV to 20 mV under ``vgn_ref``, so X sits at 0.32 V to
-0.34 V against the sizing's 0.29 V to 0.30 V, and M1 keeps 14 mV to 18 mV
-above Vdsat. The gain at these corners is 64.6 dB to 65.9 dB against the 60 dB
-row.
+holds their gates 18 mV to 19 mV under ``vgn_ref``, so X sits at 0.32 V to
+0.34 V against the sizing's 0.29 V to 0.30 V, and M1 keeps 15 mV to 19 mV
+above Vdsat. The gain at these corners is 64.1 dB to 65.4 dB against the 60 dB
+row. Against the runs before the damping branch and the narrower input of the
+X amplifier, ugbw is about 2 MHz lower and the gain about 0.5 dB lower at these
+corners.
 
 In the first schematic the output mirror of that amplifier had as many fingers
 as its diode and carried about 27 % more, and the CMFB could absorb the excess
@@ -490,7 +497,8 @@ R13, the helper behind 1 TΩ
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml dead_helper
 --corner ff_85c_1v32 --schematic``, the op bench with the helper behind
-1 TΩ, once, outside CI.
+1 TΩ, outside CI, and repeated it on the design with the damped reference loop
+with the same figures.
 
 .. list-table:: op at ff_85c_1v32 with the helper behind 1 MΩ and 1 TΩ
    :header-rows: 1
@@ -522,7 +530,7 @@ R15, cascode gates at ss_m40c_1v08
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
-ss_m40c_1v08 --schematic``.
+ss_m40c_1v08 --schematic`` on the design with the damped reference loop.
 
 .. list-table:: Cascode gates and M1 at ss_m40c_1v08
    :header-rows: 1
@@ -530,23 +538,23 @@ ss_m40c_1v08 --schematic``.
    * - figure
      - value
    * - NMOS cascode gates ``vgn_p``, ``vgn_n``
-     - 0.822 V, with ``vgn_ref`` at 0.840 V
+     - 0.824 V, with ``vgn_ref`` at 0.840 V
    * - PMOS cascode gates ``vgp_p``, ``vgp_n``
      - 0.300 V, with ``vpc_ref`` at 0.260 V
    * - X and Y
-     - 0.318 V and 0.930 V
+     - 0.319 V and 0.930 V
    * - tail node
      - 0.166 V
    * - M1 Vds - Vdsat
-     - 58 mV
+     - 59 mV
    * - margin of the amplifier's PMOS load AN7 at the NMOS gate
-     - 149 mV
+     - 148 mV
 
 The NMOS cascode gate sits inside the range of its auxiliary amplifier, with
-149 mV left across the PMOS load, so the case of R15 does not occur with the
-0.3 µm cascode. The gate now follows ``vgn_ref`` within 18 mV, which leaves M1
-58 mV above Vdsat, and the gain is 69.7 dB at this corner (ac in
-``signoff run signoff/telescopic_ota.toml``). The sizing predicts the PMOS
+148 mV left across the PMOS load, so the case of R15 does not occur with the
+0.3 µm cascode. The gate follows ``vgn_ref`` within 16 mV, which leaves M1
+59 mV above Vdsat, and the gain is 69.2 dB at this corner (ac in the whole
+run named under R2). The sizing predicts the PMOS
 cascode gates 46 mV above ``vpc_ref`` here, and the schematic puts them 40 mV
 above.
 
@@ -554,7 +562,8 @@ R3, boost loops against the loop crossover at ff_m40c_1v32
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim signoff/telescopic_ota.toml loop --corner ff_m40c_1v32
---schematic`` and the same with the boost bench. The boost bench gives the
+--schematic`` and the same with the boost bench, on the design with the damped
+reference loop and the X amplifier's single input finger. The boost bench gives the
 unity-gain frequency of each auxiliary amplifier as the crossover of its
 differential boost loop, read by the loop probe at the gate jumpers.
 
@@ -564,15 +573,17 @@ differential boost loop, read by the loop probe at the gate jumpers.
    * - loop
      - crossover (MHz)
    * - differential main loop (loop bench)
-     - 158.8
+     - 156.8
    * - boost loop of the NMOS cascodes
-     - 308.7
+     - 231.5
    * - boost loop of the PMOS cascodes
-     - 279.9
+     - 280.9
 
-Both auxiliary amplifiers are faster than the main loop, by 1.94 and 1.76
+Both auxiliary amplifiers are faster than the main loop, by 1.48 and 1.79
 times, so the boost doublet lies above the closed-loop bandwidth at this
-corner.
+corner. The narrower input of the X amplifier brought the NMOS
+boost loop down from 308.7 MHz, which it crossed before, and raised its margin
+(Loop and boost margins below).
 
 The reference loop
 ~~~~~~~~~~~~~~~~~~
