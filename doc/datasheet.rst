@@ -18,15 +18,16 @@ control node and M9 and M10 carry a fixed share from ``vbp``. Each
 cascode pair has its gate driven by a fully differential auxiliary amplifier,
 which holds the cascode's source node (X below, Y above) at a reference and
 multiplies that side's output resistance by its own gain. The gain at balance
-therefore reaches about 64 dB at ``tt_27c_1v20`` although a single thin-oxide
+therefore reaches 68.7 dB at ``tt_27c_1v20`` although a single thin-oxide
 device gives only 15 to 35.
 
 The block makes its own input common-mode reference ``vcmi`` with a replica
-half circuit, which holds the tail at about 0.17 V at every corner. The output
+half circuit, which holds the tail at 0.17 V to 0.19 V at every corner. The output
 common mode follows ``vcm`` through a switched-capacitor CMFB that drives the
 gates of M5 and M6 from ``cmfb``. A 10 µA reference current into ``iref`` sets
-every bias. For example, at ``tt_27c_1v20`` the block draws 283 µA from
-``vdd``.
+every bias, and a series resistor and capacitor on ``iref`` damp the loop
+that makes the tail's bias. For example, at ``tt_27c_1v20`` the block draws
+283 µA from ``vdd``.
 
 In an ADC the OTA works in closed loop with its inputs at ``vcmi`` and the
 outputs swinging in opposite directions around ``vcm``. The swing we quote is
@@ -78,8 +79,8 @@ Results
 The table below lists every row of the specification, binding and stretch,
 and the rows of our own. The benches hold the CMFB clocks in phase 2 and set
 ``cmfb`` from a helper behind 1 MΩ, and our own helper_drop rows show that the
-helper never fights the circuit. Rows whose bench is not built yet are listed
-as not measured. ``.venv/bin/python doc/make_datasheet.py`` writes the table from the
+helper never fights the circuit. A row that gets no figure from the run is
+listed as not measured, with the reason that the run gives. ``.venv/bin/python doc/make_datasheet.py`` writes the table from the
 run in ``build/signoff/telescopic_ota`` and ``.venv/bin/python doc/plots.py`` draws the
 plot from the same run, so both are remade after each whole run.
 
@@ -91,11 +92,29 @@ plot from the same run, so both are remade after each whole run.
    Open-loop differential response of the ac bench at ``tt_27c_1v20`` in the
    run named above, after the systematic offset is applied.
 
-The schematic misses dc_gain, ugbw and swing at the fifteen 85 °C corners. The
-auxiliary amplifier of the NMOS cascodes holds their gates too low there, so X
-sits at 0.21 V to 0.24 V and M1 works below Vdsat. The gain at balance then
-falls under 60 dB, which leaves no span at 60 dB and a swing of 0 Vpp. At the
-other 30 corners the least swing is 0.642 Vpp at ``ss_27c_1v08``. The offset
-sigma misses its row for the same operating point, which lets the offset of
-the auxiliary amplifier at X reach the input. The design review, section
-Review runs on the schematic, gives the device margins behind these figures.
+On the schematic dc_gain, ugbw, the three phase margins and the current hold
+at all 45 corners, and the offset sigma holds over its 40 samples. The auxiliary amplifier of the
+NMOS cascodes holds X at about 0.32 V at the 85 °C, 1.08 V corners, which
+keeps M1 in saturation, and the gain at ±0.25 V of differential output stays
+above 60 dB there. The thinnest margins are those of boost_phase_margin, the
+offset sigma and ugbw at ``ff_85c_1v32``.
+
+Four rows are open today. cm_error and our own cm_agree get no figure, because
+neither start of the cmfb bench settles within its 15 cycles at any corner.
+In the first phase 1 the refresh capacitors pull ``vbp`` away from its diode,
+which collapses the bias of the NMOS cascodes. A colleague is mending that
+start-up, and until then the clocked loop is judged only from the helper's
+operating point, in the design review (section Review runs on the schematic,
+R7 and R14). mc_yield is 0, because each yield sample ends with the same
+clocked start and fails it. Without that start, 36 of the 40 samples would
+pass. The settling time misses its stretch row of 20 ns at 16
+corners, up to 26.0 ns at ``ss_27c_1v08``, where a slow tail of about 1 mV
+follows the main pole. The area has no figure until the layout exists.
+
+In this run the swing bench gave no figure at ``ss_27c_1v32``. Its operating
+point there is a dead one, with 161.6 mV across the helper's resistor, while
+every other bench at that corner reads a normal one. One void run voids the
+row, so swing and swing_helper_drop are listed as not measured, and the
+verdict is FAIL rather than OPEN. The other 44 runs give at least 0.528 Vpp,
+at ``fs_85c_1v08``. The design review, section Review runs on the schematic,
+gives the device margins behind these figures.

@@ -359,7 +359,7 @@ ff_85c_1v32 --schematic`` and the same at ``fs_85c_1v32``. We repeated both runs
 on the design with the damped reference loop and the narrower X-amplifier
 input. The total and every branch but the two auxiliary amplifiers agree with
 the table below to its last digit, and the two amplifiers together draw
-42.0 µA and 41.5 µA, as the table's sums do. Each branch below
+42.0 µA and 41.5 µA against the table's sums of 42.1 µA and 41.5 µA. Each branch below
 sums the transistors that draw from vdd, and the 10 µA reference is drawn
 from vdd too. The sums equal the supply current of each run.
 
@@ -1011,19 +1011,27 @@ the times of its run folders, from the first deck written to the last log.
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench of the run of R8 gives a sigma of 3.38 mV over its 40
-samples, where the reviewers' budget and the sizing both put it at about
-1.1 mV. Two effects show in the samples. First, M1 works below Vdsat, so its
-gm/gds is 4.6 to 6.6 where the sizing takes 10.4, and the offset of the
-auxiliary amplifier at X reaches the input about twice as large. In sample 18,
-with an offset of -8.4 mV, X differs by 11.4 mV between the two sides at
-balance. Second, six samples (7, 10, 15, 17, 33 and 36) show hysteresis in the
-DC sweep. In sample 7 the upward sweep jumps over balance at 3.96 mV, from
--0.79 V to +0.59 V of output, and the downward sweep jumps back at 1.94 mV.
-On the lower branch the PMOS cascode gates sit at 0.31 V and 0.55 V, so the
-auxiliary amplifier of the PMOS cascodes is held at one end of its range. The
-offset bench therefore repeats the search from the upper rail when the upward
-search finds no balance.
+The offset bench of the whole run named under R2 gives a sigma of 1.98 mV over
+its 40 samples at ``tt_27c_1v20``, which meets the row of 2 mV by 0.02 mV. The
+reviewers' budget put it at about 1.1 mV, and the sizing puts it at 1.09 mV, of
+which the pair gives 0.98 mV, the PMOS sources 0.24 mV and the input pairs of
+the X and Y amplifiers 0.39 mV and 0.18 mV. The samples range from -6.69 mV
+(sample 18) to 4.59 mV (sample 33), and their mean is -0.83 mV. Without
+sample 18 the sigma would be 1.76 mV.
+
+The explanation we gave for the first runs no longer holds. There M1 worked
+below Vdsat, its gm/gds was 4.6 to 6.6, and the offset of the X amplifier
+reached the input about twice as large, for a sigma of 3.38 mV. Now M1 keeps
+41 mV above Vdsat at this corner (R1 above), and the sigma still lies 1.8
+times above the sizing. The sizing leaves out the tail and the boosted
+cascodes, and which part of the circuit gives the rest is not known yet. Before
+the damping branch and the narrower X-amplifier input, which the sizing
+charges with 0.05 mV more, the bench gave 1.89 mV.
+
+Three samples (23, 33 and 38) still show hysteresis in the DC sweep. The
+upward search finds no balance, because the output jumps over it, and the
+bench finds it by repeating the search from the upper rail, as it was built to
+do. In the first runs six samples needed that.
 
 Mismatch yield at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1082,10 +1090,10 @@ offset bench, the swing sweep runs downwards too, and a sweep that jumps
 between branches far from balance is read up to the jump.
 
 We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
-yield --schematic -j 2``. The 40 samples took 163 s on the two cores, about
-8 s per sample on one core. In the whole run ``make build && taskset -c 4,5
-signoff run signoff/telescopic_ota.toml``, which took 785 s, the yield
-bench's runs took 160 s and gave the same figures. No sample passes, so the
+yield --schematic -j 2`` on the design before the damping branch, where the 40
+samples took 163 s on the two cores, about 8 s per sample on one core. The
+figures below come from the whole run named under R2, on the design with the
+damping branch and the narrower X-amplifier input. No sample passes, so the
 yield is 0, where the sizing predicts 1.
 
 .. list-table:: Figures over the 40 samples
@@ -1096,52 +1104,52 @@ yield is 0, where the sizing predicts 1.
      - greatest
      - samples that miss
    * - dc_gain_db
-     - 65.4
-     - 68.4
+     - 65.0
+     - 67.9
      - 0
    * - ugbw_mhz
-     - 177.8
-     - 197.8
+     - 175.7
+     - 195.1
      - 0
    * - pm_deg
-     - 74.9
-     - 77.1
+     - 74.8
+     - 99.7
      - 0
    * - cm_pm_deg
-     - 43.8
-     - 58.1
-     - 40
-   * - swing_vpp
-     - 0.517
-     - 0.793
+     - 97.7
+     - 126.5
      - 0
+   * - swing_vpp
+     - 0.495
+     - 0.779
+     - 1
    * - total_current_ua
      - 265.9
-     - 301.1
+     - 301.0
      - 2
    * - cm_error_mv
      - not settled
      -
      - 40
    * - vos_mv
-     - -6.78
-     - 4.13
+     - -6.83
+     - 4.66
      - 1
 
-Two rows that miss on the circuit at every corner fail every sample. The
-run with the feedback network sets the CMFB margin in every sample, as in the
-loop bench, and the clocked start has the start-up fault described under
-Start-up of the CMFB, with ``cmfb`` still moving by 0.7 mV to 201 mV over
-the last cycle. Without
-these two, 37 samples would pass. Sample 18 has an offset of -6.78 mV, and
-samples 1 and 16 draw 300.6 µA and 301.1 µA, because the tail current
-follows the mismatch of its 22-to-1 mirror. The sizing's estimate of 1 takes
-the offset as the only figure that mismatch moves, and the current shows that
-it moves the tail too. The offset sigma over these samples is 1.87 mV.
+The clocked start has the start-up fault described under Start-up of the CMFB,
+with ``cmfb`` still moving by 1.1 mV to 207 mV over the last cycle, so every
+sample fails cm_error. Without it, 36 samples would pass. Sample 18 has an
+offset of -6.83 mV, sample 31 a swing of 0.495 Vpp, and samples 1 and 16 draw
+300.5 µA and 301.0 µA, because the tail current follows the mismatch of its
+22-to-1 mirror. The sizing's estimate of 1 takes the offset as the only figure
+that mismatch moves, and the current shows that it moves the tail too. Before
+the damping branch the CMFB margin, set by the run with the feedback network,
+also missed in every sample, at 43.8° to 58.1°.
 
 The bench's figures without mismatch match those of the single benches.
 ``tests/test_yield_bench.py`` runs it at ``tt_27c_1v08`` and compares it with
-op, ac, loop and swing at the same corner. Both give 281.6 µA, 67.77 dB,
-186.8 MHz, 76.3° and 48.1°, and swing_vpp agrees within 0.6 mVpp (0.6876 Vpp
-against 0.6871 Vpp). The clocked start follows the cmfb bench's start from
+op, ac, loop and swing at the same corner. On the design before the damping
+branch both gave 281.6 µA, 67.77 dB, 186.8 MHz, 76.3° and 48.1°, and swing_vpp
+agreed within 0.6 mVpp (0.6876 Vpp
+against 0.6871 Vpp). The clocked start followed the cmfb bench's start from
 0 V within 2 mV at each of its 15 cycles.

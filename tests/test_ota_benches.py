@@ -188,7 +188,7 @@ def swing_simulated(bench_figures, project):
     return dict(figures, offset_sigma_mv=offset_sigma(project))
 
 
-OFFSET_MISS = ("the schematic gives a sigma of 1.89 mV from 40 samples against the sizing's 1.08 mV; the sizing adds "
+OFFSET_MISS = ("the schematic gives a sigma of 1.98 mV from 40 samples against the sizing's 1.09 mV; the sizing adds "
                "the pair, the PMOS sources and the auxiliary input pairs and leaves out the tail and the boosted "
                "cascodes, and the cause of the difference is not found yet")
 
