@@ -581,9 +581,9 @@ differential boost loop, read by the loop probe at the gate jumpers.
 
 Both auxiliary amplifiers are faster than the main loop, by 1.48 and 1.79
 times, so the boost doublet lies above the closed-loop bandwidth at this
-corner. The narrower input of the X amplifier brought the NMOS
-boost loop down from 308.7 MHz, which it crossed before, and raised its margin
-(Loop and boost margins below).
+corner. The first run recorded here put the crossover of the NMOS
+boost loop at 308.7 MHz. The section Loop and boost margins below gives what
+the narrower X-amplifier input did to it.
 
 The reference loop
 ~~~~~~~~~~~~~~~~~~
@@ -681,10 +681,10 @@ switched onto ``vbp`` and carry about 0.2 pC onto a node that only the 2.5 µA
 diode branch holds. ``vbp`` falls from 0.72 V to 0.39 V, MPR (gate on
 ``vbp``) lifts ``vcmi`` from 0.52 V to 1.12 V, the auxiliary amplifier pulls
 the NMOS cascode gates to about 10 mV, and the main branch stops. ``cmfb``
-then climbs by 146 mV in the second cycle and still by 33 mV in the last,
-ending at 1.15 V. From
-vdd the outputs fall to 0 V and ``cmfb`` ends at 0.66 V, still moving 2 mV a
-cycle. The start fails in the same way with the inputs on 10 MΩ and on 1 Ω,
+then climbs through the whole run while the outputs stay near vdd. In the
+whole run named under R2 it ends at 1.135 V, still moving 1.8 mV over the last
+cycle. From vdd the outputs fall to 0 V and ``cmfb`` ends at 0.783 V, still
+moving 2.6 mV a cycle. The start fails in the same way with the inputs on 10 MΩ and on 1 Ω,
 so the bench's input bias is not the cause. The remedy is in the
 circuit: the refresh capacitors need a reference that their charge cannot
 move, such as a buffered ``vbp`` or a diode branch of their own, with the
