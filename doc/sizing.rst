@@ -411,7 +411,7 @@ comes mostly from Y, which the auxiliary amplifier of the PMOS cascodes holds
 
 The phase margin of the main loop counts only the pole at X and leaves out
 the boost doublet. The offset sigma adds the pair (0.98 mV), the PMOS sources
-(0.24 mV) and the input pairs of the two auxiliary amplifiers (0.34 mV and
+(0.24 mV) and the input pairs of the two auxiliary amplifiers (0.39 mV and
 0.18 mV), and leaves out the tail and the boosted cascodes.
 
 The CMFB loop
@@ -550,7 +550,7 @@ reason given under Bias and references. The schematic figures come from
 ``signoff run signoff/telescopic_ota.toml`` (op and ac) and from
 ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
 tt_27c_1v20 --schematic``. In that run X sits at 0.34 V against the sizing's
-0.31 V, and the gates of the NMOS cascodes sit 19 mV under ``vgn_ref``.
+0.31 V, and the gates of the NMOS cascodes sit 18 mV under ``vgn_ref``.
 
 The reference loop is the one figure where the code is clearly optimistic. It
 predicts 83° at ``tt_27c_1v20`` and at least 77° over the corners, while the
