@@ -80,9 +80,10 @@ The table below lists every row of the specification, binding and stretch,
 and the rows of our own. The benches hold the CMFB clocks in phase 2 and set
 ``cmfb`` from a helper behind 1 MΩ, and our own helper_drop rows show that the
 helper never fights the circuit. A row that gets no figure from the run is
-listed as not measured, with the reason that the run gives. ``.venv/bin/python doc/make_datasheet.py`` writes the table from the
-run in ``build/signoff/telescopic_ota`` and ``.venv/bin/python doc/plots.py`` draws the
-plot from the same run, so both are remade after each whole run.
+listed as not measured, with the reason that the run gives.
+``.venv/bin/python doc/make_datasheet.py`` writes the table from the run in
+``build/signoff/telescopic_ota`` and ``.venv/bin/python doc/plots.py`` draws
+the plot from the same run, so both are remade after each whole run.
 
 .. include:: datasheet_results.rst
 
@@ -93,22 +94,20 @@ plot from the same run, so both are remade after each whole run.
    run named above, after the systematic offset is applied.
 
 On the schematic dc_gain, ugbw, the three phase margins and the current hold
-at all 45 corners, and the offset sigma holds over its 40 samples. The auxiliary amplifier of the
-NMOS cascodes holds X at about 0.32 V at the 85 °C, 1.08 V corners, which
+at all 45 corners, and the offset sigma holds over its 40 samples. The
+auxiliary amplifier of the NMOS cascodes holds X at about 0.32 V at the 85 °C, 1.08 V corners, which
 keeps M1 in saturation, and the gain at ±0.25 V of differential output stays
 above 60 dB there. The thinnest margins are those of boost_phase_margin, the
 offset sigma and ugbw at ``ff_85c_1v32``.
 
-Four rows are open today. cm_error and our own cm_agree get no figure, because
+Five rows are open today. cm_error and our own cm_agree get no figure, because
 neither start of the cmfb bench settles within its 15 cycles at any corner.
 In the first phase 1 the refresh capacitors pull ``vbp`` away from its diode,
-which collapses the bias of the NMOS cascodes. A colleague is mending that
-start-up, and until then the clocked loop is judged only from the helper's
-operating point, in the design review (section Review runs on the schematic,
-R7 and R14). mc_yield is 0, because each yield sample ends with the same
+which collapses the bias of the NMOS cascodes. Until the start-up is
+mended, the clocked loop is judged only from the helper's operating point, in
+the design review (section Review runs on the schematic, R7 and R14). mc_yield is 0, because each yield sample ends with the same
 clocked start and fails it. Without that start, 36 of the 40 samples would
-pass. The settling time misses its stretch row of 20 ns at 16
-corners, up to 26.0 ns at ``ss_27c_1v08``, where a slow tail of about 1 mV
+pass. The settling time misses its stretch row of 20 ns at 16 corners, up to 26.0 ns at ``ss_27c_1v08``, where a slow tail of about 1 mV
 follows the main pole. The area has no figure until the layout exists.
 
 In this run the swing bench gave no figure at ``ss_27c_1v32``. Its operating
