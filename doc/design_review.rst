@@ -347,9 +347,11 @@ These runs probe devices, so they run only on the schematic and stay out of
 CI. Their decks are ``tests/cases/ota_devices.sp``,
 ``tests/cases/ota_dead_helper.sp`` and ``tests/cases/ota_edges.sp``, which
 ``make review`` writes from the design file and the op bench, and ``tests/cases/telescopic_ota_review.toml``
-lists them. Each run below names its command. The op and ac figures come from
-``signoff run signoff/telescopic_ota.toml``, which runs both benches at all 45
-corners.
+lists them. Each run below names its command. Where a section takes bench figures from
+a whole sign-off, they come from the run ``make build && taskset -c 4,5 signoff
+run signoff/telescopic_ota.toml`` on the design with the resized output mirrors,
+the damped reference loop and the narrower X-amplifier input, which also made
+the datasheet. We call it the datasheet run below.
 
 R3, current of every branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -427,7 +429,7 @@ R9, ugbw and gm1 at 85 °C and 1.08 V
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
 CORNER --schematic`` at the four corners below, and took ugbw from the ac
-bench in the whole run named under R2. Both are of the design with the damped
+bench in the datasheet run. Both are of the design with the damped
 reference loop and the X amplifier's single input finger. The sizing's Ceff is the
 capacitance of its own GB = gm1 / (2 pi Ceff). The devices deck measures the
 output capacitance with a differential current into the outputs at 10 MHz and
@@ -553,9 +555,8 @@ ss_m40c_1v08 --schematic`` on the design with the damped reference loop.
 The NMOS cascode gate sits inside the range of its auxiliary amplifier, with
 148 mV left across the PMOS load, so the case of R15 does not occur with the
 0.3 µm cascode. The gate follows ``vgn_ref`` within 16 mV, which leaves M1
-59 mV above Vdsat, and the gain is 69.2 dB at this corner (ac in the whole
-run named under R2). The sizing predicts the PMOS
-cascode gates 46 mV above ``vpc_ref`` here, and the schematic puts them 40 mV
+59 mV above Vdsat, and the gain is 69.2 dB at this corner (ac in the
+datasheet run). The sizing predicts the PMOS cascode gates 46 mV above ``vpc_ref`` here, and the schematic puts them 40 mV
 above.
 
 R3, boost loops against the loop crossover at ff_m40c_1v32
@@ -682,9 +683,10 @@ diode branch holds. ``vbp`` falls from 0.72 V to 0.39 V, MPR (gate on
 ``vbp``) lifts ``vcmi`` from 0.52 V to 1.12 V, the auxiliary amplifier pulls
 the NMOS cascode gates to about 10 mV, and the main branch stops. ``cmfb``
 then climbs through the whole run while the outputs stay near vdd. In the
-whole run named under R2 it ends at 1.135 V, still moving 1.8 mV over the last
+datasheet run it ends at 1.135 V, still moving 1.8 mV over the last
 cycle. From vdd the outputs fall to 0 V and ``cmfb`` ends at 0.783 V, still
-moving 2.6 mV a cycle. The start fails in the same way with the inputs on 10 MΩ and on 1 Ω,
+moving 2.6 mV a cycle. The start fails in the same way with the inputs on
+10 MΩ and on 1 Ω,
 so the bench's input bias is not the cause. The remedy is in the
 circuit: the refresh capacitors need a reference that their charge cannot
 move, such as a buffered ``vbp`` or a diode branch of their own, with the
@@ -873,9 +875,7 @@ The swing bench sweeps the differential input finely across the output range
 around balance and writes the sweep. Its post script ``russet.swing`` takes
 the gain of each step and walks out from balance on both sides to the first
 step under 60 dB. The weaker side sets the span. The figures below come from
-the whole run ``make build && taskset -c 4,5 signoff run
-signoff/telescopic_ota.toml`` on the design with the damped reference loop,
-the run of the datasheet.
+the datasheet run.
 
 .. list-table:: swing_vpp at the fifteen 1.08 V corners (Vpp)
    :header-rows: 1
@@ -929,7 +929,7 @@ and leaves the bias replica alone. We applied it to a copy of the project
 (``patch -p1`` and ``make schematics``) and there ran ``signoff sim
 tests/cases/telescopic_ota_review.toml devices --corner CORNERS --schematic``
 at the 30 corners at 1.08 V and 1.32 V. The dc_gain figures come from the
-fault run of the whole run named under R2, which plants the same patch and
+fault run of the datasheet run, which plants the same patch and
 runs ac at all 45 corners.
 
 .. list-table:: Under the patch, Vds - Vdsat at balance (mV), Y and dc_gain
@@ -1011,7 +1011,7 @@ the times of its run folders, from the first deck written to the last log.
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench of the whole run named under R2 gives a sigma of 1.98 mV over
+The offset bench of the datasheet run gives a sigma of 1.98 mV over
 its 40 samples at ``tt_27c_1v20``, which meets the row of 2 mV by 0.02 mV. The
 reviewers' budget put it at about 1.1 mV, and the sizing puts it at 1.09 mV, of
 which the pair gives 0.98 mV, the PMOS sources 0.24 mV and the input pairs of
@@ -1092,7 +1092,7 @@ between branches far from balance is read up to the jump.
 We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
 yield --schematic -j 2`` on the design before the damping branch, where the 40
 samples took 163 s on the two cores, about 8 s per sample on one core. The
-figures below come from the whole run named under R2, on the design with the
+figures below come from the datasheet run, on the design with the
 damping branch and the narrower X-amplifier input. No sample passes, so the
 yield is 0, where the sizing predicts 1.
 
