@@ -556,8 +556,8 @@ The NMOS cascode gate sits inside the range of its auxiliary amplifier, with
 148 mV left across the PMOS load, so the case of R15 does not occur with the
 0.3 µm cascode. The gate follows ``vgn_ref`` within 16 mV, which leaves M1
 59 mV above Vdsat, and the gain is 69.2 dB at this corner (ac in the
-datasheet run). The sizing predicts the PMOS cascode gates 46 mV above ``vpc_ref`` here, and the schematic puts them 40 mV
-above.
+datasheet run). The sizing predicts the PMOS cascode gates 46 mV above
+``vpc_ref`` here, and the schematic puts them 40 mV above.
 
 R3, boost loops against the loop crossover at ff_m40c_1v32
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1022,7 +1022,7 @@ sample 18 the sigma would be 1.76 mV.
 The explanation we gave for the first runs no longer holds. There M1 worked
 below Vdsat, its gm/gds was 4.6 to 6.6, and the offset of the X amplifier
 reached the input about twice as large, for a sigma of 3.38 mV. Now M1 keeps
-41 mV above Vdsat at this corner (R1 above), and the sigma still lies 1.8
+41 mV above Vdsat at balance at this corner (R1 above), and the sigma still lies 1.8
 times above the sizing. The sizing leaves out the tail and the boosted
 cascodes, and which part of the circuit gives the rest is not known yet. Before
 the damping branch and the narrower X-amplifier input, which the sizing
