@@ -168,17 +168,14 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        timed on two CPUs at each release step and must end within 45 minutes
        (the architecture, section Verification).
      - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
-       loop, boost, cmfb and settle at all 45 corners on the schematic, is to be
-       timed again after the merge of these benches. Before it, with op, ac,
-       loop and boost, it took 5 min 2 s on two cores, one core spending
-       25 s on op, 96 s on ac, 329 s on loop and 144 s on boost over the 45
-       runs of each. Alone, ``signoff sim signoff/telescopic_ota.toml cmfb
-       --schematic`` takes 65 s under ``taskset -c 0,1`` and the settle bench
-       58 s. The cmfb bench runs 15 cycles per start with a 0.5 ns step, and
-       the settle bench runs 65 ns with a 0.2 ns step, which moves settle_ns
-       by under 0.03 ns. The swing, offset and yield benches come with step
-       3, the faults and extraction at all corners with step 4, and the
-       second extraction with step 5.
+       loop, boost, swing, cmfb and settle at all 45 corners, offset and
+       yield over 40 samples each and the undersized-cascode fault, takes
+       13 min 13 s on two cores with its build (Review runs, R8). The loop
+       bench takes the largest share, 217 s. The cmfb bench runs 15 cycles
+       per start with a 0.5 ns step, and the settle bench runs 65 ns with a
+       0.2 ns step, which moves settle_ns by under 0.03 ns. The faults and
+       extraction at all corners come with step 4, and the second
+       extraction with step 5.
    * - R9
      - medium
      - The UGBW budget left out the CMFB capacitors in phase 2, the junctions
@@ -975,10 +972,13 @@ neighbours.
 R8, time of the whole sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We ran ``make build && taskset -c 4,5 signoff run signoff/telescopic_ota.toml``
-once on the two cores 4 and 5, with nothing else on them. The run took 212 s.
-signoff reports the time of each check, and we took each bench's share from
-the times of its run folders, from the first deck written to the last log.
+We ran ``make build && taskset -c 0,1 signoff run signoff/telescopic_ota.toml``
+once on the two cores 0 and 1, with nothing else on them, on the design of the
+datasheet run. It took 793 s, 13 min 13 s, and gave the same figures as the
+datasheet run. signoff reports the time of each check, and we took each
+bench's share from the times of its run folders, from the first deck written to
+the last log. The benches follow one another with small overlaps, so their
+shares add up to 741 s against the 726 s of the spec check.
 
 .. list-table:: Wall time of the sign-off run on two cores
    :header-rows: 1
@@ -988,25 +988,50 @@ the times of its run folders, from the first deck written to the last log.
      - wall time (s)
    * - op
      - 45
-     - 11.5
+     - 12.5
    * - ac
      - 45
-     - 52.8
+     - 54.7
+   * - loop
+     - 45
+     - 216.8
+   * - boost
+     - 45
+     - 85.0
    * - swing
      - 45
-     - 44.8
+     - 42.5
    * - offset
      - 40 samples
-     - 49.9
+     - 39.7
+   * - cmfb
+     - 45
+     - 70.7
+   * - yield
+     - 40 samples
+     - 155.9
+   * - settle
+     - 45
+     - 63.4
    * - spec, all benches
      -
-     - 156
+     - 726
    * - faults, undersized_cascode
      - 45
-     - 56
-   * - whole run
+     - 61
+   * - ``make build``
      -
-     - 212
+     - 6
+   * - whole run with its build
+     -
+     - 793
+
+The loop bench takes more than a quarter of the run, because each of its 45
+runs probes the differential and the common-mode loop, the latter twice. The
+two clocked benches, cmfb and settle, take 134 s together, and the yield bench
+about 7.8 s per sample on one core, each sample with one clocked start. The same run without
+extraction thus stays well inside the 45 minutes of the finding, and the
+time left for extraction at all corners in step 4 is about 32 minutes.
 
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
