@@ -1033,6 +1033,15 @@ about 7.8 s per sample on one core, each sample with one clocked start. The same
 extraction thus stays well inside the 45 minutes of the finding, and the
 time left for extraction at all corners in step 4 is about 32 minutes.
 
+CI also signs off the primitives. We ran ``make build && taskset -c 0,1
+signoff run signoff/primitives.toml`` right after, on the same two cores. It
+took 250 s, 4 min 10 s, with the verdict SIGNOFF PASS. Its checks overlap, so
+the times that signoff reports for them add up to more than the run. Of them,
+the spec check took 224 s, nearly all of it in the 43 runs of the pair bench
+(222 s), and lvs, drc and pex took 18 s, 23 s and 24 s on the eleven layouts.
+The planted faults took 22 s. The two sign-offs together take 17 min 23 s on
+two cores.
+
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
