@@ -173,9 +173,9 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        13 min 13 s on two cores with its build (Review runs, R8). The loop
        bench takes the largest share, 217 s. The cmfb bench runs 15 cycles
        per start with a 0.5 ns step, and the settle bench runs 65 ns with a
-       0.2 ns step, which moves settle_ns by under 0.03 ns. The faults and
-       extraction at all corners come with step 4, and the second
-       extraction with step 5.
+       0.2 ns step, which moves settle_ns by under 0.03 ns. Extraction at
+       all corners comes with step 4, and the second extraction with
+       step 5.
    * - R9
      - medium
      - The UGBW budget left out the CMFB capacitors in phase 2, the junctions
