@@ -95,9 +95,9 @@ the plot from the same run, so both are remade after each whole run.
 
 On the schematic dc_gain, ugbw, the three phase margins and the current hold
 at all 45 corners, and the offset sigma holds over its 40 samples. The
-auxiliary amplifier of the NMOS cascodes holds X at 0.32 V to 0.34 V at the 85 °C, 1.08 V corners, which
-keeps M1 in saturation, and the gain at ±0.25 V of differential output stays
-above 60 dB there. The thinnest margins are those of boost_phase_margin, the
+auxiliary amplifier of the NMOS cascodes holds X at 0.32 V to 0.34 V at the
+85 °C, 1.08 V corners, which keeps M1 in saturation, and the gain at ±0.25 V
+of differential output stays above 60 dB there. The thinnest margins are those of boost_phase_margin, the
 offset sigma and ugbw at ``ff_85c_1v32``.
 
 Five rows are open today. cm_error and our own cm_agree get no figure, because
