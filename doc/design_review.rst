@@ -46,10 +46,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        Circuit).
      - In part. op, ac and swing run at all 45 corners in ``signoff run
        signoff/telescopic_ota.toml``, with the inputs biased to ``vcmi``.
-       The edges run (Review runs, R1) misses the 50 mV at all five corners.
-       M1 and M2 sit 22 mV to 87 mV below Vdsat and the tail keeps only
-       25 mV to 67 mV, for the cause under R9, while M3 and M4 keep 74 mV or
-       more at ±0.25 V. The benches after extraction come with step 4.
+       The edges run (Review runs, R1) still misses the 50 mV at all five
+       corners, but no longer at the input pair alone. M1 and M2 now keep
+       13 mV to 58 mV above Vdsat and the tail 39 mV to 72 mV, while the
+       cascode on the falling side ends 22 mV to 50 mV below Vdsat at
+       ±0.25 V at four corners. The benches after extraction come with
+       step 4.
    * - R2
      - high
      - Without boosting, the PMOS cascode pair at 1.08 V shares 0.48 V at
@@ -60,12 +62,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - Both cascode pairs are boosted in the baseline. The sizing code
        predicts the gain at both swing edges at 1.08 V with the harmonic-mean
        formula (the architecture, sections Circuit and Sizing).
-     - In part. swing runs at the fifteen 1.08 V corners and misses at the
-       five at 85 °C (Review runs, R2). ac runs at ``tt_27c_1v08`` and
-       ``tt_85c_1v08`` in every sign-off. ``tests/test_ota_benches.py``
-       compares the gain that the swing bench reads at ±0.25 V of
-       differential output at ``tt_27c_1v08`` with the sizing's
-       harmonic-mean prediction, and lists the 3.1 dB gap as a miss.
+     - Run. swing holds its row at all fifteen 1.08 V corners, least
+       0.528 Vpp at ``fs_85c_1v08`` (Review runs, R2). ac runs at
+       ``tt_27c_1v08`` and ``tt_85c_1v08`` in every sign-off.
+       ``tests/test_ota_benches.py`` compares the gain that the swing bench
+       reads at ±0.25 V of differential output at ``tt_27c_1v08`` with the
+       sizing's harmonic-mean prediction, and the two agree.
    * - R3
      - high
      - The auxiliary amplifiers could not meet their own bandwidth rule within
@@ -128,12 +130,12 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        exceeds the room that Y leaves at 1.08 V. The clean design must pass
        dc_gain at the 1.08 V corners before the fault counts (the
        architecture, section Verification).
-     - Built, pending. The sign-off plants
-       ``tests/faults/undersized_cascode.patch`` and expects spec:dc_gain to
-       fail, but the clean schematic misses dc_gain at 85 °C, so the fault
-       cannot count yet. The run under the patch (Review runs, R6) keeps M7
-       in saturation and pushes the sources M5 and M6 out of it instead, at
-       both supplies.
+     - Built. The sign-off plants ``tests/faults/undersized_cascode.patch``
+       and expects spec:dc_gain to fail. The clean schematic meets dc_gain
+       at all 45 corners, and under the patch the row fails, so the fault
+       counts. The run under the patch (Review runs, R6) keeps M7 in
+       saturation and pushes the sources M5 and M6 out of it instead, at
+       both supplies, so the row fails at 1.32 V as well as at 1.08 V.
    * - R7
      - medium
      - The bench helper forced the output common mode to ``vcm`` exactly,
@@ -166,17 +168,14 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        timed on two CPUs at each release step and must end within 45 minutes
        (the architecture, section Verification).
      - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
-       loop, boost, cmfb and settle at all 45 corners on the schematic, is to be
-       timed again after the merge of these benches. Before it, with op, ac,
-       loop and boost, it took 5 min 2 s on two cores, one core spending
-       25 s on op, 96 s on ac, 329 s on loop and 144 s on boost over the 45
-       runs of each. Alone, ``signoff sim signoff/telescopic_ota.toml cmfb
-       --schematic`` takes 65 s under ``taskset -c 0,1`` and the settle bench
-       58 s. The cmfb bench runs 15 cycles per start with a 0.5 ns step, and
-       the settle bench runs 65 ns with a 0.2 ns step, which moves settle_ns
-       by under 0.03 ns. The swing, offset and yield benches come with step
-       3, the faults and extraction at all corners with step 4, and the
-       second extraction with step 5.
+       loop, boost, swing, cmfb and settle at all 45 corners, offset and
+       yield over 40 samples each and the undersized-cascode fault, takes
+       13 min 13 s on two cores with its build (Review runs, R8). The loop
+       bench takes the largest share, 217 s. The cmfb bench runs 15 cycles
+       per start with a 0.5 ns step, and the settle bench runs 65 ns with a
+       0.2 ns step, which moves settle_ns by under 0.03 ns. Extraction at
+       all corners comes with step 4, and the second extraction with
+       step 5.
    * - R9
      - medium
      - The UGBW budget left out the CMFB capacitors in phase 2, the junctions
@@ -254,8 +253,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        of at most 1 mV.
      - In part. op and ac print helper_drop_mv at all 45 corners, worst
        0.176 mV at ``ff_85c_1v08``, and the run with 1 TΩ at ``ff_85c_1v32``
-       is recorded under Review runs (R13). The loop, boost, swing, offset and
-       settle benches of step 3 print it too.
+       is recorded under Review runs (R13). The loop, boost, swing, offset,
+       settle and yield benches of step 3 print it too.
    * - R14
      - high
      - In steady state the two Cs return the gate leakage charge every clock
@@ -323,7 +322,8 @@ differential phase margin is 77° or more before the boost doublet. The CMFB
 phase margin of 60° to 70° is at risk but not failing, and a capacitor on
 ``cmfb`` is the remedy the plan keeps ready. The area estimate of 5000 µm² to
 7000 µm² puts the stretch area row at risk. These are paper figures as well. The
-offset and loop benches of step 3 will measure the first three, and the area is
+offset and loop benches of step 3 now measure the first three (Review runs,
+Offset sigma against the budget, and Loop and boost margins), and the area is
 judged with the stretch rows in step 5.
 
 Second review
@@ -344,15 +344,21 @@ These runs probe devices, so they run only on the schematic and stay out of
 CI. Their decks are ``tests/cases/ota_devices.sp``,
 ``tests/cases/ota_dead_helper.sp`` and ``tests/cases/ota_edges.sp``, which
 ``make review`` writes from the design file and the op bench, and ``tests/cases/telescopic_ota_review.toml``
-lists them. Each run below names its command. The op and ac figures come from
-``signoff run signoff/telescopic_ota.toml``, which runs both benches at all 45
-corners.
+lists them. Each run below names its command. Where a section takes bench figures from
+a whole sign-off, they come from the run ``make build && taskset -c 4,5 signoff
+run signoff/telescopic_ota.toml`` on the design with the resized output mirrors,
+the damped reference loop and the narrower X-amplifier input, which also made
+the datasheet. We call it the datasheet run below.
 
 R3, current of every branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
-ff_85c_1v32 --schematic`` and the same at ``fs_85c_1v32``. Each branch below
+ff_85c_1v32 --schematic`` and the same at ``fs_85c_1v32``. We repeated both runs
+on the design with the damped reference loop and the narrower X-amplifier
+input. The total and every branch but the two auxiliary amplifiers agree with
+the table below to its last digit, and the two amplifiers together draw
+42.0 µA and 41.5 µA against the table's sums of 42.1 µA and 41.5 µA. Each branch below
 sums the transistors that draw from vdd, and the 10 µA reference is drawn
 from vdd too. The sums equal the supply current of each run.
 
@@ -420,7 +426,8 @@ R9, ugbw and gm1 at 85 °C and 1.08 V
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
 CORNER --schematic`` at the four corners below, and took ugbw from the ac
-bench in ``signoff run signoff/telescopic_ota.toml``. The sizing's Ceff is the
+bench in the datasheet run. Both are of the design with the damped
+reference loop and the X amplifier's single input finger. The sizing's Ceff is the
 capacitance of its own GB = gm1 / (2 pi Ceff). The devices deck measures the
 output capacitance with a differential current into the outputs at 10 MHz and
 the inputs held at AC ground.
@@ -439,40 +446,42 @@ the inputs held at AC ground.
      - 2.40
      - 2.45
      - 2.36
-     - 2.41
+     - 2.42
      - 162
-     - 163
+     - 161
    * - sf_85c_1v08
      - 2.37
      - 2.42
      - 2.36
      - 2.43
      - 160
-     - 161
+     - 159
    * - tt_85c_1v08
      - 2.36
      - 2.40
      - 2.36
      - 2.43
      - 159
-     - 159
+     - 157
    * - ff_85c_1v08
      - 2.37
      - 2.41
      - 2.36
      - 2.43
      - 160
-     - 159
+     - 157
 
-The ugbw row holds at all fifteen 85 °C corners, with 163 MHz at
-``ss_85c_1v08`` and 157 MHz at ``ff_85c_1v32``, the worst of all 45 corners.
+The ugbw row holds at all fifteen 85 °C corners, with 161 MHz at
+``ss_85c_1v08`` and 155 MHz at ``ff_85c_1v32``, the worst of all 45 corners.
 The sizing's gm1 lies 2 % under the schematic's, its Ceff 2 % to 3 % under the
 measured output capacitance, and the simulated ugbw within 1 % of
 gm1 / (2 pi C) of the schematic. The auxiliary amplifier of the NMOS cascodes
-holds their gates 18 mV to 20 mV under ``vgn_ref``, so X sits at 0.32 V to
-0.34 V against the sizing's 0.29 V to 0.30 V, and M1 keeps 14 mV to 18 mV
-above Vdsat. The gain at these corners is 64.6 dB to 65.9 dB against the 60 dB
-row.
+holds their gates 18 mV to 19 mV under ``vgn_ref``, so X sits at 0.32 V to
+0.34 V against the sizing's 0.29 V to 0.30 V, and M1 keeps 15 mV to 19 mV
+above Vdsat. The gain at these corners is 64.1 dB to 65.4 dB against the 60 dB
+row. Against the runs before the damping branch and the narrower input of the
+X amplifier, ugbw is about 2 MHz lower and the gain about 0.5 dB lower at these
+corners.
 
 In the first schematic the output mirror of that amplifier had as many fingers
 as its diode and carried about 27 % more, and the CMFB could absorb the excess
@@ -487,7 +496,8 @@ R13, the helper behind 1 TΩ
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml dead_helper
 --corner ff_85c_1v32 --schematic``, the op bench with the helper behind
-1 TΩ, once, outside CI.
+1 TΩ, outside CI, and repeated it on the design with the damped reference loop
+with the same figures.
 
 .. list-table:: op at ff_85c_1v32 with the helper behind 1 MΩ and 1 TΩ
    :header-rows: 1
@@ -519,7 +529,7 @@ R15, cascode gates at ss_m40c_1v08
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
-ss_m40c_1v08 --schematic``.
+ss_m40c_1v08 --schematic`` on the design with the damped reference loop.
 
 .. list-table:: Cascode gates and M1 at ss_m40c_1v08
    :header-rows: 1
@@ -527,31 +537,31 @@ ss_m40c_1v08 --schematic``.
    * - figure
      - value
    * - NMOS cascode gates ``vgn_p``, ``vgn_n``
-     - 0.822 V, with ``vgn_ref`` at 0.840 V
+     - 0.824 V, with ``vgn_ref`` at 0.840 V
    * - PMOS cascode gates ``vgp_p``, ``vgp_n``
      - 0.300 V, with ``vpc_ref`` at 0.260 V
    * - X and Y
-     - 0.318 V and 0.930 V
+     - 0.319 V and 0.930 V
    * - tail node
      - 0.166 V
    * - M1 Vds - Vdsat
-     - 58 mV
+     - 59 mV
    * - margin of the amplifier's PMOS load AN7 at the NMOS gate
-     - 149 mV
+     - 148 mV
 
 The NMOS cascode gate sits inside the range of its auxiliary amplifier, with
-149 mV left across the PMOS load, so the case of R15 does not occur with the
-0.3 µm cascode. The gate now follows ``vgn_ref`` within 18 mV, which leaves M1
-58 mV above Vdsat, and the gain is 69.7 dB at this corner (ac in
-``signoff run signoff/telescopic_ota.toml``). The sizing predicts the PMOS
-cascode gates 46 mV above ``vpc_ref`` here, and the schematic puts them 40 mV
-above.
+148 mV left across the PMOS load, so the case of R15 does not occur with the
+0.3 µm cascode. The gate follows ``vgn_ref`` within 16 mV, which leaves M1
+59 mV above Vdsat, and the gain is 69.2 dB at this corner (ac in the
+datasheet run). The sizing predicts the PMOS cascode gates 46 mV above
+``vpc_ref`` here, and the schematic puts them 40 mV above.
 
 R3, boost loops against the loop crossover at ff_m40c_1v32
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim signoff/telescopic_ota.toml loop --corner ff_m40c_1v32
---schematic`` and the same with the boost bench. The boost bench gives the
+--schematic`` and the same with the boost bench, on the design with the damped
+reference loop and the X amplifier's single input finger. The boost bench gives the
 unity-gain frequency of each auxiliary amplifier as the crossover of its
 differential boost loop, read by the loop probe at the gate jumpers.
 
@@ -561,15 +571,17 @@ differential boost loop, read by the loop probe at the gate jumpers.
    * - loop
      - crossover (MHz)
    * - differential main loop (loop bench)
-     - 158.8
+     - 156.8
    * - boost loop of the NMOS cascodes
-     - 308.7
+     - 231.5
    * - boost loop of the PMOS cascodes
-     - 279.9
+     - 280.9
 
-Both auxiliary amplifiers are faster than the main loop, by 1.94 and 1.76
+Both auxiliary amplifiers are faster than the main loop, by 1.48 and 1.79
 times, so the boost doublet lies above the closed-loop bandwidth at this
-corner.
+corner. The first run recorded here put the crossover of the NMOS
+boost loop at 308.7 MHz. The section Loop and boost margins below gives what
+the narrower X-amplifier input did to it.
 
 The reference loop
 ~~~~~~~~~~~~~~~~~~
@@ -667,10 +679,11 @@ switched onto ``vbp`` and carry about 0.2 pC onto a node that only the 2.5 µA
 diode branch holds. ``vbp`` falls from 0.72 V to 0.39 V, MPR (gate on
 ``vbp``) lifts ``vcmi`` from 0.52 V to 1.12 V, the auxiliary amplifier pulls
 the NMOS cascode gates to about 10 mV, and the main branch stops. ``cmfb``
-then climbs by 146 mV in the second cycle and still by 33 mV in the last,
-ending at 1.15 V. From
-vdd the outputs fall to 0 V and ``cmfb`` ends at 0.66 V, still moving 2 mV a
-cycle. The start fails in the same way with the inputs on 10 MΩ and on 1 Ω,
+then climbs through the whole run while the outputs stay near vdd. In the
+datasheet run it ends at 1.135 V, still moving 1.8 mV over the last
+cycle. From vdd the outputs fall to 0 V and ``cmfb`` ends at 0.783 V, still
+moving 2.6 mV a cycle. The start fails in the same way with the inputs on
+10 MΩ and on 1 Ω,
 so the bench's input bias is not the cause. The remedy is in the
 circuit: the refresh capacitors need a reference that their charge cannot
 move, such as a buffered ``vbp`` or a diode branch of their own, with the
@@ -936,10 +949,12 @@ R1, the lower stack at balance and at the swing edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml edges --corner
-tt_27c_1v20,tt_85c_1v20,ff_85c_1v08,fs_85c_1v32,ss_m40c_1v08 --schematic``.
-The edges deck finds, with a fine sweep, the inputs that give -0.25 V, 0 V and
-+0.25 V of differential output, and prints Vds - Vdsat of the tail and of M1
-to M4 at each of the three points. The table gives the least of the three.
+tt_27c_1v20,tt_85c_1v20,ff_85c_1v08,fs_85c_1v32,ss_m40c_1v08 --schematic``
+on the design with the damped reference loop. The edges deck finds, with a
+fine sweep, the inputs that give -0.25 V, 0 V and +0.25 V of differential
+output, and prints Vds - Vdsat of the tail and of M1 to M4 at each of the
+three points. The table gives the least of the three, and for the NMOS
+cascodes also the figure at balance.
 
 .. list-table:: Least Vds - Vdsat over balance and ±0.25 V of differential output (mV)
    :header-rows: 1
@@ -947,34 +962,45 @@ to M4 at each of the three points. The table gives the least of the three.
    * - corner
      - tail M11
      - M1, M2
-     - M3, M4
+     - M3, M4 at balance
+     - M3, M4 at ±0.25 V
    * - tt_27c_1v20
-     - 48.4
-     - -51.6
-     - 82.8
+     - 56.4
+     - 39.4
+     - 105.9
+     - -22.2
    * - tt_85c_1v20
-     - 25.3
-     - -84.4
-     - 82.3
+     - 38.7
+     - 17.4
+     - 86.3
+     - -42.0
    * - ff_85c_1v08
-     - 26.6
-     - -86.9
-     - 78.4
+     - 40.1
+     - 12.6
+     - 85.1
+     - -43.2
    * - fs_85c_1v32
-     - 32.4
-     - -82.8
-     - 74.1
+     - 45.3
+     - 18.9
+     - 78.3
+     - -49.9
    * - ss_m40c_1v08
-     - 67.1
-     - -23.0
-     - 102.1
+     - 71.7
+     - 57.5
+     - 141.6
+     - 13.5
 
-The finding asks for 50 mV on every device, and the schematic misses it. M1
-and M2 work below Vdsat at every corner and the tail keeps less than 50 mV at
-four of the five, because X sits too low (see R9). The swing itself costs the
-lower stack little. The tail and M1 move by less than 1 mV between balance and
-the edges, while the cascode on the falling side loses about 130 mV and keeps
-74 mV at the least.
+The pair and the tail now work in saturation at every corner, since the
+output mirrors of the auxiliary amplifiers were resized and X sits at about
+0.32 V (see R9). They still keep less than the finding's 50 mV at the 85 °C
+corners and at ``tt_27c_1v20``, and the tail and M1 move by less than 3 mV
+between balance and the edges. The margin that the swing costs now shows in
+the NMOS cascodes. At ±0.25 V the cascode on the falling side loses about
+128 mV against balance and ends below Vdsat at four of the five corners,
+worst at ``fs_85c_1v32``. The boost holds the gain there all the same. At
+the 85 °C, 1.08 V corners, ``ff_85c_1v08`` among them, the swing bench reads
+60.7 dB to 61.3 dB at ±0.25 V (R2 below), so the swing row holds there
+although no device of the lower stack keeps 50 mV at the edges.
 
 R2, swing at 1.08 V
 ~~~~~~~~~~~~~~~~~~~
@@ -983,7 +1009,7 @@ The swing bench sweeps the differential input finely across the output range
 around balance and writes the sweep. Its post script ``russet.swing`` takes
 the gain of each step and walks out from balance on both sides to the first
 step under 60 dB. The weaker side sets the span. The figures below come from
-the run of R8.
+the datasheet run.
 
 .. list-table:: swing_vpp at the fifteen 1.08 V corners (Vpp)
    :header-rows: 1
@@ -993,82 +1019,103 @@ the run of R8.
      - 27 °C
      - 85 °C
    * - tt
-     - 0.952
-     - 0.677
-     - 0
+     - 0.776
+     - 0.670
+     - 0.538
    * - ss
-     - 0.971
-     - 0.642
-     - 0
+     - 0.793
+     - 0.682
+     - 0.546
    * - ff
-     - 0.931
-     - 0.699
-     - 0
+     - 0.760
+     - 0.657
+     - 0.529
    * - sf
-     - 0.964
-     - 0.703
-     - 0
+     - 0.791
+     - 0.686
+     - 0.557
    * - fs
-     - 0.947
-     - 0.676
-     - 0
+     - 0.766
+     - 0.661
+     - 0.528
 
-At 85 °C the gain at balance is already under 60 dB (55.4 dB to 57.1 dB at
-1.08 V), so no span holds the bound and the swing is 0. The same holds at the
-85 °C corners of 1.2 V and 1.32 V. At ``tt_27c_1v08`` the bench reads
-61.4 dB at ±0.25 V, where the sizing's harmonic-mean formula predicts 64.5 dB.
-The gap of 3.1 dB lies just outside the 3 dB tolerance of the comparison and
-has the cause of R9. The swing there, 0.677 Vpp, agrees with the sizing's
-0.66 Vpp.
+The row of 0.5 Vpp holds at all fifteen, with the least margin at 85 °C,
+where the gain at ±0.25 V is 60.7 dB to 61.3 dB. At ``tt_27c_1v08`` the bench
+reads 64.53 dB at ±0.25 V, where the sizing's harmonic-mean formula predicts
+64.5 dB, and the swing there, 0.670 Vpp, agrees with the sizing's 0.66 Vpp.
+Before the output mirrors of the auxiliary amplifiers were resized, the gain
+at balance was already under 60 dB at every 85 °C corner and the swing there
+was 0.
+
+In the same run the swing bench gave no figure at ``ss_27c_1v32``, a corner at
+1.32 V, which voids the swing row and its helper_drop row for the whole run.
+Its DC operating point there is a dead one, with 161.6 mV across the helper's
+resistor and no differential output over the sweep, while op, ac, loop, boost
+and settle at the same corner read normal figures (0.02 mV across the
+helper). The other 29 runs at 1.2 V and 1.32 V give 0.570 Vpp to 0.798 Vpp.
 
 R6, the undersized cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/undersized_cascode.patch`` makes the netlist writer draw M7 and
-M8 with fingers of 1.25 µm instead of 10 µm, and leaves the bias replica
-alone. We applied it to a copy of the project (``patch -p1`` and ``make
-schematics``) and there ran ``signoff sim tests/cases/telescopic_ota_review.toml
-devices --corner CORNERS --schematic`` at the 30 corners at 1.08 V and
-1.32 V, and ``signoff sim signoff/telescopic_ota.toml ac --schematic`` at all
-45.
+M8 with fingers of 1.25 µm instead of 10 µm, 3.75 µm in all instead of 30 µm,
+and leaves the bias replica alone. We applied it to a copy of the project
+(``patch -p1`` and ``make schematics``) and there ran ``signoff sim
+tests/cases/telescopic_ota_review.toml devices --corner CORNERS --schematic``
+at the 30 corners at 1.08 V and 1.32 V. The dc_gain figures come from the
+fault run of the datasheet run, which plants the same patch and
+runs ac at all 45 corners.
 
-.. list-table:: Under the patch, Vds - Vdsat at balance (mV) and dc_gain
+.. list-table:: Under the patch, Vds - Vdsat at balance (mV), Y and dc_gain
    :header-rows: 1
 
    * - corners
      - M7
      - M5
-     - dc_gain
-   * - the 1.08 V corners but ss_m40c_1v08
-     - 269 to 693
-     - -443 to -157
-     - -9.0 dB to 50.0 dB
-   * - ss_m40c_1v08
-     - -216
-     - -81
-     - -11.9 dB
-   * - the 1.32 V corners
-     - 361 to 571
-     - -201 to -59
-     - 47.0 dB to 61.6 dB
+     - Y below vdd (mV)
+     - dc_gain (dB)
+   * - the fifteen 1.08 V corners
+     - 248 to 704
+     - -434 to -140
+     - 16 to 55
+     - -10.4 to 51.3
+   * - fourteen 1.32 V corners
+     - 352 to 546
+     - -190 to -51
+     - 44 to 102
+     - 49.5 to 63.4
 
-The run does not show what the finding expects. The auxiliary amplifier gives
-the narrow cascode its larger Vsg by lowering the cascode gate, and Y rises to
-within 17 mV to 50 mV of vdd at 1.08 V. M7 thus
-keeps a wide margin, and the sources M5 and M6 fall out of saturation at both
-supplies. Only at ``ss_m40c_1v08`` is M7 below Vdsat, in an operating point
-where X has risen to 0.83 V. dc_gain falls under 60 dB at 44 of the 45 corners,
-so the patch fails its row at every supply rather than at 1.08 V only. The
-fault stays pending until the clean design passes dc_gain at every 1.08 V
-corner.
+The run does not show what the finding expects. The narrow cascode needs a
+larger Vsg for the same current, but the auxiliary amplifier of the PMOS
+cascodes keeps their gates within 45 mV of ``vpc_ref``, at 0.30 V to 0.40 V
+at 1.08 V. Y therefore rises towards vdd, the sources M5 and M6 lose their
+Vds and work 140 mV to 434 mV below Vdsat at 1.08 V, and the helper can no
+longer hold the output common mode, which falls to 0.12 V to 0.49 V. M7
+itself keeps a wide margin at every corner, because its drain has fallen with
+the outputs. The falling outputs also take the NMOS cascodes out of
+saturation at 14 of the 1.08 V corners, and the pair at nine of them. dc_gain
+falls under 60 dB at all fifteen 1.08 V corners and at 13 of the 15 at
+1.32 V, and the ac bench finds no unity-gain crossing at three of the 45
+corners. The patch thus fails its row at every supply rather than at 1.08 V
+only, through the sources rather than the cascode. Since the clean schematic
+now meets dc_gain at all 45 corners, the fault counts in the sign-off.
+
+At ``sf_27c_1v32`` the devices deck under the patch converged to an operating
+point with 1.78 mA from vdd, X at 0 V and every core branch off, which is not
+a state the circuit can reach from its bias. We left that corner out of the
+table. The ac bench of the fault run reads a gain there like that of its
+neighbours.
 
 R8, time of the whole sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We ran ``make build && taskset -c 4,5 signoff run signoff/telescopic_ota.toml``
-once on the two cores 4 and 5, with nothing else on them. The run took 212 s.
-signoff reports the time of each check, and we took each bench's share from
-the times of its run folders, from the first deck written to the last log.
+We ran ``make build && taskset -c 0,1 signoff run signoff/telescopic_ota.toml``
+once on the two cores 0 and 1, with nothing else on them, on the design of the
+datasheet run. It took 793 s, 13 min 13 s, and gave the same figures as the
+datasheet run. signoff reports the time of each check, and we took each
+bench's share from the times of its run folders, from the first deck written to
+the last log. The benches follow one another with small overlaps, so their
+shares add up to 741 s against the 726 s of the spec check.
 
 .. list-table:: Wall time of the sign-off run on two cores
    :header-rows: 1
@@ -1078,42 +1125,84 @@ the times of its run folders, from the first deck written to the last log.
      - wall time (s)
    * - op
      - 45
-     - 11.5
+     - 12.5
    * - ac
      - 45
-     - 52.8
+     - 54.7
+   * - loop
+     - 45
+     - 216.8
+   * - boost
+     - 45
+     - 85.0
    * - swing
      - 45
-     - 44.8
+     - 42.5
    * - offset
      - 40 samples
-     - 49.9
+     - 39.7
+   * - cmfb
+     - 45
+     - 70.7
+   * - yield
+     - 40 samples
+     - 155.9
+   * - settle
+     - 45
+     - 63.4
    * - spec, all benches
      -
-     - 156
+     - 726
    * - faults, undersized_cascode
      - 45
-     - 56
-   * - whole run
+     - 61
+   * - ``make build``
      -
-     - 212
+     - 6
+   * - whole run with its build
+     -
+     - 793
+
+The loop bench takes more than a quarter of the run, because each of its 45
+runs probes the differential and the common-mode loop, the latter twice. The
+two clocked benches, cmfb and settle, take 134 s together, and the yield bench
+about 7.8 s per sample on one core, each sample with one clocked start. The same run without
+extraction thus stays well inside the 45 minutes of the finding, and the
+time left for extraction at all corners in step 4 is about 32 minutes.
+
+CI also signs off the primitives. We ran ``make build && taskset -c 0,1
+signoff run signoff/primitives.toml`` right after, on the same two cores. It
+took 250 s, 4 min 10 s, with the verdict SIGNOFF PASS. Its checks overlap, so
+the times that signoff reports for them add up to more than the run. Of them,
+the spec check took 224 s, nearly all of it in the 43 runs of the pair bench
+(222 s), and lvs, drc and pex took 18 s, 23 s and 24 s on the eleven layouts.
+The planted faults took 22 s. The two sign-offs together take 17 min 23 s on
+two cores.
 
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench of the run of R8 gives a sigma of 3.38 mV over its 40
-samples, where the reviewers' budget and the sizing both put it at about
-1.1 mV. Two effects show in the samples. First, M1 works below Vdsat, so its
-gm/gds is 4.6 to 6.6 where the sizing takes 10.4, and the offset of the
-auxiliary amplifier at X reaches the input about twice as large. In sample 18,
-with an offset of -8.4 mV, X differs by 11.4 mV between the two sides at
-balance. Second, six samples (7, 10, 15, 17, 33 and 36) show hysteresis in the
-DC sweep. In sample 7 the upward sweep jumps over balance at 3.96 mV, from
--0.79 V to +0.59 V of output, and the downward sweep jumps back at 1.94 mV.
-On the lower branch the PMOS cascode gates sit at 0.31 V and 0.55 V, so the
-auxiliary amplifier of the PMOS cascodes is held at one end of its range. The
-offset bench therefore repeats the search from the upper rail when the upward
-search finds no balance.
+The offset bench of the datasheet run gives a sigma of 1.98 mV over
+its 40 samples at ``tt_27c_1v20``, which meets the row of 2 mV by 0.02 mV. The
+reviewers' budget put it at about 1.1 mV, and the sizing puts it at 1.09 mV, of
+which the pair gives 0.98 mV, the PMOS sources 0.24 mV and the input pairs of
+the X and Y amplifiers 0.39 mV and 0.18 mV. The samples range from -6.69 mV
+(sample 18) to 4.59 mV (sample 33), and their mean is -0.83 mV. Without
+sample 18 the sigma would be 1.76 mV.
+
+The explanation we gave for the first runs no longer holds. There M1 worked
+below Vdsat, its gm/gds was 4.6 to 6.6, and the offset of the X amplifier
+reached the input about twice as large, for a sigma of 3.38 mV. Now M1 keeps
+41 mV above Vdsat at balance at this corner (R1 above), and the sigma still lies 1.8
+times above the sizing. The sizing leaves out the tail and the boosted
+cascodes, and which part of the circuit gives the rest is not known yet. Before
+the damping branch and the narrower X-amplifier input, which the sizing
+charges with 0.05 mV more, the bench gave 1.89 mV.
+
+Three samples (23, 33 and 38) still show hysteresis in the DC sweep. The
+upward search finds no balance, because the output jumps over it, and the
+bench finds it by repeating the search from the upper rail, as it was built to
+do. In the first runs six samples needed that.
 
 Mismatch yield at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1172,10 +1261,10 @@ offset bench, the swing sweep runs downwards too, and a sweep that jumps
 between branches far from balance is read up to the jump.
 
 We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
-yield --schematic -j 2``. The 40 samples took 163 s on the two cores, about
-8 s per sample on one core. In the whole run ``make build && taskset -c 4,5
-signoff run signoff/telescopic_ota.toml``, which took 785 s, the yield
-bench's runs took 160 s and gave the same figures. No sample passes, so the
+yield --schematic -j 2`` on the design before the damping branch, where the 40
+samples took 163 s on the two cores, about 8 s per sample on one core. The
+figures below come from the datasheet run, on the design with the
+damping branch and the narrower X-amplifier input. No sample passes, so the
 yield is 0, where the sizing predicts 1.
 
 .. list-table:: Figures over the 40 samples
@@ -1186,52 +1275,52 @@ yield is 0, where the sizing predicts 1.
      - greatest
      - samples that miss
    * - dc_gain_db
-     - 65.4
-     - 68.4
+     - 65.0
+     - 67.9
      - 0
    * - ugbw_mhz
-     - 177.8
-     - 197.8
+     - 175.7
+     - 195.1
      - 0
    * - pm_deg
-     - 74.9
-     - 77.1
+     - 74.8
+     - 99.7
      - 0
    * - cm_pm_deg
-     - 43.8
-     - 58.1
-     - 40
-   * - swing_vpp
-     - 0.517
-     - 0.793
+     - 97.7
+     - 126.5
      - 0
+   * - swing_vpp
+     - 0.495
+     - 0.779
+     - 1
    * - total_current_ua
      - 265.9
-     - 301.1
+     - 301.0
      - 2
    * - cm_error_mv
      - not settled
      -
      - 40
    * - vos_mv
-     - -6.78
-     - 4.13
+     - -6.83
+     - 4.66
      - 1
 
-Two rows that miss on the circuit at every corner fail every sample. The
-run with the feedback network sets the CMFB margin in every sample, as in the
-loop bench, and the clocked start has the start-up fault described under
-Start-up of the CMFB, with ``cmfb`` still moving by 0.7 mV to 201 mV over
-the last cycle. Without
-these two, 37 samples would pass. Sample 18 has an offset of -6.78 mV, and
-samples 1 and 16 draw 300.6 µA and 301.1 µA, because the tail current
-follows the mismatch of its 22-to-1 mirror. The sizing's estimate of 1 takes
-the offset as the only figure that mismatch moves, and the current shows that
-it moves the tail too. The offset sigma over these samples is 1.87 mV.
+The clocked start has the start-up fault described under Start-up of the CMFB,
+with ``cmfb`` still moving by 1.1 mV to 207 mV over the last cycle, so every
+sample fails cm_error. Without it, 36 samples would pass. Sample 18 has an
+offset of -6.83 mV, sample 31 a swing of 0.495 Vpp, and samples 1 and 16 draw
+300.5 µA and 301.0 µA, because the tail current follows the mismatch of its
+22-to-1 mirror. The sizing's estimate of 1 takes the offset as the only figure
+that mismatch moves, and the current shows that it moves the tail too. Before
+the damping branch the CMFB margin, set by the run with the feedback network,
+also missed in every sample, at 43.8° to 58.1°.
 
 The bench's figures without mismatch match those of the single benches.
 ``tests/test_yield_bench.py`` runs it at ``tt_27c_1v08`` and compares it with
-op, ac, loop and swing at the same corner. Both give 281.6 µA, 67.77 dB,
-186.8 MHz, 76.3° and 48.1°, and swing_vpp agrees within 0.6 mVpp (0.6876 Vpp
-against 0.6871 Vpp). The clocked start follows the cmfb bench's start from
+op, ac, loop and swing at the same corner. On the design before the damping
+branch both gave 281.6 µA, 67.77 dB, 186.8 MHz, 76.3° and 48.1°, and swing_vpp
+agreed within 0.6 mVpp (0.6876 Vpp
+against 0.6871 Vpp). The clocked start followed the cmfb bench's start from
 0 V within 2 mV at each of its 15 cycles.
