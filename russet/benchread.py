@@ -47,3 +47,10 @@ def _to_float(word):
     except ValueError:
         return None
     return value if math.isfinite(value) else None
+
+
+def print_figures(figures):
+    """Print figures as the "name = number" lines that signoff and read_figures take."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+

@@ -13,7 +13,7 @@ import os
 import sys
 from pathlib import Path
 
-from .benchread import FigureError, read_figures
+from .benchread import FigureError, print_figures, read_figures
 
 # A start has settled when its common mode moves less than this over its last clock cycle.
 SETTLED_MV = 0.1
@@ -245,8 +245,7 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -12,6 +12,8 @@ import os
 import sys
 from pathlib import Path
 
+from .benchread import print_figures
+
 LEAST_GAIN_DB = 60.0
 EDGE_V = 0.25           # 0.5 Vpp is 0.25 V of differential output each way from balance
 FEWEST_POINTS = 100
@@ -179,8 +181,7 @@ def main():
     except SweepError as error:
         print(f"russet.swing: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

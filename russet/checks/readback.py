@@ -64,15 +64,20 @@ def _net_name(net):
     return net.expanded_name() if net is not None else ""
 
 
-def fingers(layout, top):
-    """Every MOS finger of the layout with its terminals' net names."""
-    iterator = kdb.RecursiveShapeIterator(layout, top, [])
-    extractor = kdb.LayoutToNetlist(iterator)
+def _extractor(layout, top):
+    """A one-thread netlist extractor of the top cell, and a function giving it a kit layer by name."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     extractor.threads = 1
 
     def polygons(name):
         index = layout.find_layer(*tech.layer(name))
         return extractor.make_polygon_layer(index if index is not None else layout.layer(*tech.layer(name)), name)
+    return extractor, polygons
+
+
+def fingers(layout, top):
+    """Every MOS finger of the layout with its terminals' net names."""
+    extractor, polygons = _extractor(layout, top)
 
     activ, poly, psd, nwell = (polygons(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
     conductors = {name: polygons(name) for name in CONDUCTORS}
@@ -235,13 +240,7 @@ def mim_units(layout, top):
     The top plate is the MIM itself, reached from TopMetal1 through Vmim; the bottom plate is the Metal5
     under it. Metal3 to TopMetal1 are joined through their vias, which is all that our arrays use.
     """
-    iterator = kdb.RecursiveShapeIterator(layout, top, [])
-    extractor = kdb.LayoutToNetlist(iterator)
-    extractor.threads = 1
-
-    def polygons(name):
-        index = layout.find_layer(*tech.layer(name))
-        return extractor.make_polygon_layer(index if index is not None else layout.layer(*tech.layer(name)), name)
+    extractor, polygons = _extractor(layout, top)
 
     conductors = {name: polygons(name) for name in MIM_CONDUCTORS}
     mim, vmim = polygons("MIM"), polygons("Vmim")
