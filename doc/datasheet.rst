@@ -93,27 +93,25 @@ the plot from the same run, so both are remade after each whole run.
    Open-loop differential response of the ac bench at ``tt_27c_1v20`` in the
    run named above, after the systematic offset is applied.
 
-On the schematic dc_gain, ugbw, the three phase margins and the current hold
-at all 45 corners, and the offset sigma holds over its 40 samples. The
-auxiliary amplifier of the NMOS cascodes holds X at 0.32 V to 0.34 V at the
-85 °C, 1.08 V corners, which keeps M1 in saturation, and the gain at ±0.25 V
-of differential output stays above 60 dB there. The thinnest margins are those of boost_phase_margin, the
-offset sigma and ugbw at ``ff_85c_1v32``.
+On the schematic dc_gain, ugbw, the three phase margins, the swing and the
+current hold at all 45 corners, and the offset sigma holds over its 40
+samples. The auxiliary amplifier of the NMOS cascodes holds X at 0.31 V to
+0.33 V at the 85 °C, 1.08 V corners, which keeps M1 in saturation, and the
+gain at ±0.25 V of differential output stays above 60 dB there. The thinnest
+margins are those of boost_phase_margin, the offset sigma and ugbw at
+``ff_85c_1v32``. The op bench puts the output common mode from 2.6 mV below
+to 3.1 mV above ``vcm`` over the 45 corners.
 
 Five rows are open today. cm_error and our own cm_agree get no figure, because
 neither start of the cmfb bench settles within its 15 cycles at any corner.
-In the first phase 1 the refresh capacitors pull ``vbp`` away from its diode,
-which collapses the bias of the NMOS cascodes. Until the start-up is
-mended, the clocked loop is judged only from the helper's operating point, in
-the design review (section Review runs on the schematic, R7 and R14). mc_yield is 0, because each yield sample ends with the same
-clocked start and fails it. Without that start, 36 of the 40 samples would
-pass. The settling time misses its stretch row of 20 ns at 16 corners, up to 26.0 ns at ``ss_27c_1v08``, where a slow tail of about 1 mV
-follows the main pole. The area has no figure until the layout exists.
-
-In this run the swing bench gave no figure at ``ss_27c_1v32``. Its operating
-point there is a dead one, with 161.6 mV across the helper's resistor, while
-every other bench at that corner reads a normal one. One void run voids the
-row, so swing and swing_helper_drop are listed as not measured, and the
-verdict is FAIL rather than OPEN. The other 44 runs give at least 0.528 Vpp,
-at ``fs_85c_1v08``. The design review, section Review runs on the schematic,
-gives the device margins behind these figures.
+In the first phase 1 the refresh capacitors pull ``vbp`` far from its diode,
+and the bias does not recover within the run. Until the start-up is mended,
+the clocked loop is judged only from the helper's operating point, in the
+design review (section Review runs on the schematic, R7 and R14), where it
+settles within 3.4 mV of ``vcm``. mc_yield is 0, because each yield sample
+ends with the same clocked start and fails it. Without that start all 40
+samples would pass, with the current of the worst sample at 299.9 µA. The
+settling time misses its stretch row of 20 ns at 16 corners, up to 25.9 ns at
+``ss_27c_1v08``, where a slow tail of about 1 mV follows the main pole. The
+area has no figure until the layout exists. The design review, section Review
+runs on the schematic, gives the device margins behind these figures.

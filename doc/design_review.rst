@@ -153,8 +153,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        term of R14. The cmfb bench prints cm_agree_mv, a row of our own of at
        most 2 mV, but gives no figure yet, because its loop does not start
        from the rails (Review runs, start-up of the CMFB). Started at the
-       helper's point, the clocked loop agrees with op within 0.14 mV at
-       ``ss_m40c_1v08`` and 0.57 mV at ``ff_85c_1v32`` (Review runs, R7 and
+       helper's point, the clocked loop agrees with op within 0.90 mV at
+       ``ss_m40c_1v08`` and 0.08 mV at ``ff_85c_1v32`` (Review runs, R7 and
        R14). Step 4 repeats it under the cascode patch.
    * - R8
      - medium
@@ -170,8 +170,8 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
        loop, boost, swing, cmfb and settle at all 45 corners, offset and
        yield over 40 samples each and the undersized-cascode fault, takes
-       13 min 13 s on two cores with its build (Review runs, R8). The loop
-       bench takes the largest share, 217 s. The cmfb bench runs 15 cycles
+       11 min 42 s on two cores (Review runs, R8). The loop bench takes the
+       largest share, 203 s. The cmfb bench runs 15 cycles
        per start with a 0.5 ns step, and the settle bench runs 65 ns with a
        0.2 ns step, which moves settle_ns by under 0.03 ns. Extraction at
        all corners comes with step 4, and the second extraction with
@@ -345,10 +345,14 @@ CI. Their decks are ``tests/cases/ota_devices.sp``,
 ``tests/cases/ota_dead_helper.sp`` and ``tests/cases/ota_edges.sp``, which
 ``make review`` writes from the design file and the op bench, and ``tests/cases/telescopic_ota_review.toml``
 lists them. Each run below names its command. Where a section takes bench figures from
-a whole sign-off, they come from the run ``make build && taskset -c 4,5 signoff
-run signoff/telescopic_ota.toml`` on the design with the resized output mirrors,
-the damped reference loop and the narrower X-amplifier input, which also made
-the datasheet. We call it the datasheet run below.
+a whole sign-off, they come from one of two runs. The earlier run is ``make build &&
+taskset -c 4,5 signoff run signoff/telescopic_ota.toml`` on the design with the
+resized output mirrors, the damped reference loop and the narrower X-amplifier
+input. The datasheet run is ``make build && taskset -c 0,1 signoff run
+signoff/telescopic_ota.toml`` on the present design, which adds the fourth
+version of the ``vbp`` branch (R7 and R14) and made the datasheet. Sections
+R7 and R14, Settling, R8, Offset sigma against the budget and the yield bench
+use the datasheet run, and the others the earlier run.
 
 R3, current of every branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -426,7 +430,7 @@ R9, ugbw and gm1 at 85 °C and 1.08 V
 
 We ran ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
 CORNER --schematic`` at the four corners below, and took ugbw from the ac
-bench in the datasheet run. Both are of the design with the damped
+bench in the earlier run. Both are of the design with the damped
 reference loop and the X amplifier's single input finger. The sizing's Ceff is the
 capacitance of its own GB = gm1 / (2 pi Ceff). The devices deck measures the
 output capacitance with a differential current into the outputs at 10 MHz and
@@ -553,7 +557,7 @@ The NMOS cascode gate sits inside the range of its auxiliary amplifier, with
 148 mV left across the PMOS load, so the case of R15 does not occur with the
 0.3 µm cascode. The gate follows ``vgn_ref`` within 16 mV, which leaves M1
 59 mV above Vdsat, and the gain is 69.2 dB at this corner (ac in the
-datasheet run). The sizing predicts the PMOS cascode gates 46 mV above
+earlier run). The sizing predicts the PMOS cascode gates 46 mV above
 ``vpc_ref`` here, and the schematic puts them 40 mV above.
 
 R3, boost loops against the loop crossover at ff_m40c_1v32
@@ -673,14 +677,15 @@ phi2 starts to fall, and a start has settled when both moved by at most
 neither start settles at any of the 45 corners, so cm_error and cm_agree get
 no figure.
 
-At ``tt_27c_1v20`` the start from 0 V puts the outputs at vdd. In the first
+The runs of this section are of the design before the changes of R7 and R14,
+below. At ``tt_27c_1v20`` the start from 0 V puts the outputs at vdd. In the first
 phase 1 the refresh capacitors, whose lower plates sat at ``cmfb``, are
 switched onto ``vbp`` and carry about 0.2 pC onto a node that only the 2.5 µA
 diode branch holds. ``vbp`` falls from 0.72 V to 0.39 V, MPR (gate on
 ``vbp``) lifts ``vcmi`` from 0.52 V to 1.12 V, the auxiliary amplifier pulls
 the NMOS cascode gates to about 10 mV, and the main branch stops. ``cmfb``
 then climbs through the whole run while the outputs stay near vdd. In the
-datasheet run it ends at 1.135 V, still moving 1.8 mV over the last
+sign-off run of that design it ends at 1.135 V, still moving 1.8 mV over the last
 cycle. From vdd the outputs fall to 0 V and ``cmfb`` ends at 0.783 V, still
 moving 2.6 mV a cycle. The start fails in the same way with the inputs on
 10 MΩ and on 1 Ω,
@@ -787,7 +792,7 @@ needs a refresh reference that takes the charge of the start, about 0.5 pC,
 within the 290 µA budget, and a bias network that the start does not kick. We
 have found neither yet.
 
-The start-up device MSU that we tried for R7 (R7 and R14, below) takes the
+The start-up device of the third version in R7 and R14, below, takes the
 bias out of the latch, but not in time. With it, at ``tt_27c_1v20``, the start
 from 0 V still holds the outputs at vdd until the fourteenth cycle. In the
 start from vdd ``vbp`` comes back within four cycles, but ``vcmi`` then
@@ -802,6 +807,102 @@ common mode within 40 cycles, which the same run with held inputs does not
 show. Any bench that
 runs the clocks, such as the clocked start of the yield bench, should hold
 its inputs the same way.
+
+What a start within 15 cycles costs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We made a second round of start-up runs to find what the start needs and
+what it costs. Each run is the cmfb bench deck on a copy of the schematic as
+it stood before the changes of R7 and R14 below, outside the repository, with
+the phase-2 readings of ``russet.clocked``. Each
+cell gives the larger movement of the common mode or of ``cmfb`` over the last
+cycle, for the start from 0 V and then from vdd. All runs have Cc of one unit,
+Cs of two and switches 10 µm wide. An ideal source is a voltage-controlled
+source that copies ``vbp`` onto the refresh switches.
+
+.. list-table:: Last-cycle movement of each start (mV), 0 V and vdd
+   :header-rows: 1
+
+   * - change
+     - ``tt_27c_1v20``
+     - ``ss_m40c_1v08``
+     - ``ff_85c_1v32``
+   * - ideal source
+     - 0.02 and 0.20
+     -
+     - 0.50 and 0.27
+   * - ideal source, ``vbn`` held by 1 µF
+     - 0.07 and 0.00
+     -
+     - 0.10 and 0.01
+   * - ideal source, MBS 6 µm wide instead of 2 µm
+     - 0.02 and 0.02
+     - 0.01 and 0.02
+     - 0.03 and 0.03
+   * - MBS 6 µm, refresh from ``vbp`` itself
+     - 68.0 and 13.3
+     - 63.9 and 17.9
+     - 9.4 and 11.8
+   * - MBS 6 µm, a class-A source of 6 µA and 1 pF in place of the ideal one
+     - 48.7 and 5.4
+     - 27.8 and 10.5
+     - 43.8 and 3.0
+   * - the same with 12 µA
+     - 2.2 and 0.12
+     - 0.69 and 0.42
+     - 15.0 and 0.09
+
+The slow part of the start is ``vbn``. The tail's gate holds about 1.6 pF, and
+MBF drives it with the 1.1 µA that MBS draws, so every step of the tail node
+couples into ``vbn`` through the tail's Cgd and takes tens of cycles to leave.
+Holding ``vbn`` removes the drift of ``vcmi`` and of the other references as
+well. A wider MBS does the same for about 2.2 µA. It moves the pole of ``vbn``
+that the damping of the reference loop sits on, so that damping would have to
+be set again.
+
+The refresh source must then be strong both ways. The start from vdd pushes it
+up and the start from 0 V pulls it down, by about 0.1 V in the first phase 1,
+and in the cycles that follow it must recover within a phase. A class-A
+source needs more than 12 µA for that.
+
+A class-AB source does it with less. We drew a refresh node of its own, held by
+a PMOS diode from vdd (about 5 µA) and a PMOS pull-down whose gate is held by
+a small replica from ``vbp``, with 0.5 pF from the node to vdd. With MBS at
+6 µm both starts settle at 44 of the 45 corners (the start from vdd at
+``ss_m40c_1v08`` still moves 0.14 mV). At 2.5 µA in the class-AB node
+the starts move 2.4 mV to 4.0 mV in the last cycle. Halving the current of the
+three reference branches (MPN, MPD and MPR) to pay for the node brings the
+movement back to 0.1 mV to 0.5 mV.
+
+That design does not fit the rows around it. At ``ff_85c_1v32`` it draws
+301.4 µA. With the helper on the new refresh node, the operating points lie
+between 30 mV below and 24 mV above ``vcm``. The clocked common mode lies up
+to 45 mV from ``vcm`` and up to 15 mV from the operating point, at the corners
+where the start settles. Two effects set these numbers.
+
+* The diode of the refresh node works at its own Vds, about 0.45 V, while
+  MPB and the sources work at 0.15 V to 0.3 V. The node therefore sits 20 mV
+  above ``vbp`` at ``ss_m40c_1v08`` and 7 mV below it at ``ff_85c_1v32``.
+* In the clocked loop each bottom plate of Cs carries its parasitic
+  capacitance between ``cmfb`` and the refresh node. This moves the settled
+  common mode from the operating point by a fifth to two fifths of the
+  difference between ``cmfb`` and the refresh node. With that difference at
+  30 mV, the clocked common mode at ``ss_m40c_1v08`` lies 12 mV from the
+  operating point.
+
+The operating point itself can come much closer to ``vcm``, and the design
+now does (R7 and R14, below). A refresh source that stays within a few
+millivolts of ``vbp`` through the clocks, and that is strong enough for the
+start, is what we have not found.
+
+A start from both rails that settles within 15 cycles at every corner
+therefore needs about 7 µA more than the budget holds: about 2 µA for ``vbn``
+and about 5 µA for the refresh node. The design's worst corner draws
+287.4 µA against the 300 µA row, and the sizing's budget is 290 µA. The rows
+cm_error and cm_agree stay in ``signoff/pending`` with this account. With the
+changes of R7 and R14 the starts still fail: at ``tt_27c_1v20`` in the
+sign-off run the start from 0 V moves ``cmfb`` by 197 mV over its last cycle
+and the start from vdd by 22.1 mV.
 
 R7 and R14, steady state of the CMFB
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -823,28 +924,30 @@ leakage on ``cmfb``.
      - clocked (mV)
      - difference (mV)
    * - ss_m40c_1v08
-     - 20.0
-     - 4.38
-     - 4.24
-     - 0.14
+     - 20.9
+     - -2.51
+     - -3.41
+     - 0.90
    * - tt_27c_1v20
-     - 52.0
-     - 13.93
-     - 14.20
-     - 0.27
+     - 56.1
+     - 0.45
+     - 0.25
+     - 0.20
    * - ff_85c_1v32
-     - 120.5
-     - 20.13
-     - 20.69
-     - 0.57
+     - 137.2
+     - 3.12
+     - 3.20
+     - 0.08
 
 The helper's assumption holds within the 2 mV of cm_agree at all three. The
-error itself is a DC error of the bias that op and the clocked loop share. It
-comes to 14.2 mV at ``tt_27c_1v20`` against the sizing's 5.3 mV, and the op
-bench puts it above the 20 mV row at three corners at 85 °C and 1.32 V, worst
-20.3 mV at ``sf_85c_1v32``. These figures are of the design with the damped
-reference loop. Before it, they were 16.9 mV at ``tt_27c_1v20`` and 24.7 mV at
-``ff_85c_1v32``.
+error itself is a DC error of the bias that op and the clocked loop share. In
+``signoff run signoff/telescopic_ota.toml`` the op bench puts it between
+-2.6 mV at ``ss_27c_1v08`` and 3.1 mV at ``ff_85c_1v32``, against the sizing's
+6.4 mV at ``ss_85c_1v08``. These figures are of the design with the fourth
+version of the ``vbp`` branch in the table below. With the old branch the same
+runs gave 4.2 mV, 13.9 mV and 20.1 mV for op, and the op bench put the error
+above the 20 mV row at three corners at 85 °C and 1.32 V, worst 20.3 mV at
+``sf_85c_1v32``.
 
 We traced the error on copies of the schematic. Most of it comes from the sink
 of the ``vbp`` branch. Its cascode MNC, a 10 µm finger, runs at a third of the
@@ -856,7 +959,7 @@ of the PMOS cascodes holds the cascode gates 28 mV under it at
 ``tt_27c_1v20`` and 88 mV under it at ``ff_85c_1v32``, so M5 works at 38 mV
 and 94 mV more Vsd than MPB.
 
-We tried three versions through the sizing code, each with MNC at the pair's
+We tried four versions through the sizing code, each with MNC at the pair's
 density (3.65 µm for 2.5 µA), MNB modelled at the tail's Vds, and X set at
 0.31 V rather than 0.30 V, because the sink then draws less, ``vbp`` rises by
 about 6 mV and ``vgn_ref`` falls with it, and the sizing would otherwise leave
@@ -878,21 +981,30 @@ worst over the 45 corners.
      - 3.0 mV at ``ff_85c_1v32``
      - the op point rests in that state at ``tt_m40c_1v08`` and
        ``fs_85c_1v08``, 449 µA drawn
-   * - MNC at the pair's density, with a start-up device MSU (1 µm by 0.5 µm,
+   * - MNC at the pair's density, with a start-up device (1 µm by 0.5 µm,
        from ``vbp`` to the tail reference, gate on ``vbn``)
      - 8.7 mV at ``ff_85c_1v32``
      - the loop bench's operating point does not converge at
        ``ss_m40c_1v08`` and ``fs_m40c_1v08``
+   * - the second version, with the start-up follower MSU (0.5 µm by 1 µm,
+       from vdd to ``vcmi``, gate on ``iref``)
+     - 3.1 mV at ``ff_85c_1v32``
+     - nothing
 
-With MSU every op point is right, and ``signoff run
-signoff/telescopic_ota.toml`` holds every other row that holds today, but
+With the start-up device of the third version every op point is right, but
 the swing falls to 0.510 Vpp at ``fs_85c_1v08`` and the offset sigma rises to
-1.96 mV. Started at the helper's point, the clocked loop of that version
-settles 6.9 mV, 2.6 mV and 8.9 mV from ``vcm`` at the three corners of the
-table above and agrees with op within 1.3 mV. Its sizing predicts 5.1 mV at
-``tt_27c_1v20`` and 11.9 mV at ``ff_85c_1v32``. The design keeps the old
-branch until the bias has a start-up with which every bench's operating point
-converges.
+1.96 mV. Its clocked loop, started at the helper's point, settles 6.9 mV,
+2.6 mV and 8.9 mV from ``vcm`` at the three corners of the table above.
+
+The design takes the fourth version. In the second state of the bias MB2
+lets the reference current lift ``iref`` towards vdd, and MSU then lifts
+``vcmi``. In operation ``iref`` lies 0.11 V below to 0.15 V above ``vcmi`` in
+the sizing, which holds it to at most 0.25 V, so MSU stays off. In ``signoff run
+signoff/telescopic_ota.toml`` every bench's operating point converges, every
+row that held before still holds, and the swing bench now gives a figure at
+``ss_27c_1v32``, where the old bias rested in its second state. The swing's
+worst is 0.535 Vpp at ``fs_85c_1v08``, the offset sigma 1.99 mV and the
+current 287.4 µA at ``ff_85c_1v32``.
 
 For R14 we doubled the clock period at ``ff_85c_1v32`` with ``--at
 clock_s=10n,20n``. Doubling T also halves the charge that the refresh
@@ -938,9 +1050,9 @@ the helper. A step on the far plates of Cs moves the output from -0.25 V to
 +0.25 V, which keeps each output within 0.125 V of ``vcm``. The settling time
 runs from that step until the output stays within 0.1 % of the step, and the
 last 5 ns of the run must lie within that band. In ``signoff run
-signoff/telescopic_ota.toml`` it takes 15.7 ns to 26.0 ns and misses the
-stretch row of 20 ns at 16 corners, worst at ``ss_27c_1v08``. At
-``tt_27c_1v20`` it takes 18.5 ns against the sizing's 17.7 ns. Before the
+signoff/telescopic_ota.toml`` (the datasheet run) it takes 15.7 ns to 25.9 ns
+and misses the stretch row of 20 ns at 16 corners, worst at ``ss_27c_1v08``.
+At ``tt_27c_1v20`` it takes 18.6 ns against the sizing's 17.7 ns. Before the
 reference loop was damped the worst was 29.6 ns at 23 corners. At the slow
 corners a tail of about 1 mV remains 22 ns after the step, long after the main
 pole has settled, which the sizing leaves out with the boost doublet.
@@ -1009,7 +1121,9 @@ The swing bench sweeps the differential input finely across the output range
 around balance and writes the sweep. Its post script ``russet.swing`` takes
 the gain of each step and walks out from balance on both sides to the first
 step under 60 dB. The weaker side sets the span. The figures below come from
-the datasheet run.
+the earlier run, which gave no figure at ``ss_27c_1v32``. In the datasheet run
+the swing bench gives a figure at every corner, at least 0.535 Vpp at
+``fs_85c_1v08``.
 
 .. list-table:: swing_vpp at the fifteen 1.08 V corners (Vpp)
    :header-rows: 1
@@ -1063,7 +1177,7 @@ and leaves the bias replica alone. We applied it to a copy of the project
 (``patch -p1`` and ``make schematics``) and there ran ``signoff sim
 tests/cases/telescopic_ota_review.toml devices --corner CORNERS --schematic``
 at the 30 corners at 1.08 V and 1.32 V. The dc_gain figures come from the
-fault run of the datasheet run, which plants the same patch and
+fault run of the earlier run, which plants the same patch and
 runs ac at all 45 corners.
 
 .. list-table:: Under the patch, Vds - Vdsat at balance (mV), Y and dc_gain
@@ -1109,13 +1223,14 @@ neighbours.
 R8, time of the whole sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We ran ``make build && taskset -c 0,1 signoff run signoff/telescopic_ota.toml``
-once on the two cores 0 and 1, with nothing else on them, on the design of the
-datasheet run. It took 793 s, 13 min 13 s, and gave the same figures as the
-datasheet run. signoff reports the time of each check, and we took each
-bench's share from the times of its run folders, from the first deck written to
-the last log. The benches follow one another with small overlaps, so their
-shares add up to 741 s against the 726 s of the spec check.
+We ran ``taskset -c 0,1 signoff run signoff/telescopic_ota.toml`` on the two
+cores 0 and 1, with nothing else of ours on them, on the present design. This
+is the datasheet run. It took 702 s, 11 min 42 s. ``make build`` ran just
+before it and takes about 3 s on its own. signoff reports the time of each
+check, and we took each bench's share from the times of its run folders, from
+the first deck written to the last log. The benches follow one another with
+small overlaps, so their shares add up to 668 s against the 656 s of the spec
+check.
 
 .. list-table:: Wall time of the sign-off run on two cores
    :header-rows: 1
@@ -1125,70 +1240,71 @@ shares add up to 741 s against the 726 s of the spec check.
      - wall time (s)
    * - op
      - 45
-     - 12.5
+     - 11.7
    * - ac
      - 45
-     - 54.7
+     - 47.4
    * - loop
      - 45
-     - 216.8
+     - 203.1
    * - boost
      - 45
-     - 85.0
+     - 78.7
    * - swing
      - 45
-     - 42.5
+     - 43.3
    * - offset
      - 40 samples
-     - 39.7
+     - 35.1
    * - cmfb
      - 45
-     - 70.7
+     - 64.7
    * - yield
      - 40 samples
-     - 155.9
+     - 126.2
    * - settle
      - 45
-     - 63.4
+     - 58.4
    * - spec, all benches
      -
-     - 726
+     - 656
    * - faults, undersized_cascode
      - 45
-     - 61
-   * - ``make build``
+     - 45
+   * - whole run
      -
-     - 6
-   * - whole run with its build
-     -
-     - 793
+     - 702
 
 The loop bench takes more than a quarter of the run, because each of its 45
 runs probes the differential and the common-mode loop, the latter twice. The
-two clocked benches, cmfb and settle, take 134 s together, and the yield bench
-about 7.8 s per sample on one core, each sample with one clocked start. The same run without
-extraction thus stays well inside the 45 minutes of the finding, and the
-time left for extraction at all corners in step 4 is about 32 minutes.
+two clocked benches, cmfb and settle, take 123 s together, and the yield bench
+about 6.3 s per sample on one core, each sample with one clocked start. The
+same run without extraction thus stays well inside the 45 minutes of the
+finding, and the time left for extraction at all corners in step 4 is about
+33 minutes. On the earlier design the same command took 793 s.
 
 CI also signs off the primitives. We ran ``make build && taskset -c 0,1
-signoff run signoff/primitives.toml`` right after, on the same two cores. It
+signoff run signoff/primitives.toml`` right after the earlier run, on the same two cores. It
 took 250 s, 4 min 10 s, with the verdict SIGNOFF PASS. Its checks overlap, so
 the times that signoff reports for them add up to more than the run. Of them,
 the spec check took 224 s, nearly all of it in the 43 runs of the pair bench
 (222 s), and lvs, drc and pex took 18 s, 23 s and 24 s on the eleven layouts.
-The planted faults took 22 s. The two sign-offs together take 17 min 23 s on
-two cores.
+The planted faults took 22 s. We did not repeat that run for the present
+design, whose changes touch only the OTA. With it the two sign-offs take about
+15 min 52 s on two cores.
 
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench of the datasheet run gives a sigma of 1.98 mV over
-its 40 samples at ``tt_27c_1v20``, which meets the row of 2 mV by 0.02 mV. The
+The offset bench of the datasheet run gives a sigma of 1.99 mV over
+its 40 samples at ``tt_27c_1v20``, which meets the row of 2 mV by 0.01 mV. The
 reviewers' budget put it at about 1.1 mV, and the sizing puts it at 1.09 mV, of
 which the pair gives 0.98 mV, the PMOS sources 0.24 mV and the input pairs of
-the X and Y amplifiers 0.39 mV and 0.18 mV. The samples range from -6.69 mV
-(sample 18) to 4.59 mV (sample 33), and their mean is -0.83 mV. Without
-sample 18 the sigma would be 1.76 mV.
+the X and Y amplifiers 0.39 mV and 0.18 mV. The samples range from -5.28 mV
+(sample 9) to 3.00 mV (sample 3), and their mean is -0.75 mV. Without
+sample 9 the sigma would be 1.87 mV. In the earlier run the sigma was 1.98 mV,
+with sample 18 at -6.69 mV. Sample 18 now gives -3.92 mV, because the netlist
+holds new devices and the mismatch that each sample draws has changed with it.
 
 The explanation we gave for the first runs no longer holds. There M1 worked
 below Vdsat, its gm/gds was 4.6 to 6.6, and the offset of the X amplifier
@@ -1263,9 +1379,8 @@ between branches far from balance is read up to the jump.
 We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
 yield --schematic -j 2`` on the design before the damping branch, where the 40
 samples took 163 s on the two cores, about 8 s per sample on one core. The
-figures below come from the datasheet run, on the design with the
-damping branch and the narrower X-amplifier input. No sample passes, so the
-yield is 0, where the sizing predicts 1.
+figures below come from the datasheet run, on the present design. No sample
+passes, so the yield is 0, where the sizing predicts 1.
 
 .. list-table:: Figures over the 40 samples
    :header-rows: 1
@@ -1275,44 +1390,45 @@ yield is 0, where the sizing predicts 1.
      - greatest
      - samples that miss
    * - dc_gain_db
-     - 65.0
-     - 67.9
+     - 64.9
+     - 68.0
      - 0
    * - ugbw_mhz
-     - 175.7
-     - 195.1
+     - 175.6
+     - 195.7
      - 0
    * - pm_deg
-     - 74.8
-     - 99.7
+     - 75.1
+     - 76.5
      - 0
    * - cm_pm_deg
-     - 97.7
-     - 126.5
+     - 97.1
+     - 105.9
      - 0
    * - swing_vpp
-     - 0.495
-     - 0.779
-     - 1
+     - 0.509
+     - 0.781
+     - 0
    * - total_current_ua
-     - 265.9
-     - 301.0
-     - 2
+     - 264.6
+     - 299.9
+     - 0
    * - cm_error_mv
      - not settled
      -
      - 40
    * - vos_mv
-     - -6.83
-     - 4.66
-     - 1
+     - -5.30
+     - 3.04
+     - 0
 
 The clocked start has the start-up fault described under Start-up of the CMFB,
-with ``cmfb`` still moving by 1.1 mV to 207 mV over the last cycle, so every
-sample fails cm_error. Without it, 36 samples would pass. Sample 18 has an
-offset of -6.83 mV, sample 31 a swing of 0.495 Vpp, and samples 1 and 16 draw
-300.5 µA and 301.0 µA, because the tail current follows the mismatch of its
-22-to-1 mirror. The sizing's estimate of 1 takes the offset as the only figure
+with ``cmfb`` still moving by 2.6 mV to 81.6 mV over the last cycle, so every
+sample fails cm_error. Without it, all 40 samples would pass, though narrowly.
+Sample 31 draws 299.9 µA, because the tail current follows the mismatch of its
+22-to-1 mirror. In the earlier run four samples missed a further row: sample
+18 with an offset of -6.83 mV, sample 31 with a swing of 0.495 Vpp, and
+samples 1 and 16 with 300.5 µA and 301.0 µA. The sizing's estimate of 1 takes the offset as the only figure
 that mismatch moves, and the current shows that it moves the tail too. Before
 the damping branch the CMFB margin, set by the run with the feedback network,
 also missed in every sample, at 43.8° to 58.1°.

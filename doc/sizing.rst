@@ -103,8 +103,13 @@ Bias and references
 The bias block takes the 10 uA on ``iref`` through the pair replica MB2 (gate
 on ``vcmi``) into the tail reference MB1, so MB1 works at nearly the tail's
 own Vds. The follower MBF, loaded by MBS, moves the gate from ``iref`` down to
-``vbn``. A PMOS branch (MPB over the cascode replica MPC over a cascoded unit
-sink) makes ``vbp`` at the Vsd of the sources. Three replicas on ``rppd``
+``vbn``. A PMOS branch (MPB over the cascode replica over a cascoded unit
+sink) makes ``vbp`` at the Vsd of the sources. The cascode replica is two
+halves, MPCP and MPCN, with their gates on the gates of the PMOS cascodes, so
+that ``yr`` follows Y. The sink's cascode MNC runs at the density of the input
+pair, so that ``nb`` sits at the tail's voltage. With both, ``vbp`` carries the
+sources at the density of the tail, and the op bench puts the output common
+mode within a few millivolts of ``vcm``. Three replicas on ``rppd``
 resistors fix the three heights of the stack. MR1 over RT (72 kOhm) makes
 ``vcmi`` one replica Vgs above 0.21 V, so the tail keeps 0.16 V to 0.18 V at
 every corner. MND over RX (139 kOhm) makes ``vgn_ref``, so X sits at 0.29 V to
@@ -116,6 +121,14 @@ which the crossing study (the architecture, section Verification) still has to
 cover. Each resistor is 0.5 um wide, and the code gives it the length at which
 the kit's model reaches its value, with 254 Ohm per square and 140 Ohm for the
 two heads (one-resistor runs at tt_27c).
+
+MNC's gate on ``vcmi`` and MPR's on ``vbp`` close a loop with a second state,
+in which ``vbp`` sits near vdd, ``vcmi`` near vss and no branch conducts. The
+start-up follower MSU, 0.5 um by 1 um from vdd to ``vcmi`` with its gate on
+``iref``, removes it. In that state MB2 lets the reference current lift
+``iref``, and MSU then lifts ``vcmi``. In operation ``iref`` lies at most
+0.25 V above ``vcmi`` at every corner, a rule of the sizing code, so MSU stays
+off.
 
 The follower MBF, the tail reference MB1 and the cascode MB2 form a loop. A rise
 at ``iref`` lifts ``vbn`` through MBF, and MB1 then draws more through MB2 out of

@@ -155,7 +155,7 @@ def test_the_probe_variant_differs_from_the_block_only_at_the_jumpers():
                       for line in block]
     changed = [line for line, other in zip(probe, block) if line != other and not line.startswith(".ends")]
     assert {line.split()[0] for line in changed} == {
-        "XM3", "XM4", "XM7", "XM8", "XM5", "XM6", "XAN5", "XAN6", "XAN7", "XAN8", "XAN9", "XAN11",
+        "XM3", "XM4", "XM7", "XM8", "XM5", "XM6", "XMPCP", "XMPCN", "XAN5", "XAN6", "XAN7", "XAN8", "XAN9", "XAN11",
         "XAP5", "XAP6", "XAP7", "XAP8", "XAP9", "XAP11",
         "XCCP_1", "XCCP_2", "XCCN_1", "XCCN_2", "XSP2BN", "XSP2BP", "XSN2BN", "XSN2BP"}
 

@@ -38,7 +38,8 @@ def passing(name="tt_27c_1v20", vdd=1.2, temp=27):
         "aux_n_range_low": 0.15, "aux_n_range_high": 0.95, "aux_p_range_low": 0.15, "aux_p_range_high": 0.95,
         "leak_shift_mv": 0.01, "cm_pm_deg": 80.0, "reference_pm_deg": 70.0,
     }
-    nodes = {"vgn": 0.7, "vgn_high": 0.7, "vgn_low": 0.7, "vgp": 0.4, "vgp_high": 0.4, "vgp_low": 0.4}
+    nodes = {"vgn": 0.7, "vgn_high": 0.7, "vgn_low": 0.7, "vgp": 0.4, "vgp_high": 0.4, "vgp_low": 0.4,
+             "iref": 0.6, "vcmi": 0.5}
     process = name.split("_")[0]
     return CornerResult(Corner(name, process, vdd, temp), nodes, {}, figures)
 
@@ -199,6 +200,19 @@ def test_the_reference_loop_keeps_50_degrees_at_every_corner(corner, margin, bro
     assert bool(found) == broken
     if broken:
         assert f"reference loop margin of 49.99 deg at {corner} is below 50 deg" in found[0]
+
+
+@pytest.mark.parametrize("corner", ["ss_85c_1v08", "ff_85c_1v32"])
+@pytest.mark.parametrize("iref, broken", [(0.751, True), (0.749, False)])
+def test_the_start_up_follower_stays_off_at_every_corner(corner, iref, broken):
+    found = errors(**{f"{corner}__iref": iref})
+    assert bool(found) == broken
+    if broken:
+        assert f"iref lies 251 mV above vcmi at {corner}, more than 250 mV" in found[0]
+
+
+def test_a_start_up_drive_that_is_not_a_number_is_refused():
+    assert "iref lies nan mV above vcmi" in errors(tt_27c_1v20__vcmi=math.nan)[0]
 
 
 def test_a_reference_margin_that_is_not_a_number_is_refused():

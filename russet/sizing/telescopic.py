@@ -47,6 +47,7 @@ VCM_RANGE_V = (0.5, 0.6)
 PMOS_CASCODE_L = (0.13, 0.3)
 LEAST_NMOS_CASCODE_L = 0.3
 GATE_MARGIN_V = 0.05
+MOST_STARTUP_DRIVE_V = 0.25  # iref above vcmi, which the start-up follower sees as its gate drive
 AUX_WINDOW = (0.8, 0.4)   # f_aux above 0.8 x ugbw, below 0.4 x the sensed node pole
 MOST_LEAK_SHIFT_MV = 5.0
 LEAST_GAIN_DB = 60.0
@@ -71,6 +72,8 @@ OUTPUT_WIRING_FF = 30.0   # each output, to the capacitor array
 # Grid of the tables
 VDS_GRID = (0.1, 0.5)
 FINGER_UM = 10.0
+STARTUP_WIDTH = 0.5       # start-up follower of the bias, one finger
+STARTUP_LENGTH = 1.0
 MIM_FF_UM2 = 1.5
 MIM_FF_UM = 0.04
 
@@ -363,10 +366,15 @@ def _size_bias(tables, result):
     # vbp branch: PMOS source replica, PMOS cascode replica (its drain is vbp), cascoded NMOS sink
     result.add(Device("MPB", PMOS, {"d": "yr", "g": "vbp", "s": "vdd", "b": "vdd"},
                       "PMOS source replica; its drain is the Y reference", fingers=1, current_ua=unit, **source))
-    result.add(Device("MPC", PMOS, {"d": "vbp", "g": "vpc_ref", "s": "yr", "b": "vdd"},
-                      "PMOS cascode replica", m7.length, 1, _finger(m7.width * unit / m7.current_ua), unit))
+    # The cascode replica hangs on the PMOS cascode gates, half on each side, so that yr follows Y;
+    # the sink's cascode runs at the pair's density, so that nb sits at the tail's voltage.
+    for name, gate in (("MPCP", "vgp_gate_p"), ("MPCN", "vgp_gate_n")):
+        result.add(Device(name, PMOS, {"d": "vbp", "g": gate, "s": "yr", "b": "vdd"},
+                          "PMOS cascode replica, half on each cascode gate", m7.length, 1,
+                          _finger(m7.width * unit / m7.current_ua / 2), unit / 2))
     result.add(Device("MNC", NMOS, {"d": "vbp", "g": "vcmi", "s": "nb", "b": "vss"},
-                      "cascode of the vbp sink", m1.length, 1, FINGER_UM, unit))
+                      "cascode of the vbp sink, at the pair's density", m1.length, 1,
+                      _finger(m1.width * unit / m1.current_ua), unit))
     result.add(Device("MNB", NMOS, {"d": "nb", "g": "vbn", "s": "vss", "b": "vss"},
                       "vbp sink", fingers=1, current_ua=unit, **tail))
 
@@ -409,6 +417,12 @@ def _size_bias(tables, result):
     result.add(Device("RT", "rppd", {"p": "rt", "n": "vss", "b": "vss"},
                       "sets the tail's Vds through the replica", value=round(result.resistor_ohm, -2),
                       current_ua=replica))
+
+    # MNC's gate on vcmi and MPR's on vbp close a loop with a second state, in which vbp sits near vdd,
+    # vcmi near vss and no branch conducts. There MB2 lets iref rise, and this follower then lifts vcmi.
+    # In operation iref lies below vcmi plus a threshold at every corner, so the follower stays off.
+    result.add(Device("MSU", NMOS, {"d": "vdd", "g": "iref", "s": "vcmi", "b": "vss"},
+                      "start-up follower of the bias", STARTUP_LENGTH, 1, STARTUP_WIDTH, 0.0))
 
 
 def _size_damping(tables, result):
@@ -702,8 +716,10 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     vcm = ch.vcm + vout_offset
     m1, m3, m7 = dev["M1"], dev["M3"], dev["M7"]
     mb1, mb2, mbf = dev["MB1"], dev["MB2"], dev["MBF"]
-    mpb, mpc, mpd, mnd, mr1, mpr = dev["MPB"], dev["MPC"], dev["MPD"], dev["MND"], dev["MR1"], dev["MPR"]
-    v_t, x, y, tr, yr, vcmi, vbp = 0.18, 0.31, vdd - 0.2, 0.18, vdd - 0.2, 0.5, vdd - 0.45
+    mpb, mpd, mnd, mr1, mpr = dev["MPB"], dev["MPD"], dev["MND"], dev["MR1"], dev["MPR"]
+    mpc_length = dev["MPCP"].length
+    mpc_width = dev["MPCP"].width + dev["MPCN"].width
+    v_t, x, y, tr, yr, vcmi, vbp = 0.15, 0.31, vdd - 0.2, 0.18, vdd - 0.2, 0.5, vdd - 0.45
     vgn_ref, v_iref = 0.75, 0.8
     shift_n = shift_p = 0.0
     half = TAIL_RATIO * IREF_UA / 2
@@ -727,8 +743,8 @@ def evaluate(tables, result, corner, vout_offset=0.0):
         i_p = unit * nmos_mirror(tr, "MNP")
         v_ry = i_p * 1e-6 * dev["RY"].value
         vpc_ref = vdd - v_ry - diode(tables, PMOS, c, mpd.length, i_p / mpd.width, vsb=v_ry, what="MPD")["vgs"]
-        yr = vpc_ref + at_density(tables, PMOS, c, mpc.length, yr - vbp, i_b / mpc.width,
-                                  vsb=vdd - yr, what="MPC")["vgs"]
+        yr = vpc_ref + shift_p + at_density(tables, PMOS, c, mpc_length, yr - vbp, i_b / mpc_width,
+                                            vsb=vdd - yr, what="MPCP")["vgs"]
         y = vpc_ref + shift_p + at_density(tables, PMOS, c, m7.length, y - vcm, half / m7.width,
                                  vsb=vdd - y, what="M7")["vgs"]
         i_n = unit * pmos_mirror(vdd - vgn_ref, "MPN")
@@ -1262,6 +1278,13 @@ def rule_errors(choices, results):
         if not margin >= LEAST_REFERENCE_MARGIN_DEG:
             errors.append(f"reference loop margin of {margin:.2f} deg at {name} is below "
                           f"{LEAST_REFERENCE_MARGIN_DEG:g} deg")
+
+    # the start-up follower of the bias stays off at every corner
+    for name, r in results.items():
+        drive = r.nodes["iref"] - r.nodes["vcmi"]
+        if not drive <= MOST_STARTUP_DRIVE_V:
+            errors.append(f"iref lies {drive * 1000:.0f} mV above vcmi at {name}, more than "
+                          f"{MOST_STARTUP_DRIVE_V * 1000:.0f} mV, so the start-up follower conducts")
 
     # leakage shift of the CMFB at the fast hot high corner
     for r in budget:
