@@ -870,9 +870,9 @@ a PMOS diode from vdd (about 5 µA) and a PMOS pull-down whose gate is held by
 a small replica from ``vbp``, with 0.5 pF from the node to vdd. With MBS at
 6 µm both starts settle at 44 of the 45 corners (the start from vdd at
 ``ss_m40c_1v08`` still moves 0.14 mV). At 2.5 µA in the class-AB node
-the starts move 2.4 mV to 4.0 mV in the last cycle. Halving the current of the
-three reference branches (MPN, MPD and MPR) to pay for the node brings the
-movement back to 0.1 mV to 0.5 mV.
+the starts move 2.4 mV to 4.0 mV in the last cycle. A variant that also
+halved the current of the three reference branches (MPN, MPD and MPR), to pay
+for the node, moved by 0.11 mV to 0.53 mV at four corners.
 
 That design does not fit the rows around it. At ``ff_85c_1v32`` it draws
 301.4 µA. With the helper on the new refresh node, the operating points lie
@@ -881,11 +881,14 @@ to 45 mV from ``vcm`` and up to 15 mV from the operating point, at the corners
 where the start settles. Two effects set these numbers.
 
 * The diode of the refresh node works at its own Vds, about 0.45 V, while
-  MPB and the sources work at 0.15 V to 0.3 V. The node therefore sits 20 mV
-  above ``vbp`` at ``ss_m40c_1v08`` and 7 mV below it at ``ff_85c_1v32``.
+  MPB and the sources work at 0.15 V to 0.3 V. In that design the node sits
+  23 mV above ``vbp`` at ``ss_m40c_1v08`` and 7 mV above it at
+  ``ff_85c_1v32``. With an exact copy of the ``vbp`` sink under the same
+  diode it still sits 12.5 mV above at the one corner and 3.6 mV below at the
+  other.
 * In the clocked loop each bottom plate of Cs carries its parasitic
   capacitance between ``cmfb`` and the refresh node. This moves the settled
-  common mode from the operating point by a fifth to two fifths of the
+  common mode from the operating point by a sixth to two fifths of the
   difference between ``cmfb`` and the refresh node. With that difference at
   30 mV, the clocked common mode at ``ss_m40c_1v08`` lies 12 mV from the
   operating point.
@@ -896,13 +899,20 @@ millivolts of ``vbp`` through the clocks, and that is strong enough for the
 start, is what we have not found.
 
 A start from both rails that settles within 15 cycles at every corner
-therefore needs about 7 µA more than the budget holds: about 2 µA for ``vbn``
-and about 5 µA for the refresh node. The design's worst corner draws
-287.4 µA against the 300 µA row, and the sizing's budget is 290 µA. The rows
+therefore needs about 7 µA more, about 2 µA for ``vbn`` and about 5 µA for the
+refresh node. The design's worst corner draws 287.4 µA against the 300 µA
+row, so the sizing's budget of 290 µA leaves 2.6 µA of it. The rows
 cm_error and cm_agree stay in ``signoff/pending`` with this account. With the
 changes of R7 and R14 the starts still fail: at ``tt_27c_1v20`` in the
 sign-off run the start from 0 V moves ``cmfb`` by 197 mV over its last cycle
 and the start from vdd by 22.1 mV.
+
+On a copy of the present schematic, with the changes of R7 and R14, MBS at
+6 µm, Cc of one unit, switches of 10 µm and the ideal source, both starts
+settle at all 45 corners. The settled common mode then lies at most 6.9 mV
+from ``vcm``, but up to 5.5 mV from the operating point, at ``fs_m40c_1v32``,
+over the 2 mV of cm_agree. So the switches, too, must be sized again once the
+refresh source exists.
 
 R7 and R14, steady state of the CMFB
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1004,7 +1014,13 @@ signoff/telescopic_ota.toml`` every bench's operating point converges, every
 row that held before still holds, and the swing bench now gives a figure at
 ``ss_27c_1v32``, where the old bias rested in its second state. The swing's
 worst is 0.535 Vpp at ``fs_85c_1v08``, the offset sigma 1.99 mV and the
-current 287.4 µA at ``ff_85c_1v32``.
+current 287.4 µA at ``ff_85c_1v32``. The loop bench's operating point at
+``ss_m40c_1v08``, ``ss_27c_1v08``, ``ss_85c_1v08`` and ``tt_m40c_1v08`` now
+converges only through ngspice's transient fallback, which signoff notes, while
+the old branch converged there directly (loop bench at ``ss_m40c_1v08``). The
+figures there agree with the other benches: the helper's drop is 0.02 mV to
+0.05 mV, and the common mode of the bare run at ``ss_m40c_1v08``, 0.5775 V, is
+that of the op bench.
 
 For R14 we doubled the clock period at ``ff_85c_1v32`` with ``--at
 clock_s=10n,20n``. Doubling T also halves the charge that the refresh
@@ -1167,6 +1183,9 @@ Its DC operating point there is a dead one, with 161.6 mV across the helper's
 resistor and no differential output over the sweep, while op, ac, loop, boost
 and settle at the same corner read normal figures (0.02 mV across the
 helper). The other 29 runs at 1.2 V and 1.32 V give 0.570 Vpp to 0.798 Vpp.
+In the datasheet run, with the start-up follower MSU (R7 and R14), the bench
+reads a normal operating point there, 0.02 mV across the helper, and a swing
+of 0.715 Vpp.
 
 R6, the undersized cascode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -213,8 +213,8 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 20
      - 120
      - 0.3
-     - 281.9 at ff_85c_1v32
-     - 64.9 at ss_85c_1v08
+     - 280.3 at ff_85c_1v32
+     - 64.6 at ss_85c_1v08
      - 62.1 at fs_85c_1v08
      - 150 at ff_85c_1v08
      - none
@@ -222,8 +222,8 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 20
      - 120
      - 0.5
-     - 282.0 at ff_85c_1v32
-     - 66.2 at ss_85c_1v08
+     - 280.4 at ff_85c_1v32
+     - 65.9 at ss_85c_1v08
      - 63.1 at fs_85c_1v08
      - 149 at ff_85c_1v08
      - f_aux window
@@ -231,8 +231,8 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 21
      - 200
      - 0.3
-     - 288.5 at ff_85c_1v32
-     - 64.5 at tt_85c_1v08
+     - 286.9 at ff_85c_1v32
+     - 64.2 at ss_85c_1v08
      - 61.6 at fs_85c_1v08
      - 162 at ff_85c_1v08
      - none
@@ -240,26 +240,26 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 21
      - 200
      - 0.5
-     - 288.6 at ff_85c_1v32
-     - 65.8 at ss_85c_1v08
+     - 287.0 at ff_85c_1v32
+     - 65.5 at ss_85c_1v08
      - 62.7 at fs_85c_1v08
-     - 161 at ff_85c_1v08
+     - 162 at ff_85c_1v08
      - f_aux window
    * - 0.13
      - 22
      - 360
      - 0.3
-     - 296.0 at ff_85c_1v32
-     - 63.8 at fs_85c_1v08
+     - 294.4 at ff_85c_1v32
+     - 63.6 at fs_85c_1v08
      - 61.0 at fs_85c_1v08
      - 173 at ff_85c_1v08
-     - current budget
+     - current budget, f_aux window
    * - 0.13
      - 22
      - 360
      - 0.5
-     - 296.1 at ff_85c_1v32
-     - 65.3 at fs_85c_1v08
+     - 294.5 at ff_85c_1v32
+     - 65.1 at ss_85c_1v08
      - 62.1 at fs_85c_1v08
      - 173 at ff_85c_1v08
      - current budget, f_aux window
@@ -267,54 +267,54 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 20
      - 120
      - 0.3
-     - 283.8 at ff_85c_1v32
-     - 64.9 at ss_85c_1v08
-     - 62.6 at ss_85c_1v08
+     - 282.2 at ff_85c_1v32
+     - 64.7 at ss_85c_1v08
+     - 62.4 at ss_85c_1v08
      - 150 at tt_85c_1v08
      - none
    * - 0.2
      - 20
      - 120
      - 0.5
-     - 283.8 at ff_85c_1v32
-     - 66.2 at ss_85c_1v08
-     - 63.5 at ss_85c_1v08
+     - 282.2 at ff_85c_1v32
+     - 65.9 at ss_85c_1v08
+     - 63.4 at ss_85c_1v08
      - 150 at tt_85c_1v08
      - f_aux window
    * - 0.2
      - 21
      - 160
      - 0.3
-     - 287.6 at ff_85c_1v32
-     - 64.7 at ss_85c_1v08
-     - 62.4 at tt_85c_1v08
+     - 285.9 at ff_85c_1v32
+     - 64.5 at ss_85c_1v08
+     - 62.2 at ss_85c_1v08
      - 159 at tt_85c_1v08
      - none
    * - 0.2
      - 21
      - 160
      - 0.5
-     - 287.6 at ff_85c_1v32
-     - 66.0 at ss_85c_1v08
-     - 63.4 at ss_85c_1v08
+     - 286.0 at ff_85c_1v32
+     - 65.8 at ss_85c_1v08
+     - 63.2 at ss_85c_1v08
      - 159 at tt_85c_1v08
      - f_aux window
    * - 0.2
      - 22
      - 240
      - 0.3
-     - 292.8 at ff_85c_1v32
-     - 64.4 at ss_85c_1v08
-     - 62.0 at tt_85c_1v08
+     - 291.1 at ff_85c_1v32
+     - 64.2 at ss_85c_1v08
+     - 61.9 at ss_85c_1v08
      - 169 at tt_85c_1v08
      - current budget
    * - 0.2
      - 22
      - 240
      - 0.5
-     - 292.8 at ff_85c_1v32
-     - 65.8 at ss_85c_1v08
-     - 63.1 at tt_85c_1v08
+     - 291.2 at ff_85c_1v32
+     - 65.5 at ss_85c_1v08
+     - 62.9 at ss_85c_1v08
      - 169 at tt_85c_1v08
      - current budget, f_aux window
 
@@ -334,23 +334,23 @@ the yield, which the specification reads at one corner.
      - corner
      - limit
    * - op.total_current_ua
-     - 287.6 uA
+     - 285.9 uA
      - ff_85c_1v32
      - at most 300 uA (our bound 290 uA)
    * - ac.dc_gain_db
-     - 64.3 dB
+     - 64.5 dB
      - ss_85c_1v08
      - at least 60 dB
    * - gain at the swing edges, 1.08 V
-     - 61.8 dB
-     - tt_85c_1v08
+     - 62.2 dB
+     - ss_85c_1v08
      - at least 60 dB
    * - ac.ugbw_mhz
      - 159 MHz
      - tt_85c_1v08
      - at least 150 MHz
    * - loop.pm_deg
-     - 84.5°
+     - 84.6°
      - ss_m40c_1v32
      - at least 60°
    * - loop.cm_pm_deg
@@ -362,12 +362,12 @@ the yield, which the specification reads at one corner.
      - sf_m40c_1v32
      - at least 60°
    * - swing.swing_vpp
-     - 0.58 Vpp
-     - tt_85c_1v08
+     - 0.60 Vpp
+     - fs_85c_1v08
      - at least 0.5 Vpp
    * - cmfb.cm_error_mv
-     - 8.8 mV
-     - ss_85c_1v32
+     - 6.4 mV
+     - ss_85c_1v08
      - at most 20 mV
    * - settle.settle_ns (stretch)
      - 19.7 ns
@@ -382,7 +382,7 @@ the yield, which the specification reads at one corner.
      - tt_27c_1v08
      - at least 0.95
    * - telescopic_ota.area_um2 (stretch)
-     - 7150 um2
+     - 7160 um2
      - layout estimate
      - at most 5000 um2
    * - CMFB shift from gate leakage
@@ -395,14 +395,14 @@ the yield, which the specification reads at one corner.
      - at least 50° (our own rule)
    * - f_aux over 0.8 x ugbw
      - 1.08
-     - ss_m40c_1v08
+     - ff_m40c_1v08
      - above 1
    * - f_aux over 0.4 x the sensed node pole
-     - 0.29
+     - 0.28
      - ss_85c_1v32
      - below 1
 
-One prediction misses its row: the area estimate of 7150 um2 is 2150 um2 over
+One prediction misses its row: the area estimate of 7160 um2 is 2160 um2 over
 the stretch row of 5000 um2. The estimate counts each device row with two
 dummies, doubles it for routing and guard rings, and adds the capacitor array
 and the four ``rppd`` resistors. The resistors hold 1300 squares, about
@@ -410,17 +410,20 @@ and the four ``rppd`` resistors. The resistors hold 1300 squares, about
 reference loop adds ten units, so a narrower resistor, a higher replica current
 or a denser damping capacitor would be the first place to look.
 
-Three other predictions pass with little margin. The gain at the swing edges
-is 61.8 dB against 60 dB at tt_85c_1v08, where the NMOS cascode keeps only
-about 0.15 V at the bottom of the swing, and the boost loop margin is 60.1°
+Three other predictions pass with little margin. The gain at the swing edges is
+62.2 dB against 60 dB at ss_85c_1v08, and the boost loop margin is 60.1°
 against 60° at sf_m40c_1v32, set by the differential loop of the auxiliary
 amplifier of the PMOS cascodes. The boost bench puts the least margin in the
-differential loop of the NMOS cascodes instead, 61.8° at ``ss_m40c_1v32``. The settling estimate leaves 0.3 ns to its
-stretch row at tt_85c_1v08 (see below). The gain at balance, 65 dB at its
-worst, is below the 70 dB of the plan, because the auxiliary gains come to 14
-to 23 rather than 20 or more. The common-mode error of 8.8 mV at ss_85c_1v32
-comes mostly from Y, which the auxiliary amplifier of the PMOS cascodes holds
-44 mV lower there than the ``vbp`` replica assumes.
+differential loop of the NMOS cascodes instead, 61.7° at ``ss_m40c_1v32``. The
+settling estimate leaves 0.3 ns to its stretch row at tt_85c_1v08 (see below).
+The gain at balance, 65 dB at its worst, is below the 70 dB of the plan,
+because the auxiliary gains come to 14 to 23 rather than 20 or more. The sizing
+puts the common-mode error at 6.4 mV at ss_85c_1v08, while the op bench in the
+sign-off run behind the datasheet reads 2.6 mV below to 3.1 mV above ``vcm``
+over the 45 corners. Before the cascode replica moved onto the cascode gates,
+the prediction was 8.8 mV at ss_85c_1v32, mostly from Y, which the auxiliary
+amplifier of the PMOS cascodes held 44 mV lower there than the ``vbp`` replica
+assumed.
 
 The phase margin of the main loop counts only the pole at X and leaves out
 the boost doublet. The offset sigma adds the pair (0.98 mV), the PMOS sources

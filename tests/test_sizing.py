@@ -215,6 +215,13 @@ def test_a_start_up_drive_that_is_not_a_number_is_refused():
     assert "iref lies nan mV above vcmi" in errors(tt_27c_1v20__vcmi=math.nan)[0]
 
 
+def test_a_corner_without_iref_cannot_pass_the_start_up_rule():
+    corners = results()
+    del corners["tt_27c_1v20"].nodes["iref"]
+    with pytest.raises(KeyError, match="iref"):
+        sizing.rule_errors(Choices(), corners)
+
+
 def test_a_reference_margin_that_is_not_a_number_is_refused():
     assert "reference loop margin of nan deg" in errors(tt_27c_1v20__reference_pm_deg=math.nan)[0]
 
