@@ -959,15 +959,15 @@ runs gave 4.2 mV, 13.9 mV and 20.1 mV for op, and the op bench put the error
 above the 20 mV row at three corners at 85 °C and 1.32 V, worst 20.3 mV at
 ``sf_85c_1v32``.
 
-We traced the error on copies of the schematic. Most of it comes from the sink
-of the ``vbp`` branch. Its cascode MNC, a 10 µm finger, runs at a third of the
-pair's current density, so the unit sink MNB stands at 0.23 V where the tail
-stands at 0.18 V at ``tt_27c_1v20`` and draws more than its share, while the
-sizing takes MNB at the Vds of the tail reference. The rest comes from Y. The
-cascode replica MPC has its gate on ``vpc_ref``, while the auxiliary amplifier
-of the PMOS cascodes holds the cascode gates 28 mV under it at
-``tt_27c_1v20`` and 88 mV under it at ``ff_85c_1v32``, so M5 works at 38 mV
-and 94 mV more Vsd than MPB.
+We traced the error of the old branch on copies of the schematic. Most of it
+came from the sink of the ``vbp`` branch. Its cascode MNC, a 10 µm finger, ran
+at a third of the pair's current density, so the unit sink MNB stood at 0.23 V
+where the tail stood at 0.18 V at ``tt_27c_1v20`` and drew more than its
+share, while the sizing took MNB at the Vds of the tail reference. The rest
+came from Y. The cascode replica MPC had its gate on ``vpc_ref``, while the
+auxiliary amplifier of the PMOS cascodes held the cascode gates 28 mV under it
+at ``tt_27c_1v20`` and 88 mV under it at ``ff_85c_1v32``, so M5 worked at
+38 mV and 94 mV more Vsd than MPB.
 
 We tried four versions through the sizing code, each with MNC at the pair's
 density (3.65 µm for 2.5 µA), MNB modelled at the tail's Vds, and X set at
