@@ -903,7 +903,7 @@ therefore needs about 7 µA more, about 2 µA for ``vbn`` and about 5 µA for th
 refresh node. The design's worst corner draws 287.4 µA against the 300 µA
 row, so the sizing's budget of 290 µA leaves 2.6 µA of it. The rows
 cm_error and cm_agree stay in ``signoff/pending`` with this account. With the
-changes of R7 and R14 the starts still fail: at ``tt_27c_1v20`` in the
+changes of R7 and R14 the starts still fail. At ``tt_27c_1v20`` in the
 sign-off run the start from 0 V moves ``cmfb`` by 197 mV over its last cycle
 and the start from vdd by 22.1 mV.
 
@@ -1018,7 +1018,7 @@ current 287.4 µA at ``ff_85c_1v32``. The loop bench's operating point at
 ``ss_m40c_1v08``, ``ss_27c_1v08``, ``ss_85c_1v08`` and ``tt_m40c_1v08`` now
 converges only through ngspice's transient fallback, which signoff notes, while
 the old branch converged there directly (loop bench at ``ss_m40c_1v08``). The
-figures there agree with the other benches: the helper's drop is 0.02 mV to
+figures there agree with the other benches. The helper's drop is 0.02 mV to
 0.05 mV, and the common mode of the bare run at ``ss_m40c_1v08``, 0.5775 V, is
 that of the op bench.
 
@@ -1445,9 +1445,9 @@ The clocked start has the start-up fault described under Start-up of the CMFB,
 with ``cmfb`` still moving by 2.6 mV to 81.6 mV over the last cycle, so every
 sample fails cm_error. Without it, all 40 samples would pass, though narrowly.
 Sample 31 draws 299.9 µA, because the tail current follows the mismatch of its
-22-to-1 mirror. In the earlier run four samples missed a further row: sample
-18 with an offset of -6.83 mV, sample 31 with a swing of 0.495 Vpp, and
-samples 1 and 16 with 300.5 µA and 301.0 µA. The sizing's estimate of 1 takes the offset as the only figure
+22-to-1 mirror. In the earlier run four samples missed a further row. Sample
+18 had an offset of -6.83 mV, sample 31 a swing of 0.495 Vpp, and samples 1
+and 16 drew 300.5 µA and 301.0 µA. The sizing's estimate of 1 takes the offset as the only figure
 that mismatch moves, and the current shows that it moves the tail too. Before
 the damping branch the CMFB margin, set by the run with the feedback network,
 also missed in every sample, at 43.8° to 58.1°.
