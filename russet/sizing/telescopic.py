@@ -72,8 +72,6 @@ OUTPUT_WIRING_FF = 30.0   # each output, to the capacitor array
 # Grid of the tables
 VDS_GRID = (0.1, 0.5)
 FINGER_UM = 10.0
-STARTUP_WIDTH = 0.5       # start-up follower of the bias, one finger
-STARTUP_LENGTH = 1.0
 MIM_FF_UM2 = 1.5
 MIM_FF_UM = 0.04
 
@@ -185,6 +183,8 @@ class Choices:
     aux_pmos_mirror: tuple = (0.2, 2.0)
     aux_load: tuple = (0.5, 2.0)
     aux_sense: tuple = (2.0, 0.5)
+    # start-up follower of the bias: length and width of its one finger
+    startup: tuple = (1.0, 0.5)
     # references
     replica_units: int = 1
     pair_replica_fingers: int = 1
@@ -421,8 +421,9 @@ def _size_bias(tables, result):
     # MNC's gate on vcmi and MPR's on vbp close a loop with a second state, in which vbp sits near vdd,
     # vcmi near vss and no branch conducts. There MB2 lets iref rise, and this follower then lifts vcmi.
     # In operation iref lies below vcmi plus a threshold at every corner, so the follower stays off.
+    length, finger = choices.startup
     result.add(Device("MSU", NMOS, {"d": "vdd", "g": "iref", "s": "vcmi", "b": "vss"},
-                      "start-up follower of the bias", STARTUP_LENGTH, 1, STARTUP_WIDTH, 0.0))
+                      "start-up follower of the bias", length, 1, finger, 0.0))
 
 
 def _size_damping(tables, result):
