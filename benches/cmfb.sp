@@ -62,6 +62,9 @@ echo "helper_drop_mv = $&helper_drop_mv"
 echo "op_cm_v = $&op_cm_v"
 echo "vcm_ref_v = $&vcm_ref_v"
 
+* The starts are judged to 0.1 mV a cycle, finer than the default reltol of 1e-3 resolves.
+option reltol=1e-4
+
 * cmfb started at 0 V; 1e18 Ohm leaves the helper under an attoampere, which cuts it off
 alter rhelp = 1e18
 alter rinp = 1k
@@ -73,6 +76,7 @@ wrdata cmfb_zero.txt cm v(cmfb) v(phi2)
 * cmfb started at vdd; reset rereads the deck and with it the resistors
 alterparam start_fraction = 1
 reset
+option reltol=1e-4
 alter rhelp = 1e18
 alter rinp = 1k
 alter rinn = 1k

@@ -146,12 +146,14 @@ if $balance > 0
   let cm_pm_deg = vecmin(cm_margins)
   echo "cm_pm_deg = $&cm_pm_deg"
 
-  * clocked start from cmfb at 0 V, the helper cut off by 1e18 Ohm and the inputs on 1 kOhm as in the cmfb bench
+  * clocked start from cmfb at 0 V, the helper cut off by 1e18 Ohm, the inputs on 1 kOhm and reltol at 1e-4
+  * as in the cmfb bench
   alter cacp = 1e-21
   alter cacn = 1e-21
   alter rhelp = 1e18
   alter rinp = 1k
   alter rinn = 1k
+  option reltol=1e-4
   tran 0.5n $&stop_s
   let cm = (v(outp) + v(outn)) / 2
   wrdata cmfb_zero.txt cm v(cmfb) v(phi2)

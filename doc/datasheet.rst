@@ -24,10 +24,12 @@ device gives only 15 to 35.
 The block makes its own input common-mode reference ``vcmi`` with a replica
 half circuit, which holds the tail at 0.17 V to 0.19 V at every corner. The output
 common mode follows ``vcm`` through a switched-capacitor CMFB that drives the
-gates of M5 and M6 from ``cmfb``. A 10 µA reference current into ``iref`` sets
-every bias, and a series resistor and capacitor on ``iref`` damp the loop
-that makes the tail's bias. For example, at ``tt_27c_1v20`` the block draws
-283 µA from ``vdd``.
+gates of M5 and M6 from ``cmfb``. Its refresh capacitors take their charge
+from ``vbr``, three copies of the branch that makes ``vbp``, so that the
+charge of a start from a rail stays off the bias. A 10 µA reference current
+into ``iref`` sets every bias, and a series resistor and capacitor on
+``iref`` damp the loop that makes the tail's bias. For example, at ``tt_27c_1v20`` the block draws
+291 µA from ``vdd``.
 
 In an ADC the OTA works in closed loop with its inputs at ``vcmi`` and the
 outputs swinging in opposite directions around ``vcm``. The swing we quote is
@@ -93,25 +95,26 @@ the plot from the same run, so both are remade after each whole run.
    Open-loop differential response of the ac bench at ``tt_27c_1v20`` in the
    run named above, after the systematic offset is applied.
 
-On the schematic dc_gain, ugbw, the three phase margins, the swing and the
-current hold at all 45 corners, and the offset sigma holds over its 40
-samples. The auxiliary amplifier of the NMOS cascodes holds X at 0.31 V to
-0.33 V at the 85 °C, 1.08 V corners, which keeps M1 in saturation, and the
-gain at ±0.25 V of differential output stays above 60 dB there. The thinnest
-margins are those of boost_phase_margin, the offset sigma and ugbw at
-``ff_85c_1v32``. The op bench puts the output common mode from 2.6 mV below
-to 3.1 mV above ``vcm`` over the 45 corners.
+On the schematic dc_gain, ugbw, the three phase margins, the swing, the
+current and cm_error hold at all 45 corners. The auxiliary amplifier of the
+NMOS cascodes holds X at 0.31 V to 0.33 V at the 85 °C, 1.08 V corners, which
+keeps M1 in saturation, and the gain at ±0.25 V of differential output stays
+above 60 dB there. The thinnest margins are those of ugbw at
+``tt_85c_1v08``, the current at ``ff_85c_1v32`` and boost_phase_margin. The
+op bench puts the output common mode from 2.6 mV below to 3.4 mV above
+``vcm`` over the 45 corners.
 
-Five rows are open today. cm_error and our own cm_agree get no figure, because
-neither start of the cmfb bench settles within its 15 cycles at any corner.
-In the first phase 1 the refresh capacitors pull ``vbp`` far from its diode,
-and the bias does not recover within the run. Until the start-up is mended,
-the clocked loop is judged only from the helper's operating point, in the
-design review (section Review runs on the schematic, R7 and R14), where it
-settles within 3.4 mV of ``vcm``. mc_yield is 0, because each yield sample
-ends with the same clocked start and fails it. Without that start all 40
-samples would pass, with the current of the worst sample at 299.9 µA. The
-settling time misses its stretch row of 20 ns at 16 corners, up to 25.9 ns at
-``ss_27c_1v08``, where a slow tail of about 1 mV follows the main pole. The
-area has no figure until the layout exists. The design review, section Review
-runs on the schematic, gives the device margins behind these figures.
+The CMFB starts from both rails within its 15 cycles at every corner, and the
+settled common mode lies at most 10.1 mV from ``vcm``. It lies up to 13.5 mV
+from the op bench's operating point, though, at ``ff_85c_1v32``, so our own
+cm_agree row misses at 33 corners. The wide switches that the start needs
+inject charge into the refresh capacitors, and ``vbr`` shifts under the
+clocks, and the helper of the other benches models neither. The offset sigma
+of 40 samples is 2.003 mV, just over its 2 mV. Of the stretch rows the
+settling time now holds at all 45 corners, and mc_yield is 0.75. Of the ten
+samples that fail, seven draw more than 300 µA, three do not settle their
+clocked start within the 0.1 mV of the bench, and one has a gain of 40.9 dB.
+One of them fails two of these.
+The area has no figure until the layout exists. The design review, section
+Review runs on the schematic, gives the device margins and the runs behind
+these figures.

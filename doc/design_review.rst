@@ -83,8 +83,10 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        branch at ``ff_85c_1v32``, at 275 µA for tt and 290 µA there (the
        architecture, section Sizing).
      - In part. op prints total_current_ua at all 45 corners, worst
-       289.9 µA at ``ff_85c_1v32``, and the devices run gives every branch
-       at ``ff_85c_1v32`` and ``fs_85c_1v32`` (Review runs, R3). At
+       296.8 µA at ``ff_85c_1v32`` with the refresh reference of the CMFB,
+       which sets the sizing's budget at 296 µA. The devices run gives every
+       branch at ``ff_85c_1v32`` and ``fs_85c_1v32`` on the design before it
+       (Review runs, R3). At
        ``ff_m40c_1v32`` both boost loops cross over above the loop bench's
        crossover (Review runs, R3).
    * - R4
@@ -150,12 +152,14 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        Load and benches).
      - In part. The helper of the op and ac benches sets ``cmfb`` to
        ``vbp`` plus the output common mode minus ``vcm``, plus the leakage
-       term of R14. The cmfb bench prints cm_agree_mv, a row of our own of at
-       most 2 mV, but gives no figure yet, because its loop does not start
-       from the rails (Review runs, start-up of the CMFB). Started at the
-       helper's point, the clocked loop agrees with op within 0.90 mV at
-       ``ss_m40c_1v08`` and 0.08 mV at ``ff_85c_1v32`` (Review runs, R7 and
-       R14). Step 4 repeats it under the cascode patch.
+       term of R14. The cmfb bench now starts from both rails at all 45
+       corners and prints cm_agree_mv, a row of our own of at most 2 mV. It
+       misses at 33 corners, worst 13.5 mV at ``ff_85c_1v32``, because the
+       switches that the start needs inject charge into the refresh
+       capacitors and the refresh reference ``vbr`` shifts under the clocks,
+       neither of which the helper models (Review runs, The refresh
+       reference vbr, and R7 and R14). Step 4 repeats it under the cascode
+       patch.
    * - R8
      - medium
      - The sign-off run did not fit in 60 minutes on two cores. It held about
@@ -170,9 +174,9 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - In part. ``signoff run signoff/telescopic_ota.toml``, with op, ac,
        loop, boost, swing, cmfb and settle at all 45 corners, offset and
        yield over 40 samples each and the undersized-cascode fault, takes
-       11 min 42 s on two cores (Review runs, R8). The loop bench takes the
-       largest share, 203 s. The cmfb bench runs 15 cycles
-       per start with a 0.5 ns step, and the settle bench runs 65 ns with a
+       15 min 14 s on two cores (Review runs, R8). The loop bench takes the
+       largest share, 236 s. The cmfb bench runs 15 cycles
+       per start with a 0.5 ns step and reltol at 1e-4, and the settle bench runs 65 ns with a
        0.2 ns step, which moves settle_ns by under 0.03 ns. Extraction at
        all corners comes with step 4, and the second extraction with
        step 5.
@@ -264,14 +268,15 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
      - The helper adds I T / (2 Cs), with I its own current. The sizing
        bounds the gate area on ``cmfb`` and Cs so that the shift stays under
        5 mV at ``ff_85c_1v32``.
-     - Run. The helper of op and ac carries the term, and
+     - In part. The helper of op and ac carries the term, and
        ``tests/test_sizing.py`` holds the 5 mV bound. With a current of
        150 nA planted on ``cmfb``, doubling the clock period moves the
-       clocked common mode by 4.86 mV against 5.02 mV from I T / (2 Cs). With
-       the gate leakage alone it moves by 0.02 mV, the resolution of the
-       transient, so the run bounds the shift at 0.05 mV. The sizing's 8 µV
-       stands, and the review's figure is about a thousand times too large
-       (Review runs, R7 and R14).
+       clocked common mode by 5.32 mV against 5.03 mV from I T / (2 Cs). With
+       the gate leakage alone it moved by 0.02 mV on the design before the
+       refresh reference ``vbr``, which bounded the shift at 0.05 mV and
+       left the review's figure about a thousand times too large. On the
+       present design it moves by 0.43 mV, and the part that scales with
+       the period is not traced (Review runs, R7 and R14).
    * - R15
      - medium
      - At L = 0.13 µm the halo raises the NMOS cascode's Vgs to 0.61 V to
@@ -349,10 +354,11 @@ a whole sign-off, they come from one of two runs. The earlier run is ``make buil
 taskset -c 4,5 signoff run signoff/telescopic_ota.toml`` on the design with the
 resized output mirrors, the damped reference loop and the narrower X-amplifier
 input. The datasheet run is ``make build && taskset -c 0,1 signoff run
-signoff/telescopic_ota.toml`` on the present design, which adds the fourth
-version of the ``vbp`` branch (R7 and R14) and made the datasheet. Sections
-R7 and R14, Settling, R8, Offset sigma against the budget and the yield bench
-use the datasheet run, and the others the earlier run.
+signoff/telescopic_ota.toml`` on the present design, with the fourth version
+of the ``vbp`` branch (R7 and R14) and the refresh reference ``vbr`` of the
+CMFB, and it made the datasheet. Sections R7 and R14, The refresh reference
+vbr, Loop and boost margins, Settling, R8, Offset sigma against the budget and
+the yield bench use the datasheet run, and the others the earlier run.
 
 R3, current of every branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,7 +421,11 @@ from vdd too. The sums equal the supply current of each run.
      - 287.9
 
 The sizing predicts 287.6 µA at ``ff_85c_1v32``, and the schematic draws
-289.9 µA, within the 290 µA of the budget and 3.4 % under the 300 µA row. The
+289.9 µA, within the 290 µA of the budget and 3.4 % under the 300 µA row.
+These runs are of the design before the refresh reference of the CMFB. Its
+three copies of the ``vbp`` branch and the wider MBS add about 9 µA, and the
+datasheet run draws 296.8 µA at ``ff_85c_1v32``, against the sizing's
+294.6 µA and its new budget of 296 µA. The
 tail carries 225.2 µA there, 2.4 % over 220 µA, because M1 now works in
 saturation and leaves the tail node at 0.19 V. The sizing predicts 225.8 µA
 for it. The auxiliary amplifiers draw within 5 % of the sizing at
@@ -476,7 +486,15 @@ the inputs held at AC ground.
      - 157
 
 The ugbw row holds at all fifteen 85 °C corners, with 161 MHz at
-``ss_85c_1v08`` and 155 MHz at ``ff_85c_1v32``, the worst of all 45 corners.
+``ss_85c_1v08`` and 155 MHz at ``ff_85c_1v32``, the worst of all 45 corners in
+the earlier run. In the datasheet run the worst is 151.5 MHz at
+``tt_85c_1v08``, where the design before the refresh reference ``vbr`` read
+156.6 MHz. At ``tt_27c_1v20`` the ac bench's ugbw fell from 183.1 MHz to
+176.9 MHz with ``vbr``, while the devices deck measures 2.38 pF at the
+outputs against 2.42 pF before and gm1 at 2.73 mS against 2.74 mS. We ran
+the ac bench and the devices deck of the design before ``vbr`` in a
+temporary worktree of its commit. So the fall does not come from the capacitance that the deck
+measures at 10 MHz, and we have not traced it.
 The sizing's gm1 lies 2 % under the schematic's, its Ceff 2 % to 3 % under the
 measured output capacitance, and the simulated ugbw within 1 % of
 gm1 / (2 pi C) of the schematic. The auxiliary amplifier of the NMOS cascodes
@@ -640,20 +658,22 @@ corners on the schematic. The table gives the worst corner of each row.
      - corner
      - limit
    * - phase_margin
-     - 74.7°
+     - 75.2°
      - ``ss_m40c_1v08``
      - 60°
    * - cm_phase_margin
-     - 90.3°
-     - ``ff_27c_1v32``
+     - 82.5°
+     - ``ss_m40c_1v08``
      - 60°
    * - boost_phase_margin
-     - 61.8°
+     - 61.9°
      - ``ss_m40c_1v32``
      - 60°
 
-Before the reference loop was damped, the CMFB margin was set by the run with
-the feedback network at every corner, worst 38.7°. Through the feedback
+With Cc of one unit instead of two, the CMFB margin falls from 90.3° at
+``ff_27c_1v32`` to 82.5° at ``ss_m40c_1v08``. Before the reference loop was
+damped, the CMFB margin was set by the run with the feedback network at every
+corner, worst 38.7°. Through the feedback
 capacitors the tail node follows the output common mode, and the gate-drain
 capacitance of the tail couples it into the reference loop, whose pole pair
 near 70 MHz cut a notch of about 20 dB into the CMFB loop gain. Now the run with
@@ -671,11 +691,13 @@ Start-up of the CMFB
 
 The cmfb bench holds the op bench's operating point with the helper, cuts the
 helper off and runs the clocks at 100 MHz for 15 cycles twice, with ``cmfb``
-started at 0 V and at vdd. It reads the output common mode and ``cmfb`` where
-phi2 starts to fall, and a start has settled when both moved by at most
-0.1 mV over the last cycle. In ``signoff run signoff/telescopic_ota.toml``
-neither start settles at any of the 45 corners, so cm_error and cm_agree get
-no figure.
+started at 0 V and at vdd. It reads the output common mode and ``cmfb`` at
+the last time point before phi2 starts to fall, and a start has settled when
+both moved by at most 0.1 mV over the last cycle. With the refresh capacitors
+on ``vbp`` neither start settled at any of the 45 corners, so cm_error and
+cm_agree got no figure. This section and the next record how the start failed
+and what it took. The design now refreshes from ``vbr`` (The refresh reference
+vbr, below), and both starts settle at every corner.
 
 The runs of this section are of the design before the changes of R7 and R14,
 below. At ``tt_27c_1v20`` the start from 0 V puts the outputs at vdd. In the first
@@ -894,18 +916,16 @@ where the start settles. Two effects set these numbers.
   operating point.
 
 The operating point itself can come much closer to ``vcm``, and the design
-now does (R7 and R14, below). A refresh source that stays within a few
-millivolts of ``vbp`` through the clocks, and that is strong enough for the
-start, is what we have not found.
+now does (R7 and R14, below). At this point a refresh source that stays within
+a few millivolts of ``vbp`` through the clocks, and that is strong enough for
+the start, was still missing.
 
 A start from both rails that settles within 15 cycles at every corner
-therefore needs about 7 µA more, about 2 µA for ``vbn`` and about 5 µA for the
-refresh node. The design's worst corner draws 287.4 µA against the 300 µA
-row, so the sizing's budget of 290 µA leaves 2.6 µA of it. The rows
-cm_error and cm_agree stay in ``signoff/pending`` with this account. With the
-changes of R7 and R14 the starts still fail. At ``tt_27c_1v20`` in the
-sign-off run the start from 0 V moves ``cmfb`` by 197 mV over its last cycle
-and the start from vdd by 22.1 mV.
+therefore needed about 7 µA more, about 2 µA for ``vbn`` and about 5 µA for the
+refresh node. With the changes of R7 and R14 alone the starts still failed. At
+``tt_27c_1v20`` the sign-off run of that design had the start from 0 V move
+``cmfb`` by 197 mV over its last cycle and the start from vdd by 22.1 mV. The
+next section gives the refresh source that the design now has.
 
 On a copy of the present schematic, with the changes of R7 and R14, MBS at
 6 µm, Cc of one unit, switches of 10 µm and the ideal source, both starts
@@ -914,16 +934,165 @@ from ``vcm``, but up to 5.5 mV from the operating point, at ``fs_m40c_1v32``,
 over the 2 mV of cm_agree. So the switches, too, must be sized again once the
 refresh source exists.
 
+The refresh reference vbr
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design now charges the refresh capacitors from ``vbr``, the drain of three
+copies of the ``vbp`` branch, and not from ``vbp``. The sizing note, "Sizing of
+the telescopic cascode OTA" (section The refresh reference of the CMFB), gives
+the circuit. In short, each copy repeats MPB, MPCP, MPCN, MNC and MNB, the
+sinks of the copies have their own gate ``vbg``, which the switch SRN resets to
+``vbn`` in phase 2 and the capacitor CQ couples to ``vbr``, MBS is 6 µm wide,
+Cc is one unit against two of Cs, and the switches of phase 1 are two fingers
+of 8 µm and those of phase 2 one finger of 6 µm.
+
+We found these sizes with the cmfb bench deck on copies of the schematic,
+outside the repository, and read each start with the phase-2 readings of
+``russet.clocked``. The first table starts from the present schematic with MBS
+at 6 µm, Cc of one unit and switches of 10 µm, and changes only the refresh
+source. Each cell gives the largest movement over the last cycle at each
+corner, of the common mode or of ``cmfb``, over both starts. A start settles
+when it moves by at most 0.1 mV.
+
+.. list-table:: Refresh sources, last-cycle movement (mV)
+   :header-rows: 1
+
+   * - refresh source
+     - ``tt_27c_1v20``
+     - ``ss_m40c_1v08``
+     - ``ff_85c_1v32``
+   * - ideal copy of ``vbp``
+     - 0.020
+     - 0.022
+     - 0.033
+   * - one copy, sink on ``vbn``
+     - 20.8
+     - 24.1
+     - 38.9
+   * - one copy, sink gate coupled by one unit
+     - 14.3
+     - 14.7
+     - 14.8
+   * - two copies, sink gate coupled by two units
+     - 0.32
+     - 1.25
+     - 0.22
+   * - three copies, coupled by two units
+     - 0.033
+     - 0.18
+     - 0.10
+   * - four copies, coupled by two units
+     - 0.037
+     - 0.070
+     - 0.084
+   * - three copies, the sink gate reset from an ideal copy of ``vbn``
+     - 0.031
+     - 0.19
+     - 0.043
+   * - three copies, the sink gate on 200 kΩ to ``vbn`` instead of the switch
+     - 5.4
+     - 5.1
+     - 5.9
+   * - three copies, MBS back at 2 µm
+     - 0.28
+     - 0.33
+     - 1.59
+
+A copy on a single device two or three times as wide put ``vbr`` 31 mV under
+``vbp`` at ``tt_27c_1v20``, because the narrow fingers of the ``vbp`` branch
+have another threshold, so each copy is separate instances of the same
+devices. A copy whose sink sits on ``vbn`` is class A, and it returns a kick
+that lifts ``vbr`` only with its own current. With the sink gate coupled to
+``vbr`` the sinks pull harder while the kick lasts. Each reset of that gate
+still puts its charge into ``vbn``, which the run with an ideal copy of
+``vbn`` shows at ``ff_85c_1v32``, and MBS at 6 µm is what lets ``vbn`` take
+it. Four copies settle at these corners but draw 299.4 µA at
+``ff_85c_1v32``, so the design has three, which draw 296.8 µA there.
+
+Two things in the bench itself mattered at this level. At ngspice's default
+reltol of 1e-3 the reading at ``ff_m40c_1v32`` stepped between -0.27 mV and
++0.07 mV from one cycle to the next while the circuit stood still, and with
+1e-4 it moved by 0.039 mV. The cmfb bench and the clocked start of the yield
+bench therefore run their transients with reltol at 1e-4. The bench also read
+each cycle where phi2 had fallen to 90 % of vdd, inside the edge, where the
+switches already move charge and the reading depends on where the simulator
+put its time points. It now reads the last time point before phi2 leaves its
+top. With reltol at 1e-4 and the old reading, three corners moved by 0.115 mV
+to 0.126 mV in the last cycle on the design with switches of 12 µm, and with
+the new reading none moved by more than 0.094 mV.
+
+The second table sizes the switches with three copies, on all 45 corners, with
+both changes to the bench. The worst movement is the largest over the 45
+corners and both starts, and cm_agree is the difference between the settled
+common mode and the op bench's.
+
+.. list-table:: Switches of the refresh capacitors, three copies, 45 corners
+   :header-rows: 1
+
+   * - phase 1, phase 2
+     - worst movement (mV)
+     - worst cm_error (mV)
+     - worst cm_agree (mV)
+     - corners within 2 mV
+   * - 10 µm, 6 µm, one finger each
+     - 0.099 at ``ss_m40c_1v08``
+     - 2.3
+     - 4.8
+     - 35
+   * - two fingers of 6 µm, 6 µm
+     - 0.132 at ``ss_m40c_1v08``
+     - 7.0
+     - 10.2
+     - 2
+   * - two fingers of 8 µm, 6 µm
+     - 0.077 at ``sf_85c_1v08``
+     - 10.1
+     - 13.5
+     - 12
+   * - phase 1 on the plate to ``vcm``: NMOS 8 µm, PMOS three fingers of 8 µm
+     - 0.086 at ``sf_85c_1v08``
+     - 14.4
+     - 11.9
+     - 14
+   * - the same with NMOS 4 µm, PMOS two fingers of 8 µm
+     - 0.196 at ``ss_m40c_1v08``
+     - 16.3
+     - 13.8
+     - 12
+   * - phase 1 on the plate to ``vbr``: NMOS two fingers of 8 µm, PMOS 6 µm
+     - 0.130 at ``ss_m40c_1v08``
+     - 40.7
+     - 37.7
+     - 0
+
+The design takes two fingers of 8 µm, the row that leaves the most room to
+the 0.1 mV of the bench. Single fingers of 10 µm agree better with the op
+bench, within 2 mV at 35 corners, but they leave ``ss_m40c_1v08``, where the
+transmission gates barely conduct near 0.55 V, within 1 % of not settling.
+cm_error and cm_agree get a figure only where both starts settle, so we took
+the margin for the start over the better agreement. The wide
+switches inject more charge into Cs when phase 1 ends, most at 1.32 V, where
+the NMOS devices of the gates carry the most channel charge, and the helper
+of the op bench does not model that charge. In ``signoff run
+signoff/telescopic_ota.toml`` (the datasheet run) both starts now settle at
+all 45 corners. cm_error is at most 10.1 mV, at ``ff_85c_1v32``, against the
+20 mV row, and cm_agree misses our own 2 mV at 33 of the 45 corners, worst
+13.5 mV at ``ff_85c_1v32``. That row stays in ``signoff/pending`` with this
+account.
+
 R7 and R14, steady state of the CMFB
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The review deck ``tests/cases/ota_cmfb_steady.sp``, which ``make review``
 writes from the cmfb bench, starts the clocks at the helper's operating
 point instead of a rail, so it reads the steady state of the switched-capacitor
-loop while the start-up fails. We ran ``signoff sim
+loop without the start. We ran ``signoff sim
 tests/cases/telescopic_ota_review.toml cmfb_steady --corner CORNER
 --schematic`` at the three corners below. The helper's current is the gate
-leakage on ``cmfb``.
+leakage on ``cmfb``. The first three columns of figures are of the present
+design with the refresh reference ``vbr``. The last column gives the
+difference on the design before it, whose refresh capacitors took their
+charge from ``vbp`` through switches of 1 µm and had Cc of two units.
 
 .. list-table:: Output common mode from vcm, op bench and clocked steady state
    :header-rows: 1
@@ -933,31 +1102,42 @@ leakage on ``cmfb``.
      - op (mV)
      - clocked (mV)
      - difference (mV)
+     - difference before ``vbr`` (mV)
    * - ss_m40c_1v08
-     - 20.9
-     - -2.51
-     - -3.41
+     - 20.6
+     - -2.50
+     - -2.27
+     - 0.23
      - 0.90
    * - tt_27c_1v20
-     - 56.1
-     - 0.45
-     - 0.25
+     - 26.8
+     - 0.49
+     - -3.69
+     - 4.18
      - 0.20
    * - ff_85c_1v32
-     - 137.2
-     - 3.12
-     - 3.20
+     - 117.0
+     - 3.40
+     - -9.93
+     - 13.33
      - 0.08
 
-The helper's assumption holds within the 2 mV of cm_agree at all three. The
-error itself is a DC error of the bias that op and the clocked loop share. In
-``signoff run signoff/telescopic_ota.toml`` the op bench puts it between
--2.6 mV at ``ss_27c_1v08`` and 3.1 mV at ``ff_85c_1v32``, against the sizing's
-6.4 mV at ``ss_85c_1v08``. These figures are of the design with the fourth
-version of the ``vbp`` branch in the table below. With the old branch the same
-runs gave 4.2 mV, 13.9 mV and 20.1 mV for op, and the op bench put the error
-above the 20 mV row at three corners at 85 °C and 1.32 V, worst 20.3 mV at
-``sf_85c_1v32``.
+With the narrow switches of the design before ``vbr`` the helper's assumption
+held within the 2 mV of cm_agree at all three corners. With the switches that
+the start needs it holds only at ``ss_m40c_1v08``, where the gates carry the
+least channel charge. At ``ff_85c_1v32`` the clocked common mode lies 13.3 mV
+under the operating point. With ``vbp`` and ``vbr`` both held by ideal
+sources at their operating points it still lies 6.8 mV under it, so about
+half of the difference comes from the level of ``vbr`` under the clocks and
+the rest from the charge that the switches inject into the refresh
+capacitors. The helper of the op bench models neither. The DC error of the
+bias that op and the clocked loop share is small. In ``signoff run
+signoff/telescopic_ota.toml`` the op bench puts the common mode within a few
+millivolts of ``vcm`` at every corner, as in the design before, where it lay
+between -2.6 mV at ``ss_27c_1v08`` and 3.1 mV at ``ff_85c_1v32``, against
+the sizing's 5.6 mV at ``ss_85c_1v08``. With the old ``vbp`` branch the op
+bench put the error above the 20 mV row at three corners at 85 °C and
+1.32 V, worst 20.3 mV at ``sf_85c_1v32``.
 
 We traced the error of the old branch on copies of the schematic. Most of it
 came from the sink of the ``vbp`` branch. Its cascode MNC, a 10 µm finger, ran
@@ -1024,12 +1204,13 @@ that of the op bench.
 
 For R14 we doubled the clock period at ``ff_85c_1v32`` with ``--at
 clock_s=10n,20n``. Doubling T also halves the charge that the refresh
-capacitors carry into ``vbp`` each period, 2 Cs (``cmfb`` - ``vbp``) / T,
-which moves the common mode by more than the leakage does. The runs with
-``--at hold_vbp=1`` therefore hold ``vbp`` with an ideal source at its
-operating point. To check the formula at a level the transient resolves, the
-runs with ``--at planted_a=150n --at helper_ohm=1k`` draw a further 150 nA
-from ``cmfb``.
+capacitors carry into their reference each period, 2 Cs (``cmfb`` - ``vbr``)
+/ T, which moves the common mode by more than the leakage does. The runs with
+``--at hold_vbp=1`` therefore hold ``vbp`` and ``vbr`` with ideal sources at
+their operating points. The review deck reaches ``vbr`` inside the instance
+as ``xota.vbr``, which works on the schematic only. To check the formula at a
+level the transient resolves, the runs with ``--at planted_a=150n --at
+helper_ohm=1k`` draw a further 150 nA from ``cmfb``.
 
 .. list-table:: Change of the clocked common mode from 10 ns to 20 ns at ff_85c_1v32
    :header-rows: 1
@@ -1037,25 +1218,27 @@ from ``cmfb``.
    * - case
      - I T / (2 Cs) at 10 ns (mV)
      - change (mV)
-   * - 150 nA planted, ``vbp`` held
-     - 5.02
-     - 4.86
-   * - gate leakage alone, ``vbp`` held
+   * - 150 nA planted, ``vbp`` and ``vbr`` held
+     - 5.03
+     - 5.32
+   * - gate leakage alone, ``vbp`` and ``vbr`` held
      - 0.004
-     - -0.02
-   * - gate leakage alone, ``vbp`` free
+     - 0.43
+   * - gate leakage alone, both free
      - 0.004
-     - -0.08
+     - -0.19
 
-The planted current confirms I T / (2 Cs) within 3 %, so the loop returns the
-charge as finding R14 assumes. With the gate leakage alone the change is
-0.02 mV, which is as much as the transient resolves here, because the last
-cycle of each run still moves by 3 µV to 4 µV. The run therefore bounds the
-leakage shift at 0.05 mV rather than measuring it. That bound is 400 times
-below the review's 18 mV to 40 mV and consistent with the sizing's 8 µV. The
-simulated leakage of 117 pA is half of the sizing's 236 pA.
-``tests/test_clocked_benches.py`` runs these cases and the three corners of
-the table above.
+The planted current confirms I T / (2 Cs) within 6 %, so the loop returns the
+charge as finding R14 assumes. With the gate leakage alone the change is now
+0.43 mV with both references held, a hundred times the leakage term, and
+-0.19 mV with both free. Some other part of the steady state moves with the
+period, and we have not traced which. On the design before ``vbr``, with
+switches of 1 µm, the change was 0.02 mV held and -0.08 mV free, and the run
+bounded the leakage shift at 0.05 mV, 400 times below the review's 18 mV to
+40 mV and consistent with the sizing's 8 µV. The simulated leakage of 117 pA
+is half of the sizing's 236 pA. ``tests/test_clocked_benches.py`` runs these
+cases and the three corners of the table above, and lists the bound of
+0.05 mV and the agreement at ``tt_27c_1v20`` and ``ff_85c_1v32`` as misses.
 
 Settling
 ~~~~~~~~
@@ -1066,12 +1249,17 @@ the helper. A step on the far plates of Cs moves the output from -0.25 V to
 +0.25 V, which keeps each output within 0.125 V of ``vcm``. The settling time
 runs from that step until the output stays within 0.1 % of the step, and the
 last 5 ns of the run must lie within that band. In ``signoff run
-signoff/telescopic_ota.toml`` (the datasheet run) it takes 15.7 ns to 25.9 ns
-and misses the stretch row of 20 ns at 16 corners, worst at ``ss_27c_1v08``.
-At ``tt_27c_1v20`` it takes 18.6 ns against the sizing's 17.7 ns. Before the
-reference loop was damped the worst was 29.6 ns at 23 corners. At the slow
-corners a tail of about 1 mV remains 22 ns after the step, long after the main
-pole has settled, which the sizing leaves out with the boost doublet.
+signoff/telescopic_ota.toml`` (the datasheet run) it takes 14.7 ns to 19.2 ns
+and holds the stretch row of 20 ns at all 45 corners, worst at
+``fs_85c_1v08``. At ``tt_27c_1v20`` it takes 17.1 ns against the sizing's
+17.2 ns. In the run before the refresh reference ``vbr`` it took up to
+25.9 ns and missed the row at 16 corners, with a tail of about 1 mV that
+remained 22 ns after the step at the slow corners, long after the main pole
+had settled. Before the reference loop was damped the worst was 29.6 ns at 23
+corners. The present design changes the settle bench in two ways. The outputs
+carry one unit of Cc less, and MBS at 6 µm drives ``vbn`` with three times the
+current, so the tail recovers faster from the step. We have not run the two
+apart, so which of them removed the tail is not known.
 
 R1, the lower stack at balance and at the swing edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1244,11 +1432,11 @@ R8, time of the whole sign-off
 
 We ran ``taskset -c 0,1 signoff run signoff/telescopic_ota.toml`` on the two
 cores 0 and 1, with nothing else of ours on them, on the present design. This
-is the datasheet run. It took 702 s, 11 min 42 s. ``make build`` ran just
+is the datasheet run. It took 914 s, 15 min 14 s. ``make build`` ran just
 before it and takes about 3 s on its own. signoff reports the time of each
 check, and we took each bench's share from the times of its run folders, from
 the first deck written to the last log. The benches follow one another with
-small overlaps, so their shares add up to 668 s against the 656 s of the spec
+small overlaps, so their shares add up to 884 s against the 858 s of the spec
 check.
 
 .. list-table:: Wall time of the sign-off run on two cores
@@ -1259,48 +1447,50 @@ check.
      - wall time (s)
    * - op
      - 45
-     - 11.7
+     - 13.8
    * - ac
      - 45
-     - 47.4
+     - 57.4
    * - loop
      - 45
-     - 203.1
+     - 236.2
    * - boost
      - 45
-     - 78.7
+     - 95.4
    * - swing
      - 45
-     - 43.3
+     - 48.1
    * - offset
      - 40 samples
-     - 35.1
+     - 46.9
    * - cmfb
      - 45
-     - 64.7
+     - 120.8
    * - yield
      - 40 samples
-     - 126.2
+     - 194.3
    * - settle
      - 45
-     - 58.4
+     - 71.2
    * - spec, all benches
      -
-     - 656
+     - 858
    * - faults, undersized_cascode
      - 45
-     - 45
+     - 55
    * - whole run
      -
-     - 702
+     - 914
 
-The loop bench takes more than a quarter of the run, because each of its 45
-runs probes the differential and the common-mode loop, the latter twice. The
-two clocked benches, cmfb and settle, take 123 s together, and the yield bench
-about 6.3 s per sample on one core, each sample with one clocked start. The
-same run without extraction thus stays well inside the 45 minutes of the
-finding, and the time left for extraction at all corners in step 4 is about
-33 minutes. On the earlier design the same command took 793 s.
+The loop bench takes about a quarter of the run, because each of its 45 runs
+probes the differential and the common-mode loop, the latter twice. The cmfb
+bench and the clocked start of each yield sample now run their transients with
+reltol at 1e-4 (The refresh reference vbr), which nearly doubles them against
+the run before ``vbr``, where cmfb took 64.7 s and yield 126.2 s and the whole
+run 702 s. The yield bench takes about 9.7 s per sample on one core. The same
+run without extraction thus stays inside the 45 minutes of the finding, and
+the time left for extraction at all corners in step 4 is about 30 minutes. On
+the design before the fourth ``vbp`` branch the same command took 793 s.
 
 CI also signs off the primitives. We ran ``make build && taskset -c 0,1
 signoff run signoff/primitives.toml`` right after the earlier run, on the same two cores. It
@@ -1310,20 +1500,23 @@ the spec check took 224 s, nearly all of it in the 43 runs of the pair bench
 (222 s), and lvs, drc and pex took 18 s, 23 s and 24 s on the eleven layouts.
 The planted faults took 22 s. We did not repeat that run for the present
 design, whose changes touch only the OTA. With it the two sign-offs take about
-15 min 52 s on two cores.
+19 min 24 s on two cores.
 
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench of the datasheet run gives a sigma of 1.99 mV over
-its 40 samples at ``tt_27c_1v20``, which meets the row of 2 mV by 0.01 mV. The
+The offset bench of the datasheet run gives a sigma of 2.003 mV over its 40
+samples at ``tt_27c_1v20``, which misses the row of 2 mV by 0.003 mV. The
 reviewers' budget put it at about 1.1 mV, and the sizing puts it at 1.09 mV, of
 which the pair gives 0.98 mV, the PMOS sources 0.24 mV and the input pairs of
-the X and Y amplifiers 0.39 mV and 0.18 mV. The samples range from -5.28 mV
-(sample 9) to 3.00 mV (sample 3), and their mean is -0.75 mV. Without
-sample 9 the sigma would be 1.87 mV. In the earlier run the sigma was 1.98 mV,
-with sample 18 at -6.69 mV. Sample 18 now gives -3.92 mV, because the netlist
-holds new devices and the mismatch that each sample draws has changed with it.
+the X and Y amplifiers 0.39 mV and 0.18 mV. The samples range from -5.54 mV
+(sample 18) to 2.42 mV (sample 25), and their mean is -0.54 mV. Without
+sample 18 the sigma would be 1.86 mV. The run before the refresh reference
+``vbr`` gave 1.99 mV, with sample 9 at -5.28 mV, and the earlier run 1.98 mV,
+with sample 18 at -6.69 mV. The samples move between runs whenever the
+netlist gains devices, and 40 samples leave a sigma uncertain by about
+11 %, so the row sits on its limit rather than on one side of it. It stays in
+``signoff/pending`` with this account.
 
 The explanation we gave for the first runs no longer holds. There M1 worked
 below Vdsat, its gm/gds was 4.6 to 6.6, and the offset of the X amplifier
@@ -1398,8 +1591,8 @@ between branches far from balance is read up to the jump.
 We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
 yield --schematic -j 2`` on the design before the damping branch, where the 40
 samples took 163 s on the two cores, about 8 s per sample on one core. The
-figures below come from the datasheet run, on the present design. No sample
-passes, so the yield is 0, where the sizing predicts 1.
+figures below come from the datasheet run, on the present design. Thirty
+samples pass, so the yield is 0.75, where the sizing predicts 1.
 
 .. list-table:: Figures over the 40 samples
    :header-rows: 1
@@ -1409,48 +1602,51 @@ passes, so the yield is 0, where the sizing predicts 1.
      - greatest
      - samples that miss
    * - dc_gain_db
-     - 64.9
-     - 68.0
-     - 0
+     - 40.9
+     - 68.1
+     - 1
    * - ugbw_mhz
-     - 175.6
-     - 195.7
-     - 0
+     - 148.7
+     - 189.7
+     - 1
    * - pm_deg
-     - 75.1
-     - 76.5
+     - 76.0
+     - 77.8
      - 0
    * - cm_pm_deg
-     - 97.1
-     - 105.9
+     - 89.3
+     - 97.3
      - 0
    * - swing_vpp
-     - 0.509
-     - 0.781
-     - 0
+     - 0.479
+     - 0.758
+     - 1
    * - total_current_ua
-     - 264.6
-     - 299.9
-     - 0
-   * - cm_error_mv
-     - not settled
-     -
-     - 40
+     - 274.3
+     - 311.7
+     - 7
+   * - cm_error_mv, in the 37 samples that settle
+     - 0.49
+     - 15.6
+     - 3 that do not settle
    * - vos_mv
-     - -5.30
-     - 3.04
+     - -5.56
+     - 2.66
      - 0
 
-The clocked start has the start-up fault described under Start-up of the CMFB,
-with ``cmfb`` still moving by 2.6 mV to 81.6 mV over the last cycle, so every
-sample fails cm_error. Without it, all 40 samples would pass, though narrowly.
-Sample 31 draws 299.9 µA, because the tail current follows the mismatch of its
-22-to-1 mirror. In the earlier run four samples missed a further row. Sample
-18 had an offset of -6.83 mV, sample 31 a swing of 0.495 Vpp, and samples 1
-and 16 drew 300.5 µA and 301.0 µA. The sizing's estimate of 1 takes the offset as the only figure
-that mismatch moves, and the current shows that it moves the tail too. Before
-the damping branch the CMFB margin, set by the run with the feedback network,
-also missed in every sample, at 43.8° to 58.1°.
+The clocked start now settles in 37 samples. Samples 11, 12 and 25 still
+move by 0.104 mV, 0.346 mV and 0.300 mV over their last cycle. The current is
+the main loss. The refresh reference and the wider MBS add about 9 µA, and the
+tail follows the mismatch of its 22-to-1 mirror, so seven samples draw
+302.5 µA to 311.7 µA. Sample 25 also misses the swing, at 0.479 Vpp. Sample 7
+balances with a gain of 40.9 dB and a ugbw of 148.7 MHz, and we have not
+looked into it. Ten samples fail in all. In the run before ``vbr`` no sample
+passed, because none settled its start, and without the start all 40 would
+have passed, with the worst current at 299.9 µA. The sizing's estimate of 1
+takes the offset as the only figure that mismatch moves, and the current shows
+that it moves the tail too. Before the damping branch the CMFB margin, set by
+the run with the feedback network, also missed in every sample, at 43.8° to
+58.1°.
 
 The bench's figures without mismatch match those of the single benches.
 ``tests/test_yield_bench.py`` runs it at ``tt_27c_1v08`` and compares it with

@@ -134,7 +134,9 @@ The follower MBF, the tail reference MB1 and the cascode MB2 form a loop. A rise
 at ``iref`` lifts ``vbn`` through MBF, and MB1 then draws more through MB2 out of
 ``iref``. Nothing else loads ``iref``, so the loop integrates there, and behind
 that integrator sits the pole of ``vbn``, which carries the 0.85 pF gate of the
-tail and has only the 1.25 µA of MBF and MBS to drive it. Without damping this
+tail and has only the current of MBF and MBS to drive it. That was 1.25 µA in the
+first design and is 3.75 µA now that MBS is 6 µm wide (see The refresh
+reference of the CMFB). Without damping this
 loop crosses over at 55 MHz to 80 MHz with 5° or less of margin, and at
 ``tt_27c_1v20`` and ``ss_m40c_1v08`` the margin is negative. The damping branch,
 the resistor RB (37.5 kΩ) in series with the capacitor CB (ten ``cap_cmim``
@@ -177,8 +179,8 @@ their NMOS loads AP7 and AP8 work at the gate's height, which moves with the
 supply. Stronger sense devices would hold the gates closer, but they raise the
 common-mode loop gain of each amplifier and take its margin below 60°.
 
-The CMFB capacitors Cc and Cs are two ``cap_cmim`` units of 7 um by 7 um each,
-149 fF per capacitor. The gate leakage of the PMOS sources on ``cmfb`` comes to
+The CMFB capacitors are ``cap_cmim`` units of 7 um by 7 um. Cc is one unit
+(75 fF) and Cs two units (149 fF). The gate leakage of the PMOS sources on ``cmfb`` comes to
 236 pA at ff_85c_1v32, and I T / (2 Cs) is then 8 uV, far below the 5 mV bound.
 The figure of 5 mV at tt and 18 mV at ff_85c_1v32 in the architecture (section
 Circuit) and in finding R14 of the design review is a thousand times too large:
@@ -186,6 +188,38 @@ Circuit) and in finding R14 of the design review is a thousand times too large:
 sets no bound on the share of the sources on ``cmfb``. We put half of them
 there, which holds down the gain of the CMFB loop and keeps the systematic
 common-mode error under 9 mV.
+
+The refresh reference of the CMFB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The refresh capacitors do not take their charge from ``vbp``. In the first
+phase 1 after a start from a rail they carry about 0.2 pC, which moved ``vbp``
+by 0.3 V and with it every reference that hangs on it (the design review,
+Start-up of the CMFB). They take it from ``vbr``, the drain of three copies of
+the ``vbp`` branch. Each copy repeats MPB, MPCP, MPCN, MNC and MNB as separate
+instances of the same size (MPBR1 to MNBR3), so ``vbr`` sits at ``vbp`` at DC.
+One device three times as wide put ``vbr`` 31 mV away, because its narrow-width
+threshold differs. The three copies draw 7.5 µA at tt_27c.
+
+The sinks MNBR1 to MNBR3 have their own gate ``vbg``. The switch SRN resets it
+to ``vbn`` in phase 2, and the capacitor CQ (two units) couples it to ``vbr``.
+When a kick in phase 1 lifts ``vbr``, ``vbg`` rises with it and the sinks pull
+harder. When it drops ``vbr``, the diodes of the copies pull it back, as any
+diode does. At DC ``vbg`` is ``vbn``, so the copies stay exact.
+
+The start also needs the follower to ``vbn`` stronger. MBS is 6 µm wide, a
+tail finger and a half, so MBF and MBS carry 3.75 µA and ``vbn`` recovers from
+the steps of the tail node within the start. The switches of phase 1 are two
+fingers of 8 µm, so that Cs charges within the phase at ss_m40c_1v08, and those
+of phase 2 one finger of 6 µm, which injects less charge into ``cmfb``. Cc is
+one unit against two of Cs, so each cycle removes about two thirds of the
+common-mode error rather than half. With Cc and Cs in parallel in phase 2,
+each output sees three units instead of four.
+
+These changes raise the current by about 9 µA, so the code's budget at
+ff_85c_1v32 rises from 290 µA to 296 µA, 1.3 % under the row. The
+design review (What a start within 15 cycles costs) records the runs behind
+each choice.
 
 Design space
 ------------
@@ -213,109 +247,109 @@ needs more current than the budget holds. A pair at gm/Id of 22 needs 240 um to
      - 20
      - 120
      - 0.3
-     - 280.3 at ff_85c_1v32
+     - 289.2 at ff_85c_1v32
      - 64.6 at ss_85c_1v08
      - 62.1 at fs_85c_1v08
-     - 150 at ff_85c_1v08
+     - 154 at ff_85c_1v08
      - none
    * - 0.13
      - 20
      - 120
      - 0.5
-     - 280.4 at ff_85c_1v32
+     - 289.3 at ff_85c_1v32
      - 65.9 at ss_85c_1v08
      - 63.1 at fs_85c_1v08
-     - 149 at ff_85c_1v08
+     - 154 at ff_85c_1v08
      - f_aux window
    * - 0.13
      - 21
      - 200
      - 0.3
-     - 286.9 at ff_85c_1v32
+     - 295.7 at ff_85c_1v32
      - 64.2 at ss_85c_1v08
      - 61.6 at fs_85c_1v08
-     - 162 at ff_85c_1v08
+     - 166 at ff_85c_1v08
      - none
    * - 0.13
      - 21
      - 200
      - 0.5
-     - 287.0 at ff_85c_1v32
+     - 295.8 at ff_85c_1v32
      - 65.5 at ss_85c_1v08
      - 62.7 at fs_85c_1v08
-     - 162 at ff_85c_1v08
+     - 166 at ff_85c_1v08
      - f_aux window
    * - 0.13
      - 22
      - 360
      - 0.3
-     - 294.4 at ff_85c_1v32
+     - 303.2 at ff_85c_1v32
      - 63.6 at fs_85c_1v08
      - 61.0 at fs_85c_1v08
-     - 173 at ff_85c_1v08
+     - 177 at ff_85c_1v08
      - current budget, f_aux window
    * - 0.13
      - 22
      - 360
      - 0.5
-     - 294.5 at ff_85c_1v32
+     - 303.3 at ff_85c_1v32
      - 65.1 at ss_85c_1v08
      - 62.1 at fs_85c_1v08
-     - 173 at ff_85c_1v08
+     - 177 at ff_85c_1v08
      - current budget, f_aux window
    * - 0.2
      - 20
      - 120
      - 0.3
-     - 282.2 at ff_85c_1v32
+     - 290.8 at ff_85c_1v32
      - 64.7 at ss_85c_1v08
      - 62.4 at ss_85c_1v08
-     - 150 at tt_85c_1v08
+     - 155 at tt_85c_1v08
      - none
    * - 0.2
      - 20
      - 120
      - 0.5
-     - 282.2 at ff_85c_1v32
-     - 65.9 at ss_85c_1v08
+     - 290.9 at ff_85c_1v32
+     - 66.0 at ss_85c_1v08
      - 63.4 at ss_85c_1v08
-     - 150 at tt_85c_1v08
+     - 155 at tt_85c_1v08
      - f_aux window
    * - 0.2
      - 21
      - 160
      - 0.3
-     - 285.9 at ff_85c_1v32
+     - 294.6 at ff_85c_1v32
      - 64.5 at ss_85c_1v08
      - 62.2 at ss_85c_1v08
-     - 159 at tt_85c_1v08
+     - 164 at tt_85c_1v08
      - none
    * - 0.2
      - 21
      - 160
      - 0.5
-     - 286.0 at ff_85c_1v32
+     - 294.6 at ff_85c_1v32
      - 65.8 at ss_85c_1v08
      - 63.2 at ss_85c_1v08
-     - 159 at tt_85c_1v08
+     - 163 at tt_85c_1v08
      - f_aux window
    * - 0.2
      - 22
      - 240
      - 0.3
-     - 291.1 at ff_85c_1v32
+     - 299.7 at ff_85c_1v32
      - 64.2 at ss_85c_1v08
      - 61.9 at ss_85c_1v08
-     - 169 at tt_85c_1v08
-     - current budget
+     - 174 at tt_85c_1v08
+     - current budget, f_aux window
    * - 0.2
      - 22
      - 240
      - 0.5
-     - 291.2 at ff_85c_1v32
+     - 299.8 at ff_85c_1v32
      - 65.5 at ss_85c_1v08
      - 62.9 at ss_85c_1v08
-     - 169 at tt_85c_1v08
+     - 174 at tt_85c_1v08
      - current budget, f_aux window
 
 
@@ -334,9 +368,9 @@ the yield, which the specification reads at one corner.
      - corner
      - limit
    * - op.total_current_ua
-     - 285.9 uA
+     - 294.6 uA
      - ff_85c_1v32
-     - at most 300 uA (our bound 290 uA)
+     - at most 300 uA (our bound 296 uA)
    * - ac.dc_gain_db
      - 64.5 dB
      - ss_85c_1v08
@@ -346,15 +380,15 @@ the yield, which the specification reads at one corner.
      - ss_85c_1v08
      - at least 60 dB
    * - ac.ugbw_mhz
-     - 159 MHz
+     - 164 MHz
      - tt_85c_1v08
      - at least 150 MHz
    * - loop.pm_deg
-     - 84.6°
+     - 84.4°
      - ss_m40c_1v32
      - at least 60°
    * - loop.cm_pm_deg
-     - 80.9°
+     - 81.8°
      - ff_27c_1v08, without the feedback network
      - at least 60°
    * - boost.boost_pm_deg
@@ -366,11 +400,11 @@ the yield, which the specification reads at one corner.
      - fs_85c_1v08
      - at least 0.5 Vpp
    * - cmfb.cm_error_mv
-     - 6.4 mV
+     - 5.6 mV
      - ss_85c_1v08
      - at most 20 mV
    * - settle.settle_ns (stretch)
-     - 19.7 ns
+     - 19.2 ns
      - tt_85c_1v08
      - at most 20 ns
    * - offset.vos_mv (sigma)
@@ -382,7 +416,7 @@ the yield, which the specification reads at one corner.
      - tt_27c_1v08
      - at least 0.95
    * - telescopic_ota.area_um2 (stretch)
-     - 7160 um2
+     - 7850 um2
      - layout estimate
      - at most 5000 um2
    * - CMFB shift from gate leakage
@@ -390,11 +424,11 @@ the yield, which the specification reads at one corner.
      - ff_85c_1v32
      - under 5 mV
    * - reference loop margin
-     - 77.3°
+     - 87.0°
      - ss_m40c_1v08
      - at least 50° (our own rule)
    * - f_aux over 0.8 x ugbw
-     - 1.08
+     - 1.05
      - ff_m40c_1v08
      - above 1
    * - f_aux over 0.4 x the sensed node pole
@@ -402,7 +436,7 @@ the yield, which the specification reads at one corner.
      - ss_85c_1v32
      - below 1
 
-One prediction misses its row: the area estimate of 7160 um2 is 2160 um2 over
+One prediction misses its row: the area estimate of 7850 um2 is 2850 um2 over
 the stretch row of 5000 um2. The estimate counts each device row with two
 dummies, doubles it for routing and guard rings, and adds the capacitor array
 and the four ``rppd`` resistors. The resistors hold 1300 squares, about
@@ -415,7 +449,7 @@ Three other predictions pass with little margin. The gain at the swing edges is
 against 60° at sf_m40c_1v32, set by the differential loop of the auxiliary
 amplifier of the PMOS cascodes. The boost bench puts the least margin in the
 differential loop of the NMOS cascodes instead, 61.7° at ``ss_m40c_1v32``. The
-settling estimate leaves 0.3 ns to its stretch row at tt_85c_1v08 (see below).
+settling estimate leaves 0.8 ns to its stretch row at tt_85c_1v08 (see below).
 The gain at balance, 65 dB at its worst, is below the 70 dB of the plan,
 because the auxiliary gains come to 14 to 23 rather than 20 or more. The sizing
 puts the common-mode error at 6.4 mV at ss_85c_1v08, while the op bench in the
@@ -539,34 +573,39 @@ differential current into the outputs at 10 MHz.
      - schematic
      - tolerance
    * - gm1
-     - 2.71 mS
-     - 2.74 mS
+     - 2.70 mS
+     - 2.73 mS
      - 20 %
    * - gain at balance
-     - 68.3 dB
-     - 68.7 dB
+     - 68.5 dB
+     - 68.8 dB
      - 3 dB
    * - ugbw
-     - 182 MHz
-     - 184 MHz
+     - 188 MHz
+     - 177 MHz
      - 20 %
    * - total current
-     - 281.1 uA
-     - 282.7 uA
+     - 289.9 uA
+     - 291.0 uA
      - 5 %
    * - output capacitance
-     - 2.36 pF
-     - 2.41 pF
+     - 2.28 pF
+     - 2.38 pF
      - 20 %
 
 Every figure agrees within its tolerance. The gain did not in the first
 schematic, where the output mirrors of the auxiliary amplifiers had as many
 fingers as their diodes (68.0 dB predicted against 64.0 dB simulated), for the
 reason given under Bias and references. The schematic figures come from
-``signoff run signoff/telescopic_ota.toml`` (op and ac) and from
-``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
-tt_27c_1v20 --schematic``. In that run X sits at 0.34 V against the sizing's
-0.31 V, and the gates of the NMOS cascodes sit 18 mV under ``vgn_ref``.
+the datasheet run of ``signoff run signoff/telescopic_ota.toml`` (op and ac)
+and from ``signoff sim tests/cases/telescopic_ota_review.toml devices --corner
+tt_27c_1v20 --schematic``, both on the design with the refresh reference
+``vbr``. The simulated ugbw lies 6 % under the sizing, and the output
+capacitance 0.1 pF over it. The ugbw fell from 183 MHz with the refresh
+reference while the measured capacitance fell from 2.42 pF, and the design
+review (R9) leaves that fall untraced. An earlier devices run, on the design before ``vbr``,
+put X at 0.34 V against the sizing's 0.31 V, and the gates of the NMOS
+cascodes 18 mV under ``vgn_ref``.
 
 The reference loop is the one figure where the code is clearly optimistic. It
 predicts 83° at ``tt_27c_1v20`` and at least 77° over the corners, while the

@@ -1,8 +1,8 @@
 """Figures of the cmfb and settle benches, read from the waveforms that their decks write.
 
 The cmfb deck writes the output common mode and phi2 of each start of cmfb. We read the common mode
-at the end of every phase 2, where phi2 starts to fall, and call a start settled when its last two
-readings differ by at most SETTLED_MV. The settle deck writes the differential output, and we find the
+at the end of every phase 2, at the last time point before phi2 leaves its top, and call a start
+settled when its last two readings differ by at most SETTLED_MV. The settle deck writes the differential output, and we find the
 last time it lies outside 0.1 % of its step. A figure that cannot be found raises MeasureError, and
 the command line then exits non-zero, which voids the bench's run.
 """
@@ -18,6 +18,8 @@ from .benchread import FigureError, print_figures, read_figures
 # A start has settled when its common mode moves less than this over its last clock cycle.
 SETTLED_MV = 0.1
 CLOCK_LEVEL = 0.9
+# A clock within this share of its top value has not started to fall.
+CLOCK_TOP_SHARE = 1e-3
 STARTS = {"zero": "cmfb_zero.txt", "vdd": "cmfb_vdd.txt"}
 STEADY_FILE = "cmfb_steady.txt"
 
@@ -86,9 +88,29 @@ def value_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
+def fall_starts(time, clock, level=CLOCK_LEVEL, share=CLOCK_TOP_SHARE):
+    """The index of the last time point before each fall of the clock through level times its top.
+
+    The switches start to move charge as soon as the clock leaves its top, so a reading inside the
+    edge depends on where the simulator put its time points; the last point at the top does not.
+    """
+    top = max(clock)
+    threshold, flat = level * top, (1 - share) * top
+    starts = []
+    for index in range(1, len(time)):
+        if clock[index - 1] >= threshold > clock[index]:
+            start = index - 1
+            while start > 0 and clock[start] < flat:
+                start -= 1
+            if clock[start] < flat:
+                raise MeasureError(f"the clock falls at {time[index]:.4g} s without reaching its top before")
+            starts.append(start)
+    return starts
+
+
 def phase_two_ends(time, values, clock):
-    """The waveform at the end of every phase 2."""
-    return [value_at(time, values, edge) for edge in falling_edges(time, clock)]
+    """The waveform at the end of every phase 2, where phi2 is about to fall."""
+    return [values[index] for index in fall_starts(time, clock)]
 
 
 def settled(readings, name, limit_mv=SETTLED_MV):

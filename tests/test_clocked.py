@@ -58,6 +58,20 @@ def test_the_common_mode_is_read_where_phi2_falls():
     assert readings == pytest.approx([0.5 + cycle * 1e-3 for cycle in range(15)])
 
 
+def test_the_common_mode_is_read_before_the_fall_of_phi2_moves_it():
+    # phi2 falls over three points, and the common mode drops by 5 mV as soon as it leaves its top
+    time = [index * 1e-10 for index in range(12)]
+    phi2 = [VDD] * 5 + [0.9 * VDD, 0.5 * VDD, 0.0] + [0.0] * 4
+    cm = [0.58] * 5 + [0.575] * 7
+    assert clocked.phase_two_ends(time, cm, phi2) == [0.58]
+
+
+def test_a_clock_that_falls_without_a_top_cannot_be_read():
+    time = [index * 1e-10 for index in range(4)]
+    with pytest.raises(MeasureError, match="without reaching its top"):
+        clocked.phase_two_ends(time, [0.58] * 4, [0.95 * VDD, 0.93 * VDD, 0.0, VDD])
+
+
 @pytest.mark.parametrize("step_mv, passes", [(0.099, True), (0.101, False)])
 def test_a_start_settles_only_within_its_last_cycle_limit(step_mv, passes):
     readings = [0.6, 0.59, 0.5901, 0.5901 + step_mv * 1e-3]

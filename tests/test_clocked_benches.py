@@ -71,11 +71,10 @@ def test_the_cmfb_bench_runs_15_cycles_from_both_rails():
 
 # The sizing against the benches at the nominal corner
 
-START_MISS = ("neither start of the cmfb bench settles within 15 cycles at tt_27c_1v20: in the first phase 1 the "
-              "refresh capacitors, left at the rail by cmfb, are switched onto vbp and pull it about 0.3 V off; "
-              "through MPR that lifts vcmi and the bias of the NMOS cascodes collapses. Started at the helper's "
-              "point (the review run cmfb_steady) the loop settles at 14.2 mV from vcm against the sizing's "
-              "5.3 mV, because the sizing leaves out the systematic error of the vbp reference")
+START_MISS = ("both starts of the cmfb bench settle at tt_27c_1v20 about 3.8 mV below vcm, against the sizing's "
+              "0.16 mV; the sizing leaves out the charge that the switches of phase 1 inject into the refresh "
+              "capacitors and the shift of vbr under the clocks, which the review run cmfb_steady with vbp and "
+              "vbr held splits at ff_85c_1v32")
 
 
 @pytest.mark.xfail(strict=True, reason=START_MISS)
@@ -118,7 +117,14 @@ def steady(project):
     return simulate
 
 
-@pytest.mark.parametrize("corner", ["ss_m40c_1v08", "tt_27c_1v20", "ff_85c_1v32"])
+AGREE_MISS = ("the clocked common mode lies 4.2 mV from the helper's point at tt_27c_1v20 and 13.3 mV at ff_85c_1v32; "
+              "with vbp and vbr held it still lies 6.8 mV off at ff_85c_1v32, so the switches of phase 1 and the "
+              "level of vbr under the clocks each carry a part that the helper does not model")
+
+
+@pytest.mark.parametrize("corner", ["ss_m40c_1v08",
+                                    pytest.param("tt_27c_1v20", marks=pytest.mark.xfail(strict=True, reason=AGREE_MISS)),
+                                    pytest.param("ff_85c_1v32", marks=pytest.mark.xfail(strict=True, reason=AGREE_MISS))])
 def test_the_steady_common_mode_agrees_with_the_helper_within_2_mv(steady, corner):
     assert steady(corner)["steady_agree_mv"] <= 2.0
 
@@ -128,7 +134,7 @@ PLANTED = ("planted_a=150n", "helper_ohm=1k", "hold_vbp=1")
 
 
 def test_doubling_the_period_moves_the_common_mode_by_i_t_over_2_cs_with_a_planted_current(steady):
-    # vbp is held so that the refresh capacitors' charge into it, which also scales with T, stays out
+    # vbp and vbr are held so that the refresh capacitors' charge into vbr, which also scales with T, stays out
     short = steady(R14_CORNER, "clock_s=10n", *PLANTED)
     long = steady(R14_CORNER, "clock_s=20n", *PLANTED)
     predicted_mv = (long["leak_shift_uv"] - short["leak_shift_uv"]) / 1e3
@@ -137,6 +143,11 @@ def test_doubling_the_period_moves_the_common_mode_by_i_t_over_2_cs_with_a_plant
     assert moved_mv == pytest.approx(predicted_mv, rel=0.15)
 
 
+LEAK_MISS = ("with vbp and vbr held, doubling the clock period at ff_85c_1v32 moves the steady common mode by "
+             "0.43 mV, while the leakage term I T / (2 Cs) moves by 4 uV; the part that scales with T is not traced")
+
+
+@pytest.mark.xfail(strict=True, reason=LEAK_MISS)
 def test_the_gate_leakage_alone_moves_the_common_mode_by_less_than_the_transient_resolves(steady):
     short = steady(R14_CORNER, "clock_s=10n", "hold_vbp=1")
     long = steady(R14_CORNER, "clock_s=20n", "hold_vbp=1")

@@ -157,7 +157,8 @@ def test_the_probe_variant_differs_from_the_block_only_at_the_jumpers():
     assert {line.split()[0] for line in changed} == {
         "XM3", "XM4", "XM7", "XM8", "XM5", "XM6", "XMPCP", "XMPCN", "XAN5", "XAN6", "XAN7", "XAN8", "XAN9", "XAN11",
         "XAP5", "XAP6", "XAP7", "XAP8", "XAP9", "XAP11",
-        "XCCP_1", "XCCP_2", "XCCN_1", "XCCN_2", "XSP2BN", "XSP2BP", "XSN2BN", "XSN2BP"}
+        *(f"XMPC{side}R{copy}" for side in "PN" for copy in (1, 2, 3)),
+        "XCCP_1", "XCCN_1", "XSP2BN", "XSP2BP", "XSN2BN", "XSN2BP"}
 
 
 def test_the_cascode_gates_sit_on_the_cascode_side_of_their_jumpers():

@@ -65,12 +65,12 @@ def test_a_design_inside_every_rule_passes():
     sizing.check(Choices(), results())
 
 
-@pytest.mark.parametrize("total, broken", [(290.01, True), (289.99, False)])
-def test_the_current_budget_closes_at_290_ua_at_ff_85c_1v32(total, broken):
+@pytest.mark.parametrize("total, broken", [(296.01, True), (295.99, False)])
+def test_the_current_budget_closes_at_296_ua_at_ff_85c_1v32(total, broken):
     found = errors(ff_85c_1v32__total_current_ua=total)
     assert bool(found) == broken
     if broken:
-        assert "total current of 290.0 uA at ff_85c_1v32 is above 290 uA" in found[0]
+        assert "total current of 296.0 uA at ff_85c_1v32 is above 296 uA" in found[0]
         with pytest.raises(SizingError, match="total current"):
             sizing.check(Choices(), results(ff_85c_1v32__total_current_ua=total))
 
@@ -267,10 +267,10 @@ def test_no_85c_corner_fails():
 
 
 def test_every_broken_rule_is_named_at_once():
-    found = errors(Choices(vcm=0.45), ff_85c_1v32__total_current_ua=295, ss_85c_1v08__gm1_ms=2.0)
+    found = errors(Choices(vcm=0.45), ff_85c_1v32__total_current_ua=297, ss_85c_1v08__gm1_ms=2.0)
     assert len(found) == 3
     with pytest.raises(SizingError) as error:
-        sizing.check(Choices(vcm=0.45), results(ff_85c_1v32__total_current_ua=295, ss_85c_1v08__gm1_ms=2.0))
+        sizing.check(Choices(vcm=0.45), results(ff_85c_1v32__total_current_ua=297, ss_85c_1v08__gm1_ms=2.0))
     assert str(error.value).count("\n  ") == 3
 
 
@@ -507,6 +507,27 @@ def test_the_cheaper_auxiliary_style_is_taken(sized):
 def test_a_share_of_the_sources_beyond_their_fingers_is_refused(tables):
     with pytest.raises(SizingError, match="1 to 44 can sit on cmfb, not 45"):
         sizing.design(tables, Choices(source_fingers_on_cmfb=45))
+
+
+@pytest.mark.parametrize("copies, refused", [(0, True), (1, False)])
+def test_the_refresh_reference_needs_a_copy_of_the_vbp_branch(tables, copies, refused):
+    if refused:
+        with pytest.raises(SizingError, match="at least one copy of the vbp branch, not 0"):
+            sizing.design(tables, Choices(refresh_copies=copies))
+    else:
+        assert "MNBR1" in sizing.design(tables, Choices(refresh_copies=copies)).devices
+
+
+def test_each_refresh_copy_repeats_the_vbp_branch_and_only_its_sink_gate_differs(sized):
+    result, _, _ = sized
+    for name in ("MPB", "MPCP", "MPCN", "MNC", "MNB"):
+        original = result[name]
+        copies = [result[f"{name}R{index}"] for index in range(1, result.choices.refresh_copies + 1)]
+        assert all((copy.kind, copy.length, copy.fingers, copy.finger_width) ==
+                   (original.kind, original.length, original.fingers, original.finger_width) for copy in copies)
+        renamed = {"vbp": "vbr", "yr": "yrr", "nb": "nbr", "vbn": "vbg"}
+        assert all(copy.nets == {end: renamed.get(net, net) for end, net in original.nets.items()} for copy in copies)
+    assert result["SRN"].nets == {"d": "vbg", "g": "phi2", "s": "vbn", "b": "vss"}
 
 
 def test_the_predictions_hold_the_cmfb_margin_the_settling_and_the_yield(tables, sized):

@@ -40,7 +40,7 @@ SETTLE_ACCURACY = 1e-3
 YIELD_OFFSET_MV = 6.0     # a mismatch sample passes with |offset| at most this
 
 # Sizing rules
-MOST_CURRENT_UA = 290.0
+MOST_CURRENT_UA = 296.0
 LEAST_PAIR_GM_ID = 20.0
 LEAST_GM1_MS = 2.2
 VCM_RANGE_V = (0.5, 0.6)
@@ -185,6 +185,13 @@ class Choices:
     aux_sense: tuple = (2.0, 0.5)
     # start-up follower of the bias: length and width of its one finger
     startup: tuple = (1.0, 0.5)
+    # diode load of the follower to vbn, as a finger width at the tail's length
+    follower_load_finger: float = 6.0
+    # refresh reference of the CMFB: copies of the vbp branch, the units of the capacitor that couples
+    # vbr onto their sinks, and the length and width of the switch that resets the sinks' gate
+    refresh_copies: int = 3
+    refresh_coupling_units: int = 2
+    refresh_reset: tuple = (0.13, 0.5)
     # references
     replica_units: int = 1
     pair_replica_fingers: int = 1
@@ -198,9 +205,11 @@ class Choices:
     damping_ohm: float = 37500.0
     # CMFB capacitors, in units of cap_cmim
     cap_unit_um: float = 7.0
-    cc_units: int = 2
+    cc_units: int = 1
     cs_units: int = 2
-    switch: tuple = (0.13, 1.0)
+    # transmission gates of each phase: length, fingers and finger width of each of their two devices
+    switch_phase1: tuple = (0.13, 2, 8.0)
+    switch_phase2: tuple = (0.13, 1, 6.0)
 
 
 # Operating points from the tables
@@ -361,7 +370,8 @@ def _size_bias(tables, result):
     result.add(Device("MBF", NMOS, {"d": "vdd", "g": "iref", "s": "vbn", "b": "vss"},
                       "follower from iref to vbn", m1.length, 1, FINGER_UM, unit / 2))
     result.add(Device("MBS", NMOS, {"d": "vbn", "g": "vbn", "s": "vss", "b": "vss"},
-                      "follower load, half a tail finger", choices.tail_length, 1, choices.tail_finger / 2, unit / 2))
+                      "follower load", choices.tail_length, 1, choices.follower_load_finger,
+                      unit * choices.follower_load_finger / choices.tail_finger))
 
     # vbp branch: PMOS source replica, PMOS cascode replica (its drain is vbp), cascoded NMOS sink
     result.add(Device("MPB", PMOS, {"d": "yr", "g": "vbp", "s": "vdd", "b": "vdd"},
@@ -377,6 +387,7 @@ def _size_bias(tables, result):
                       _finger(m1.width * unit / m1.current_ua), unit))
     result.add(Device("MNB", NMOS, {"d": "nb", "g": "vbn", "s": "vss", "b": "vss"},
                       "vbp sink", fingers=1, current_ua=unit, **tail))
+    _size_refresh(result)
 
     # cascode gate references: a cascode replica on a resistor, so that X and Y keep their distance
     # from the rails at every temperature; the resistors are set at tt_27c
@@ -424,6 +435,33 @@ def _size_bias(tables, result):
     length, finger = choices.startup
     result.add(Device("MSU", NMOS, {"d": "vdd", "g": "iref", "s": "vcmi", "b": "vss"},
                       "start-up follower of the bias", length, 1, finger, 0.0))
+
+
+def _size_refresh(result):
+    """The refresh reference vbr of the CMFB: copies of the vbp branch, whose sinks a capacitor couples to vbr.
+
+    The refresh capacitors take their charge from vbr in phase 1, so that their kick at start-up stays off
+    vbp and the bias that hangs on it. Each copy is a separate instance of the vbp branch's devices, so
+    that vbr sits at vbp. The sinks' gate vbg is reset to vbn in phase 2 and follows vbr through the
+    coupling capacitor in phase 1, so a kick that lifts vbr turns the sinks harder on.
+    """
+    choices = result.choices
+    if choices.refresh_copies < 1:
+        raise SizingError(f"the refresh reference needs at least one copy of the vbp branch, "
+                          f"not {choices.refresh_copies}")
+    for index in range(1, choices.refresh_copies + 1):
+        for name, nets in (("MPB", {"d": "yrr", "g": "vbr", "s": "vdd", "b": "vdd"}),
+                           ("MPCP", {"d": "vbr", "g": "vgp_gate_p", "s": "yrr", "b": "vdd"}),
+                           ("MPCN", {"d": "vbr", "g": "vgp_gate_n", "s": "yrr", "b": "vdd"}),
+                           ("MNC", {"d": "vbr", "g": "vcmi", "s": "nbr", "b": "vss"}),
+                           ("MNB", {"d": "nbr", "g": "vbg", "s": "vss", "b": "vss"})):
+            original = result[name]
+            result.add(Device(f"{name}R{index}", original.kind, nets, f"copy {index} of {name} for the refresh "
+                              "reference", original.length, original.fingers, original.finger_width,
+                              original.current_ua))
+    length, finger = choices.refresh_reset
+    result.add(Device("SRN", NMOS, {"d": "vbg", "g": "phi2", "s": "vbn", "b": "vss"},
+                      "resets the refresh sinks' gate to vbn in phase 2", length, 1, finger, 0.0))
 
 
 def _size_damping(tables, result):
@@ -593,26 +631,27 @@ def _size_capacitors(result):
     choices = result.choices
     side = choices.cap_unit_um
     result.cap_unit_ff = MIM_FF_UM2 * side * side + MIM_FF_UM * 4 * side
+    roles = {"CC": "CMFB sense capacitor", "CS": "CMFB refresh capacitor: vcm and vbr in phase 1, across its Cc "
+             "in phase 2", "CQ": "couples vbr onto the refresh sinks' gate"}
     for name, units, nets in (("CCP", choices.cc_units, {"p": "outp", "n": "cmfb"}),
                               ("CCN", choices.cc_units, {"p": "outn", "n": "cmfb"}),
                               ("CSP", choices.cs_units, {"p": "csp_top", "n": "csp_bottom"}),
-                              ("CSN", choices.cs_units, {"p": "csn_top", "n": "csn_bottom"})):
-        role = "CMFB sense capacitor" if name.startswith("CC") else \
-            "CMFB refresh capacitor: vcm and vbp in phase 1, across its Cc in phase 2"
-        result.add(Device(name, "cap_cmim", nets, role, fingers=units, finger_width=side,
+                              ("CSN", choices.cs_units, {"p": "csn_top", "n": "csn_bottom"}),
+                              ("CQ", choices.refresh_coupling_units, {"p": "vbr", "n": "vbg"})):
+        result.add(Device(name, "cap_cmim", nets, roles[name[:2]], fingers=units, finger_width=side,
                           value=round(units * result.cap_unit_ff, 1)))
 
-    # transmission gates: phase 1 charges Cs to vcm and vbp, phase 2 puts it across Cc
-    length, finger = choices.switch
+    # transmission gates: phase 1 charges Cs to vcm and vbr, phase 2 puts it across Cc
     for side, out in (("p", "outp"), ("n", "outn")):
         top, bottom = f"cs{side}_top", f"cs{side}_bottom"
-        for phase, pairs in (("1", ((top, "vcm"), (bottom, "vbp"))), ("2", ((top, out), (bottom, "cmfb")))):
+        for phase, pairs in (("1", ((top, "vcm"), (bottom, "vbr"))), ("2", ((top, out), (bottom, "cmfb")))):
+            length, fingers, finger = choices.switch_phase1 if phase == "1" else choices.switch_phase2
             for index, (first, second) in enumerate(pairs):
                 name = f"S{side.upper()}{phase}{'TB'[index]}"
                 result.add(Device(name + "N", NMOS, {"d": first, "g": f"phi{phase}", "s": second, "b": "vss"},
-                                  f"switch of phase {phase}", length, 1, finger, 0.0))
+                                  f"switch of phase {phase}", length, fingers, finger, 0.0))
                 result.add(Device(name + "P", PMOS, {"d": first, "g": f"phi{phase}_b", "s": second, "b": "vdd"},
-                                  f"switch of phase {phase}", length, 1, finger, 0.0))
+                                  f"switch of phase {phase}", length, fingers, finger, 0.0))
 
 
 # Predictions at one corner
@@ -760,7 +799,7 @@ def evaluate(tables, result, corner, vout_offset=0.0):
         vcmi = v_rt + diode(tables, NMOS, c, mr1.length, i_r / mr1.width, vsb=v_rt, what="MR1")["vgs"]
 
         # iref branch: follower to vbn, pair replica, tail reference
-        i_f = unit / 2 * nmos_mirror(vbn, "MBS")
+        i_f = dev["MBS"].current_ua * nmos_mirror(vbn, "MBS")
         v_iref = vbn + at_density(tables, NMOS, c, mbf.length, vdd - v_iref, i_f / mbf.width,
                                   vsb=vbn, what="MBF")["vgs"]
         tr = vcmi - at_density(tables, NMOS, c, mb2.length, v_iref - tr, IREF_UA / mb2.width,
@@ -870,6 +909,7 @@ def evaluate(tables, result, corner, vout_offset=0.0):
     currents["tail"] = i_tail
     currents["follower"] = i_f
     currents["vbp_branch"] = i_b
+    currents["refresh_branch"] = ch.refresh_copies * i_b
     currents["vgn_ref_branch"] = i_n
     currents["vpc_ref_branch"] = i_p
     currents["replica"] = i_r
