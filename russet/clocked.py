@@ -2,9 +2,10 @@
 
 The cmfb deck writes the output common mode and phi2 of each start of cmfb. We read the common mode
 at the end of every phase 2, at the last time point before phi2 leaves its top, and call a start
-settled when its last two readings differ by at most SETTLED_MV. The settle deck writes the differential output, and we find the
-last time it lies outside 0.1 % of its step. A figure that cannot be found raises MeasureError, and
-the command line then exits non-zero, which voids the bench's run.
+settled when its last two readings differ by at most SETTLED_MV. The settle deck writes the
+differential output, and we find the last time it lies outside 0.1 % of its step. A figure that
+cannot be found raises MeasureError, and the command line then exits non-zero, which voids the
+bench's run.
 """
 
 import argparse
@@ -59,18 +60,6 @@ def read_table(path):
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"the time in {path.name} does not rise")
     return columns
-
-
-def falling_edges(time, clock, level=CLOCK_LEVEL):
-    """The times at which the clock falls through level times its highest value."""
-    threshold = level * max(clock)
-    edges = []
-    for index in range(1, len(time)):
-        before, after = clock[index - 1], clock[index]
-        if before >= threshold > after:
-            share = (before - threshold) / (before - after)
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
 
 
 def value_at(time, values, when):

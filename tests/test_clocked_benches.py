@@ -69,6 +69,17 @@ def test_the_cmfb_bench_runs_15_cycles_from_both_rails():
     assert ".param start_fraction = 0" in deck and "alterparam start_fraction = 1" in deck
 
 
+@pytest.mark.parametrize("path", ["benches/cmfb.sp", "benches/yield.sp", "tests/cases/ota_cmfb_steady.sp"])
+def test_every_clocked_start_runs_at_a_reltol_of_1e_4(path):
+    # a start is judged to 0.1 mV a cycle, which the default reltol of 1e-3 does not resolve
+    deck = [line.strip() for line in lines(path)]
+    clocked = [index for index, line in enumerate(deck) if line.startswith("tran ")]
+    assert clocked
+    for index in clocked:
+        since_reset = deck[max([0] + [number for number in range(index) if deck[number] == "reset"]):index]
+        assert "option reltol=1e-4" in since_reset
+
+
 # The sizing against the benches at the nominal corner
 
 START_MISS = ("both starts of the cmfb bench settle at tt_27c_1v20 about 3.8 mV below vcm, against the sizing's "
