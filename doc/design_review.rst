@@ -1132,10 +1132,9 @@ half of the difference comes from the level of ``vbr`` under the clocks and
 the rest from the charge that the switches inject into the refresh
 capacitors. The helper of the op bench models neither. The DC error of the
 bias that op and the clocked loop share is small. In ``signoff run
-signoff/telescopic_ota.toml`` the op bench puts the common mode within a few
-millivolts of ``vcm`` at every corner, as in the design before, where it lay
-between -2.6 mV at ``ss_27c_1v08`` and 3.1 mV at ``ff_85c_1v32``, against
-the sizing's 5.6 mV at ``ss_85c_1v08``. With the old ``vbp`` branch the op
+signoff/telescopic_ota.toml`` the op bench puts the common mode between
+-2.6 mV at ``ss_27c_1v08`` and 3.4 mV at ``ff_85c_1v32``, against the
+sizing's 5.6 mV at ``ss_85c_1v08``. With the old ``vbp`` branch the op
 bench put the error above the 20 mV row at three corners at 85 °C and
 1.32 V, worst 20.3 mV at ``sf_85c_1v32``.
 
