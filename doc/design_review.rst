@@ -952,7 +952,9 @@ outside the repository, and read each start with the phase-2 readings of
 at 6 µm, Cc of one unit and switches of 10 µm, and changes only the refresh
 source. Each cell gives the largest movement over the last cycle at each
 corner, of the common mode or of ``cmfb``, over both starts. A start settles
-when it moves by at most 0.1 mV.
+when it moves by at most 0.1 mV. These runs still had ngspice's default
+reltol and the old reading inside the fall of phi2, which the next paragraphs
+change.
 
 .. list-table:: Refresh sources, last-cycle movement (mV)
    :header-rows: 1
@@ -990,9 +992,9 @@ when it moves by at most 0.1 mV.
      - 0.19
      - 0.043
    * - three copies, the sink gate on 200 kΩ to ``vbn`` instead of the switch
-     - 5.4
-     - 5.1
-     - 5.9
+     - 3.97
+     - 3.41
+     - 4.55
    * - three copies, MBS back at 2 µm
      - 0.28
      - 0.33
