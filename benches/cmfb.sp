@@ -1,7 +1,7 @@
 * cmfb: start-up of the switched-capacitor CMFB of telescopic_ota, clocked at 100 MHz for 15 cycles
 * The op bench's helper first holds the operating point in phase 2, as in the op bench. The helper is then cut
 * off and the clocks run twice from power-up, with cmfb started at 0 V and at vdd. The deck writes the
-* waveforms, and python3 -m russet.clocked reads from them the settled common mode of each start.
+* waveforms, and python3 -m russet.measure.clocked reads from them the settled common mode of each start.
 * In the transients the inputs sit on 1 kOhm rather than 10 MOhm: on 10 MOhm alone their common mode
 * floats for microseconds, follows the tail through the pair's gates and, at ss_m40c_1v08, joins a
 * growing oscillation that no circuit driving the inputs would allow.

@@ -1,7 +1,7 @@
 * settle: 0.1 % settling of telescopic_ota in a closed-loop gain of two, for a 0.5 V differential output step
 * Clocks are held in phase 2 with the op bench's helper on cmfb. The systematic offset is found and applied as
 * in the ac bench. The output first steps to -0.25 V and settles, then steps to +0.25 V, so that it stays
-* within the 0.5 Vpp swing; python3 -m russet.clocked reads the settling time of the second step.
+* within the 0.5 Vpp swing; python3 -m russet.measure.clocked reads the settling time of the second step.
 
 .param vcm_v = 0.58
 .param cs_f = 149.2f

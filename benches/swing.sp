@@ -1,6 +1,6 @@
 * swing: differential output span of telescopic_ota around balance where the incremental gain stays at 60 dB or more
 * The differential input is swept finely across the output range around the systematic offset and the
-* sweep is written to swing_sweep.txt. The post script russet.swing takes its derivative and finds the span.
+* sweep is written to swing_sweep.txt. The post script russet.measure.swing takes its derivative and finds the span.
 
 .include ota_bench.inc
 

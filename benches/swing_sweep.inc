@@ -1,7 +1,7 @@
 * Control lines of the swing sweep, shared by the swing and yield benches; include inside .control.
 * A coarse sweep of vid finds the inputs that give -0.5 V and +0.5 V of differential output, and a fine
 * sweep of 1000 steps across them, one coarse step wider on each side since the coarse crossings are
-* interpolated, is written to swing_sweep.txt for russet.swing. Set sweep_direction to 1 to sweep
+* interpolated, is written to swing_sweep.txt for russet.measure.swing. Set sweep_direction to 1 to sweep
 * upwards or to -1 to sweep downwards, so that a sample with hysteresis stays on the branch where its
 * offset search found balance. The fine sweep is left as the current plot.
 

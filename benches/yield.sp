@@ -3,7 +3,7 @@
 * offset bench balances it, and at that balance the deck reads the supply current, the swing sweep of the
 * swing bench, the open-loop response of the ac bench, and the differential and CMFB loops of the loop
 * bench through the loop probes. Last, one start of the cmfb bench's kind runs the clocks for 15 cycles
-* from cmfb at 0 V. python3 -m russet.yield_rule reads the swing and the start and prints pass.
+* from cmfb at 0 V. python3 -m russet.measure.yield_rule reads the swing and the start and prints pass.
 
 .param vcm_v = 0.58
 .param cs_f = 149.2f

@@ -836,7 +836,7 @@ What a start within 15 cycles costs
 We made a second round of start-up runs to find what the start needs and
 what it costs. Each run is the cmfb bench deck on a copy of the schematic as
 it stood before the changes of R7 and R14 below, outside the repository, with
-the phase-2 readings of ``russet.clocked``. Each
+the phase-2 readings of ``russet.measure.clocked``. Each
 cell gives the larger movement of the common mode or of ``cmfb`` over the last
 cycle, for the start from 0 V and then from vdd. All runs have Cc of one unit,
 Cs of two and switches 10 µm wide. An ideal source is a voltage-controlled
@@ -948,7 +948,7 @@ of 8 µm and those of phase 2 one finger of 6 µm.
 
 We found these sizes with the cmfb bench deck on copies of the schematic,
 outside the repository, and read each start with the phase-2 readings of
-``russet.clocked``. The first table starts from the present schematic with MBS
+``russet.measure.clocked``. The first table starts from the present schematic with MBS
 at 6 µm, Cc of one unit and switches of 10 µm, and changes only the refresh
 source. Each cell gives the largest movement over the last cycle at each
 corner, of the common mode or of ``cmfb``, over both starts. A start settles
@@ -1323,7 +1323,7 @@ R2, swing at 1.08 V
 ~~~~~~~~~~~~~~~~~~~
 
 The swing bench sweeps the differential input finely across the output range
-around balance and writes the sweep. Its post script ``russet.swing`` takes
+around balance and writes the sweep. Its post script ``russet.measure.swing`` takes
 the gain of each step and walks out from balance on both sides to the first
 step under 60 dB. The weaker side sets the span. The figures below come from
 the earlier run, which gave no figure at ``ss_27c_1v32``. In the datasheet run
@@ -1547,7 +1547,7 @@ and reads the differential loop and the CMFB loop, with and without the
 feedback network, with the loop bench's probe measure. Last, the helper is cut
 off and the clocks run for 15 cycles at 100 MHz from ``cmfb`` at 0 V, with the
 inputs on 1 kΩ, as in the first start of the cmfb bench. Its post script
-``russet/yield_rule.py`` reads the swing and the settled common mode of the
+``russet/measure/yield_rule.py`` reads the swing and the settled common mode of the
 start and prints ``pass`` as 1 only when every figure below holds.
 
 .. list-table:: What a sample must meet

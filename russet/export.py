@@ -17,10 +17,12 @@ class OutputError(ValueError):
 
 
 def make_folder(folder, wanted=None):
-    """Make an output folder, refusing one that is a file or lies under a file.
+    """Make an output folder, refusing an empty path and one that is a file or lies under a file.
 
     wanted names the output that needs the folder, for the message; by default the folder itself.
     """
+    if not str(folder).strip():
+        raise OutputError("the output folder is an empty path")
     folder = Path(folder)
     wanted = Path(wanted) if wanted is not None else folder
     for part in (folder, *folder.parents):
@@ -28,6 +30,31 @@ def make_folder(folder, wanted=None):
             raise OutputError(f"cannot write {wanted}: {part} is a file, not a folder")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def check_output_file(path):
+    """An output file's path, refused before any work when it is empty, a folder or under a file.
+
+    A folder on the way that does not exist yet is allowed; write_output makes it once there is
+    something to write, so that a tool that fails leaves nothing behind.
+    """
+    if not str(path).strip():
+        raise OutputError("the output file is an empty path")
+    path = Path(path)
+    if path.is_dir():
+        raise OutputError(f"cannot write {path}: it is a folder")
+    for part in path.parents:
+        if part.exists() and not part.is_dir():
+            raise OutputError(f"cannot write {path}: {part} is a file, not a folder")
+    return path
+
+
+def write_output(path, text):
+    """Write a text output whose path check_output_file accepts, making its folder first."""
+    path = check_output_file(path)
+    make_folder(path.parent, path)
+    path.write_text(text)
+    return path
 
 
 def _layer_index(layout, name, purpose):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from russet.benchread import read_figures
+from russet.measure.benchread import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from russet import cells, spice
-from russet.benchread import FigureError, read_figures
+from russet.measure.benchread import FigureError, read_figures
 from russet.checks import readback
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -4,9 +4,10 @@ import math
 
 import pytest
 
-from russet import clocked, spice
-from russet.benchread import read_figures
-from russet.clocked import MeasureError
+from russet import spice
+from russet.measure import clocked
+from russet.measure.benchread import read_figures
+from russet.measure.clocked import MeasureError
 
 PERIOD = 10e-9
 VDD = 1.2

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from russet.benchread import read_figures
+from russet.measure.benchread import read_figures
 from russet.netlist import read_design
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from russet import spice
-from russet.benchread import read_figures
+from russet.measure.benchread import read_figures
 from russet.sizing import gmid
 from russet.sizing.gmid import TableError
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from russet import spice
-from russet.benchread import FigureError, read_figures
+from russet.measure.benchread import FigureError, read_figures
 from russet.sizing import gmid
 from russet.sizing import telescopic as sizing
 from russet.sizing.compare import (LOOP_TOLERANCES, ComparisonError, loop_predicted, misses,

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from russet import cells, spice
-from russet.benchread import FigureError, read_figures
+from russet.measure.benchread import FigureError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/mirror.sp"

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from russet import swing
-from russet.swing import SweepError
+from russet.measure import swing
+from russet.measure.swing import SweepError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -148,7 +148,7 @@ def test_a_written_sweep_reads_back_with_or_without_its_names(tmp_path):
 
 def post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "russet.swing"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "russet.measure.swing"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from russet import clocked
+from russet.measure import clocked
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/telescopic_ota.toml"
@@ -63,7 +63,7 @@ name = "yield_nominal"
 [[bench]]
 name = "yield"
 deck = "benches/yield.sp"
-post = "python3 -m russet.yield_rule"
+post = "python3 -m russet.measure.yield_rule"
 
 [[spec]]
 name = "yield_nominal"

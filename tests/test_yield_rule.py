@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from russet import yield_rule
-from russet.yield_rule import Limit, Missed, YieldError
+from russet.measure import yield_rule
+from russet.measure.yield_rule import Limit, Missed, YieldError
 
 LIMITS = yield_rule.binding_limits()
 

@@ -20,7 +20,7 @@ deck = "tests/cases/ota_dead_helper.sp"
 [[bench]]
 name = "cmfb_steady"
 deck = "tests/cases/ota_cmfb_steady.sp"
-post = "python3 -m russet.clocked cmfb_steady"
+post = "python3 -m russet.measure.clocked cmfb_steady"
 
 [[bench]]
 name = "edges"

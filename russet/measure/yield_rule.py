@@ -1,8 +1,8 @@
 """Pass or fail of one mismatch sample of the yield bench, from the files of its run.
 
 The yield deck prints the sample's figures at its balance and writes its swing sweep and its clocked
-start. We read the swing with russet.swing, up to the first jump between branches if the sample has
-one, and the settled common mode of the start with russet.clocked. Every figure is then held against
+start. We read the swing with russet.measure.swing, up to the first jump between branches if the sample has
+one, and the settled common mode of the start with russet.measure.clocked. Every figure is then held against
 its binding row in the locked limits, and the offset against OFFSET_LIMIT_MV. A figure that the
 sample truly misses (no balance, or a start still moving at its end) fails the sample; a figure or
 file that cannot be read raises YieldError, which voids the run.
@@ -19,7 +19,7 @@ from .benchread import FigureError, read_figures
 from .clocked import MeasureError, NotSettledError, phase_two_ends, read_table, settled
 from .swing import SweepError, read_sweep, swing_vpp
 
-LIMITS_FILE = Path(__file__).resolve().parents[1] / "signoff" / "telescopic_ota.limits.toml"
+LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "telescopic_ota.limits.toml"
 BINDING_ROWS = ("dc_gain", "ugbw", "phase_margin", "cm_phase_margin", "swing", "current", "cm_error")
 OFFSET_LIMIT_MV = 6.0
 
@@ -149,13 +149,13 @@ def sample_figures(folder):
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("russet.yield_rule: SIGNOFF_DIR is not set; this script runs after the yield bench", file=sys.stderr)
+        print("russet.measure.yield_rule: SIGNOFF_DIR is not set; this script runs after the yield bench", file=sys.stderr)
         return 2
     try:
         figures = sample_figures(folder)
         found = misses(figures, binding_limits())
     except YieldError as error:
-        print(f"russet.yield_rule: {error}", file=sys.stderr)
+        print(f"russet.measure.yield_rule: {error}", file=sys.stderr)
         return 1
 
     for name in ("swing_vpp", "cm_error_mv"):

@@ -173,13 +173,13 @@ def edge_gain_db(inputs, outputs, edge=EDGE_V):
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("russet.swing: SIGNOFF_DIR is not set; this script runs after the swing bench", file=sys.stderr)
+        print("russet.measure.swing: SIGNOFF_DIR is not set; this script runs after the swing bench", file=sys.stderr)
         return 2
     try:
         inputs, outputs = read_sweep(Path(folder) / SWEEP_FILE)
         figures = {"swing_vpp": swing_vpp(inputs, outputs), "edge_gain_db": edge_gain_db(inputs, outputs)}
     except SweepError as error:
-        print(f"russet.swing: {error}", file=sys.stderr)
+        print(f"russet.measure.swing: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0

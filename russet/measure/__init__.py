@@ -1,0 +1,1 @@
+"""What the benches' post scripts and our reports read from a run: printed figures, waveforms and sweeps."""

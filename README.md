@@ -50,9 +50,9 @@ After a change to a generator's parameters, `make schematics` refreshes the comm
 
 `make sizing` sizes the telescopic OTA from those tables and the limits in `signoff/`, refuses a design that breaks a sizing rule, and writes the sizes, nets, bias voltages and predicted worst figures to `design/telescopic_ota.yaml`, which is committed and from which the schematic is written. `doc/sizing.rst` explains the design point.
 
-`signoff/telescopic_ota.toml` signs off the OTA. It includes the locked limits and names the block and its probe variant `telescopic_ota_probe` with no layout yet, so every row is judged on `cells/telescopic_ota.spice` and `cells/telescopic_ota_probe.spice`, which `make schematics` writes from the design file. The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`, which holds the CMFB clocks in phase 2 and drives `cmfb` from a helper through 1 MOhm. Our own helper-drop rows keep the drop across that resistor at 1 mV or less in every bench that uses it. The loop and boost benches read loop margins with the two-injection probe of `benches/loop_probe.inc`, the probe variant bringing out both sides of `cmfb` and of each cascode gate net. The cmfb and settle benches run transients, and their post script `python3 -m russet.clocked` reads the settled common mode or the settling time from the waveforms and voids the run when it cannot. The swing bench's post script `russet/swing.py` turns a fine sweep into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. The rows that are not met yet stand in `signoff/pending`, each with its best figure.
+`signoff/telescopic_ota.toml` signs off the OTA. It includes the locked limits and names the block and its probe variant `telescopic_ota_probe` with no layout yet, so every row is judged on `cells/telescopic_ota.spice` and `cells/telescopic_ota_probe.spice`, which `make schematics` writes from the design file. The op, ac, swing and offset benches share their circuit, `benches/ota_bench.inc`, which holds the CMFB clocks in phase 2 and drives `cmfb` from a helper through 1 MOhm. Our own helper-drop rows keep the drop across that resistor at 1 mV or less in every bench that uses it. The loop and boost benches read loop margins with the two-injection probe of `benches/loop_probe.inc`, the probe variant bringing out both sides of `cmfb` and of each cascode gate net. The cmfb and settle benches run transients, and their post script `python3 -m russet.measure.clocked` reads the settled common mode or the settling time from the waveforms and voids the run when it cannot. The swing bench's post script `russet/measure/swing.py` turns a fine sweep into `swing_vpp`, and the offset bench gives one `vos_mv` for each of the 40 mismatch samples. The rows that are not met yet stand in `signoff/pending`, each with its best figure.
 
-The yield bench reads every binding figure of one mismatch sample at 1.08 V on the probe variant with its jumpers bridged, ends with one clocked start of the CMFB, and its post script `russet/yield_rule.py` prints `pass` for the mc_yield row.
+The yield bench reads every binding figure of one mismatch sample at 1.08 V on the probe variant with its jumpers bridged, ends with one clocked start of the CMFB, and its post script `russet/measure/yield_rule.py` prints `pass` for the mc_yield row.
 
 `doc/datasheet.rst` holds the results of a whole run. `.venv/bin/python doc/make_datasheet.py` and `.venv/bin/python doc/plots.py` remake its table and Bode plot from `build/signoff/telescopic_ota` after the next one.
 
