@@ -1,18 +1,27 @@
 # Build every layout and netlist into build/, then sign off every configuration in signoff/.
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON := .venv/bin/python
+# Stamp of the virtual environment; make remakes it on a fresh clone and after pyproject.toml changes.
+VENV := .venv/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layouts cells signoff test unit
+.PHONY: all build layouts cells signoff test unit venv
 
 all: signoff
 
+venv: $(VENV)
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
 build: layouts cells
 
-layouts:
+layouts: $(VENV)
 	$(PYTHON) -m russet.build layouts --out build
 
-cells:
+cells: $(VENV)
 	$(PYTHON) -m russet.build cells --out build
 
 # Committed schematics are copies of the built ones; 'rebuilt' in the sign-off compares them.
@@ -21,13 +30,13 @@ schematics: cells
 
 # The gm/Id tables in data/gmid, swept from the kit's models with ngspice; CI does not run it.
 .PHONY: gmid
-gmid:
+gmid: $(VENV)
 	$(PYTHON) data/make_gmid.py
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-unit:
+unit: $(VENV)
 	$(PYTHON) -m pytest -q
 
 # The project's own layout scripts, one line each, every one over every built layout.
@@ -43,10 +52,10 @@ test: unit check-layout signoff
 
 # The decks of the OTA's review runs in tests/cases, from the design file and the op bench.
 .PHONY: review
-review:
+review: $(VENV)
 	$(PYTHON) -m russet.review
 
 # The OTA's sizes and predictions in design/telescopic_ota.yaml, from the gm/Id tables and the limits.
 .PHONY: sizing
-sizing:
+sizing: $(VENV)
 	$(PYTHON) -m russet.sizing.telescopic

@@ -45,8 +45,9 @@ Cload outp outn 1p
 * start of cmfb, as a fraction of vdd
 .ic v(cmfb) = {start_fraction * vdd}
 
-* run length for the control block
+* run length and supply for the control block
 .csparam stop_s = {cycles * clock_s}
+.csparam supply_v = {vdd}
 
 .control
 set num_threads=1
@@ -62,6 +63,10 @@ echo "helper_drop_mv = $&helper_drop_mv"
 echo "op_cm_v = $&op_cm_v"
 echo "vcm_ref_v = $&vcm_ref_v"
 
+* what the post script checks each waveform file against
+echo "stop_s = $&stop_s"
+echo "supply_v = $&supply_v"
+
 * The starts are judged to 0.1 mV a cycle, finer than the default reltol of 1e-3 resolves.
 option reltol=1e-4
 
@@ -72,6 +77,8 @@ alter rinn = 1k
 tran 0.5n $&stop_s
 let cm = (v(outp) + v(outn)) / 2
 wrdata cmfb_zero.txt cm v(cmfb) v(phi2)
+let zero_points = length(time)
+echo "zero_points = $&zero_points"
 
 * cmfb started at vdd; reset rereads the deck and with it the resistors
 alterparam start_fraction = 1
@@ -83,5 +90,7 @@ alter rinn = 1k
 tran 0.5n $&stop_s
 let cm = (v(outp) + v(outn)) / 2
 wrdata cmfb_vdd.txt cm v(cmfb) v(phi2)
+let vdd_points = length(time)
+echo "vdd_points = $&vdd_points"
 .endc
 .end

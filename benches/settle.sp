@@ -52,9 +52,10 @@ Bhelp help_s 0 V = v(vbp) + (v(outp) + v(outn)) / 2 - v(vcm) + i(vhelp) * {clock
 * load
 Cload outp outn 1p
 
-* times for the control block
+* times and supply for the control block
 .csparam step_time_s = {step_s}
 .csparam stop_time_s = {stop_s}
+.csparam supply_v = {vdd}
 
 .control
 set num_threads=1
@@ -83,6 +84,10 @@ echo "helper_drop_mv = $&helper_drop_mv"
 tran 0.2n $&stop_time_s
 let vod = v(outp) - v(outn)
 wrdata settle.txt vod
+let settle_points = length(time)
 echo "step_time_s = $&step_time_s"
+echo "stop_time_s = $&stop_time_s"
+echo "settle_points = $&settle_points"
+echo "supply_v = $&supply_v"
 .endc
 .end

@@ -4,6 +4,9 @@
 
 .include ota_bench.inc
 
+* supply, for the post script's check of the sweep
+.csparam supply_v = {vdd}
+
 .control
 set num_threads=1
 
@@ -11,5 +14,6 @@ set sweep_direction = 1
 .include swing_sweep.inc
 let helper_drop_mv = vecmax(abs(i(vhelp))) * 1e9
 echo "helper_drop_mv = $&helper_drop_mv"
+echo "supply_v = $&supply_v"
 .endc
 .end

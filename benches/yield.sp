@@ -67,6 +67,7 @@ Cload outp outn 1p
 * start of the clocked run
 .ic v(cmfb) = 0
 .csparam stop_s = {cycles * clock_s}
+.csparam supply_v = {vdd}
 
 .control
 set num_threads=1
@@ -92,6 +93,7 @@ let balance_drop = abs(i(vhelp))
 set balance_drop = "$&balance_drop"
 echo "total_current_ua = $&total_current_ua"
 echo "vcm_ref_v = $&vcm_ref_v"
+echo "supply_v = $&supply_v"
 
 * every other figure needs the balance
 if $balance > 0
@@ -157,6 +159,9 @@ if $balance > 0
   tran 0.5n $&stop_s
   let cm = (v(outp) + v(outn)) / 2
   wrdata cmfb_zero.txt cm v(cmfb) v(phi2)
+let start_points = length(time)
+echo "stop_s = $&stop_s"
+echo "start_points = $&start_points"
 else
   let helper_drop_mv = $balance_drop * 1e9
   echo "helper_drop_mv = $&helper_drop_mv"

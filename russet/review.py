@@ -178,7 +178,10 @@ def cmfb_steady_deck(cmfb_text):
         "tran 0.5n $&stop_s",
         "let cm = (v(outp) + v(outn)) / 2",
         "wrdata cmfb_steady.txt cm v(cmfb) v(phi2)",
+        'echo "stop_s = $&stop_s"',
+        'echo "supply_v = $&supply_v"',
     ]
+    control += _echo("steady_points", "length(time)")
     return "\n".join(header + circuit + control + [".endc", ".end", ""])
 
 

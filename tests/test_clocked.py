@@ -26,9 +26,10 @@ def clock_and(values_per_cycle, cycles=15, points=40):
 
 
 def write_table(path, columns):
+    """A table as ngspice's wrdata writes it, every value with ten decimals."""
     names = list(columns)
     rows = zip(*(columns[name] for name in names))
-    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
 
 
 def write_start(path, common_mode, control):
@@ -45,7 +46,11 @@ def steady(value):
 
 
 def write_run(folder, zero_final, vdd_final, op_cm=0.59, vcm=0.58):
-    (folder / "run.log").write_text(f"helper_drop_mv = 0.05\nop_cm_v = {op_cm}\nvcm_ref_v = {vcm}\n")
+    """A cmfb run folder with the lines that the deck prints about its two waveform files."""
+    time = clock_and(steady(0.0))[0]
+    (folder / "run.log").write_text(f"helper_drop_mv = 0.05\nop_cm_v = {op_cm}\nvcm_ref_v = {vcm}\n"
+                                    f"stop_s = {time[-1]!r}\nsupply_v = {VDD}\n"
+                                    f"zero_points = {len(time)}\nvdd_points = {len(time)}\n")
     write_start(folder / "cmfb_zero.txt", decaying(zero_final, 1.2, ratio=0.2), decaying(0.73, 0.0, ratio=0.2))
     write_start(folder / "cmfb_vdd.txt", decaying(vdd_final, 0.0, ratio=0.2), decaying(0.73, 1.2, ratio=0.2))
 
@@ -91,7 +96,7 @@ def test_a_start_with_too_few_cycles_cannot_be_judged():
 def test_railed_outputs_do_not_pass_while_cmfb_still_moves(tmp_path):
     write_start(tmp_path / "start.txt", steady(1.2), lambda cycle: 0.07 * cycle)
     with pytest.raises(MeasureError, match="cmfb of the start from zero has not settled"):
-        clocked.settled_start(tmp_path / "start.txt", "zero")
+        clocked.settled_start(clocked.read_table(tmp_path / "start.txt"), "zero")
 
 
 # The larger error and disagreement of the two starts
@@ -145,8 +150,8 @@ def test_a_start_that_has_not_settled_fails_the_bench_and_names_both_starts(tmp_
                                                           "2e-9 0.5 0.7 0\n"), "not a number"),
     (lambda folder: (folder / "cmfb_zero.txt").write_text("time cm v(phi2)\n0 0.5 1.2\n1e-9 0.5 1.2\n2e-9 0.5 0\n"),
      "no column v\\(cmfb\\)"),
-    (lambda folder: (folder / "cmfb_zero.txt").write_text("time cm v(cmfb) v(phi2)\n0 0.5 0.7 1.2\n0 0.5 0.7 1.2\n"
-                                                          "1e-9 0.5 0.7 0\n"), "does not rise"),
+    (lambda folder: write_table(folder / "cmfb_zero.txt", {"time": [0, 0, 1e-9], "cm": [0.5] * 3, "v(cmfb)": [0.7] * 3,
+                                                          "v(phi2)": [1.2, 1.2, 0]}), "does not rise"),
 ])
 def test_a_missing_or_garbled_file_fails_the_bench(tmp_path, damage, message):
     write_run(tmp_path, zero_final=0.596, vdd_final=0.597)
@@ -245,6 +250,8 @@ def test_the_settle_bench_fails_without_its_step_time(tmp_path):
 RC_DECK = """one pole of 2 ns, stepped at 25 ns
 .param step_s = 25n
 .csparam step_time_s = {step_s}
+.csparam stop_time_s = 65n
+.csparam supply_v = 1.2
 Vstep in 0 pwl(0 -0.25 {step_s} -0.25 {step_s + 1p} 0.25)
 R1 in vod 2k
 C1 vod 0 1p
@@ -254,7 +261,11 @@ set wr_singlescale
 set wr_vecnames
 tran 0.05n 65n
 wrdata settle.txt v(vod)
+let settle_points = length(time)
 echo "step_time_s = $&step_time_s"
+echo "stop_time_s = $&stop_time_s"
+echo "settle_points = $&settle_points"
+echo "supply_v = $&supply_v"
 .endc
 .end
 """

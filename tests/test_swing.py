@@ -34,10 +34,20 @@ def sweep(edge_below, edge_above, peak_db=66.0, points=2001, reach=0.6):
 
 
 def write(path, inputs, outputs, header=True):
+    """A sweep as ngspice's wrdata writes it, every value with ten decimals."""
     lines = [" v-sweep           vod              "] if header else []
-    lines += [f"{x:.12e} {y:.12e} " for x, y in zip(inputs, outputs)]
+    lines += [f"{x:.10e} {y:.10e} " for x, y in zip(inputs, outputs)]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_run(folder, inputs, outputs, supply=1.2):
+    """A swing run folder: the sweep and the deck's lines about it in run.log."""
+    write(folder / swing.SWEEP_FILE, inputs, outputs)
+    (folder / "run.log").write_text(f"helper_drop_mv = 0.03\nsweep_low_v = {min(inputs)!r}\n"
+                                    f"sweep_high_v = {max(inputs)!r}\nsweep_points = {len(inputs)}\n"
+                                    f"supply_v = {supply}\n")
+    return folder
 
 
 # Edges just inside and just past 60 dB at 0.25 V
@@ -153,7 +163,7 @@ def post(folder):
 
 
 def test_the_post_script_prints_both_figures(tmp_path):
-    write(tmp_path / swing.SWEEP_FILE, *sweep(0.35, 0.30))
+    write_run(tmp_path, *sweep(0.35, 0.30))
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())

@@ -124,11 +124,29 @@ PRINTED = {"vos_mv": -1.5, "total_current_ua": 281.0, "dc_gain_db": 67.4, "ugbw_
            "cm_pm_deg": 61.0}
 
 
+# what the deck prints about the files it writes, kept in run.log when write_log rewrites the figures
+FILE_FIGURES = ("supply_v", "stop_s", "start_points", "sweep_low_v", "sweep_high_v", "sweep_points")
+
+
+def log_lines(folder, names):
+    log = folder / "run.log"
+    lines = log.read_text().splitlines() if log.is_file() else []
+    return [line for line in lines if line.split(" = ")[0] in names]
+
+
 def write_log(folder, balance=1, **changes):
     figures = dict(PRINTED, **changes) if balance else {}
     lines = [f"balance_found = {balance}", "vcm_ref_v = 0.58", "probe_crossover     =  1.4e+08"]
     lines += [f"{name} = {value}" for name, value in figures.items()]
+    lines += log_lines(folder, FILE_FIGURES) or [f"supply_v = {VDD}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def describe_file(folder, **figures):
+    """Put the deck's lines about a file it wrote into run.log, in place of the earlier ones."""
+    kept = [line for line in (folder / "run.log").read_text().splitlines() if line.split(" = ")[0] not in figures]
+    kept += [f"{name} = {value!r}" for name, value in figures.items()]
+    (folder / "run.log").write_text("\n".join(kept) + "\n")
 
 
 def write_sweep(folder, peak_db=66.0, edge=0.35, points=1001):
@@ -139,8 +157,9 @@ def write_sweep(folder, peak_db=66.0, edge=0.35, points=1001):
     for low, high in zip(outputs, outputs[1:]):
         middle = (low + high) / 2
         inputs.append(inputs[-1] + (high - low) / 10 ** ((peak_db - drop * (middle / edge) ** 2) / 20))
-    lines = [" v-sweep vod"] + [f"{x:.12e} {y:.12e}" for x, y in zip(inputs, outputs)]
+    lines = [" v-sweep vod"] + [f"{x:.10e} {y:.10e}" for x, y in zip(inputs, outputs)]
     (folder / "swing_sweep.txt").write_text("\n".join(lines) + "\n")
+    describe_file(folder, sweep_low_v=inputs[0], sweep_high_v=inputs[-1], sweep_points=points)
 
 
 def write_start(folder, final=0.59, last_step=0.0, cycles=15, points=40):
@@ -151,8 +170,9 @@ def write_start(folder, final=0.59, last_step=0.0, cycles=15, points=40):
         for point in range(points):
             moment = cycle * PERIOD + point * PERIOD / points
             phi2 = VDD if point < points // 2 else 0.0
-            rows.append(f"{moment:.12e} {cm:.12e} 0.73 {phi2:.12e}")
+            rows.append(f"{moment:.10e} {cm:.10e} {0.73:.10e} {phi2:.10e}")
     (folder / "cmfb_zero.txt").write_text("\n".join(rows) + "\n")
+    describe_file(folder, stop_s=float(rows[-1].split()[0]), start_points=len(rows) - 1)
 
 
 @pytest.fixture

@@ -3,7 +3,8 @@
 The cmfb deck writes the output common mode and phi2 of each start of cmfb. We read the common mode
 at the end of every phase 2, at the last time point before phi2 leaves its top, and call a start
 settled when its last two readings differ by at most SETTLED_MV. The settle deck writes the
-differential output, and we find the last time it lies outside 0.1 % of its step. A figure that
+differential output, and we find the last time it lies outside 0.1 % of its step. Each waveform
+must be whole against the point count, stop time and supply that its deck prints. A figure that
 cannot be found raises MeasureError, and the command line then exits non-zero, which voids the
 bench's run.
 """
@@ -12,9 +13,11 @@ import argparse
 import math
 import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from .benchread import FigureError, print_figures, read_figures
+from .wrdata import TableError, check_count, check_lines, check_rails, check_span, printed_count, supply
 
 # A start has settled when its common mode moves less than this over its last clock cycle.
 SETTLED_MV = 0.1
@@ -22,7 +25,10 @@ CLOCK_LEVEL = 0.9
 # A clock within this share of its top value has not started to fall.
 CLOCK_TOP_SHARE = 1e-3
 STARTS = {"zero": "cmfb_zero.txt", "vdd": "cmfb_vdd.txt"}
+START_COLUMNS = ("time", "cm", "v(cmfb)", "v(phi2)")
 STEADY_FILE = "cmfb_steady.txt"
+# the last time point of a transient lies on its stop time, written to ten decimals
+STOP_TOLERANCE = 1e-6
 
 SETTLE_FILE = "settle.txt"
 SETTLE_ACCURACY = 1e-3
@@ -35,6 +41,47 @@ class MeasureError(ValueError):
 
 class NotSettledError(MeasureError):
     """A readable start whose waveform still moves over its last cycle."""
+
+
+@contextmanager
+def _measure_errors():
+    try:
+        yield
+    except (TableError, FigureError) as error:
+        raise MeasureError(str(error)) from None
+
+
+def printed(folder, names):
+    """Figures that the deck printed into run.log of its run folder."""
+    try:
+        return read_figures((Path(folder) / "run.log").read_text(), names)
+    except (FigureError, OSError) as error:
+        raise MeasureError(f"the deck's figures cannot be read: {error}") from None
+
+
+def read_waveform(path, columns, points, stop_s, rails):
+    """The columns of a transient's file, which must be whole.
+
+    The file must hold the names line of time and columns, exactly points rows of complete numbers,
+    run from zero to stop_s, and keep each column within its rails, a (low, high) pair in rails.
+    """
+    with _measure_errors():
+        points = printed_count(points, f"the point count of {Path(path).name}")
+        rows = check_lines(path, ("time", *columns), "waveform")
+    table = read_table(path)
+    with _measure_errors():
+        check_count(path, rows, points)
+        check_span(path, "time", table["time"], 0.0, stop_s, STOP_TOLERANCE * stop_s)
+        for column in columns:
+            check_rails(path, column, table[column], *rails[column])
+    return table
+
+
+def read_start(path, points, stop_s, supply_v):
+    """The waveform file of one clocked start, whole and within the rails."""
+    with _measure_errors():
+        top = supply(supply_v)
+    return read_waveform(path, START_COLUMNS[1:], points, stop_s, {name: (0.0, top) for name in START_COLUMNS[1:]})
 
 
 def read_table(path):
@@ -139,12 +186,11 @@ def operating_point(folder):
     return printed["op_cm_v"], printed["vcm_ref_v"]
 
 
-def settled_start(path, name):
-    """The settled common mode of one start, from the waveform file that the deck wrote for it."""
-    table = read_table(path)
-    for column in ("cm", "v(cmfb)", "v(phi2)"):
+def settled_start(table, name):
+    """The settled common mode of one start, from the columns of its waveform file."""
+    for column in START_COLUMNS[1:]:
         if column not in table:
-            raise MeasureError(f"{Path(path).name} has no column {column}")
+            raise MeasureError(f"the waveform of the start from {name} has no column {column}")
 
     # the loop state must rest too, since railed outputs hold still while cmfb moves
     control = phase_two_ends(table["time"], table["v(cmfb)"], table["v(phi2)"])
@@ -157,10 +203,12 @@ def settled_start(path, name):
 def cmfb_bench(folder):
     """Every figure of the cmfb bench from the files of its run in folder; each start is judged."""
     operating, reference = operating_point(folder)
+    wanted = printed(folder, ["stop_s", "supply_v", *(f"{name}_points" for name in STARTS)])
     finals, problems = {}, []
     for name, file in STARTS.items():
         try:
-            finals[name] = settled_start(Path(folder) / file, name)
+            table = read_start(Path(folder) / file, wanted[f"{name}_points"], wanted["stop_s"], wanted["supply_v"])
+            finals[name] = settled_start(table, name)
         except MeasureError as error:
             problems.append(str(error))
     if problems:
@@ -173,8 +221,9 @@ def cmfb_bench(folder):
 def steady_bench(folder):
     """The settled common mode of the steady start, from the review deck that starts at the helper's point."""
     operating, reference = operating_point(folder)
-    table = read_table(Path(folder) / STEADY_FILE)
-    final = settled_start(Path(folder) / STEADY_FILE, "the helper's point")
+    wanted = printed(folder, ["stop_s", "supply_v", "steady_points"])
+    table = read_start(Path(folder) / STEADY_FILE, wanted["steady_points"], wanted["stop_s"], wanted["supply_v"])
+    final = settled_start(table, "the helper's point")
     readings = phase_two_ends(table["time"], table["cm"], table["v(phi2)"])
     return {
         "cm_steady_v": final,
@@ -215,13 +264,14 @@ def settling_time(time, output, step_time, accuracy=SETTLE_ACCURACY, hold=SETTLE
 def settle_bench(folder):
     """settle_ns and the step that it settles from the file of the settle bench's run in folder."""
     try:
-        printed = read_figures((Path(folder) / "run.log").read_text(), ["step_time_s"])
+        step_time = read_figures((Path(folder) / "run.log").read_text(), ["step_time_s"])["step_time_s"]
     except (FigureError, OSError) as error:
         raise MeasureError(f"the deck's step time cannot be read: {error}") from None
-    table = read_table(Path(folder) / SETTLE_FILE)
-    if "vod" not in table:
-        raise MeasureError(f"{SETTLE_FILE} has no column vod")
-    step_time = printed["step_time_s"]
+    wanted = printed(folder, ["stop_time_s", "settle_points", "supply_v"])
+    with _measure_errors():
+        top = supply(wanted["supply_v"])
+    table = read_waveform(Path(folder) / SETTLE_FILE, ("vod",), wanted["settle_points"], wanted["stop_time_s"],
+                          {"vod": (-top, top)})
     seconds = settling_time(table["time"], table["vod"], step_time)
     step = table["vod"][-1] - value_at(table["time"], table["vod"], step_time)
     return {"settle_ns": seconds * 1e9, "settle_step_v": step}
@@ -247,10 +297,16 @@ BENCHES = {"cmfb": cmfb_bench, "cmfb_steady": steady_bench, "settle": settle_ben
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the figures of a clocked bench from its run folder.")
+    parser = argparse.ArgumentParser(prog="python -m russet.measure.clocked",
+                                     description="Print the figures of a clocked bench from its run folder.")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the bench's run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
+    if not options.folder:
+        print(f"{parser.prog}: SIGNOFF_DIR is not set and no run folder is given; this script runs after the "
+              f"{options.bench} bench", file=sys.stderr)
+        return 2
     try:
         figures = BENCHES[options.bench](options.folder)
     except MeasureError as error:

@@ -4,7 +4,8 @@ The swing bench writes the differential output against the differential input. W
 gain of each step of the sweep, start at balance (zero output) and walk outwards on each side to where
 the gain first falls under 60 dB. An ADC stage swings both ways, so the weaker side sets the span, which
 is twice the smaller reach. As the bench's post script it prints swing_vpp and the weaker gain at the
-edges of the required 0.5 Vpp, and it exits non-zero when the sweep cannot give them.
+edges of the required 0.5 Vpp, and it exits non-zero when the sweep cannot give them or is not whole
+against the range, point count and supply that the deck printed.
 """
 
 import math
@@ -12,13 +13,17 @@ import os
 import sys
 from pathlib import Path
 
-from .benchread import print_figures
+from .benchread import FigureError, print_figures, read_figures
+from .wrdata import TableError, check_count, check_lines, check_rails, check_span, printed_count, supply
 
 LEAST_GAIN_DB = 60.0
 EDGE_V = 0.25           # 0.5 Vpp is 0.25 V of differential output each way from balance
 FEWEST_POINTS = 100
 LARGEST_STEP_V = 0.02   # a fine sweep moves the output about 2 mV a step; more is a jump between branches
 SWEEP_FILE = "swing_sweep.txt"
+SWEEP_COLUMNS = ("v-sweep", "vod")
+# the first and last inputs lie within this many steps of the range that the deck asked for
+SPAN_STEPS = 1.5
 
 
 class SweepError(ValueError):
@@ -53,6 +58,38 @@ def read_sweep(path):
         outputs.reverse()
     if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
         raise SweepError(f"{path}: the inputs do not rise at every step, nor fall at every step")
+    return inputs, outputs
+
+
+def read_bench_sweep(folder):
+    """The sweep of a bench's run folder, whole against what its deck printed into run.log.
+
+    The file must hold the names line and exactly sweep_points rows of complete numbers, its inputs
+    must span sweep_low_v to sweep_high_v, and its outputs must stay within the supply supply_v.
+    """
+    folder = Path(folder)
+    path = folder / SWEEP_FILE
+    try:
+        rows = check_lines(path, SWEEP_COLUMNS, "sweep")
+        wanted = read_figures((folder / "run.log").read_text(),
+                              ["sweep_low_v", "sweep_high_v", "sweep_points", "supply_v"])
+        points = printed_count(wanted["sweep_points"], "sweep_points")
+        top = supply(wanted["supply_v"])
+        low, high = wanted["sweep_low_v"], wanted["sweep_high_v"]
+        if not high > low:
+            raise TableError(f"the deck printed a sweep from {low:g} V to {high:g} V, which does not rise")
+    except (FigureError, OSError) as error:
+        raise SweepError(f"the deck's figures cannot be read: {error}") from None
+    except TableError as error:
+        raise SweepError(str(error)) from None
+
+    inputs, outputs = read_sweep(path)
+    try:
+        check_count(path, rows, points)
+        check_span(path, "input", inputs, low, high, SPAN_STEPS * (high - low) / (points - 1))
+        check_rails(path, "vod", outputs, -top, top)
+    except TableError as error:
+        raise SweepError(str(error)) from None
     return inputs, outputs
 
 
@@ -176,7 +213,7 @@ def main():
         print("russet.measure.swing: SIGNOFF_DIR is not set; this script runs after the swing bench", file=sys.stderr)
         return 2
     try:
-        inputs, outputs = read_sweep(Path(folder) / SWEEP_FILE)
+        inputs, outputs = read_bench_sweep(folder)
         figures = {"swing_vpp": swing_vpp(inputs, outputs), "edge_gain_db": edge_gain_db(inputs, outputs)}
     except SweepError as error:
         print(f"russet.measure.swing: {error}", file=sys.stderr)

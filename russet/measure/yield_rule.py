@@ -16,15 +16,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .benchread import FigureError, read_figures
-from .clocked import MeasureError, NotSettledError, phase_two_ends, read_table, settled
-from .swing import SweepError, read_sweep, swing_vpp
+from .clocked import MeasureError, NotSettledError, phase_two_ends, printed, read_start, settled
+from .swing import SweepError, read_bench_sweep, swing_vpp
 
 LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "telescopic_ota.limits.toml"
 BINDING_ROWS = ("dc_gain", "ugbw", "phase_margin", "cm_phase_margin", "swing", "current", "cm_error")
 OFFSET_LIMIT_MV = 6.0
 
 PRINTED = ("vos_mv", "total_current_ua", "dc_gain_db", "ugbw_mhz", "pm_deg", "cm_pm_deg")
-SWEEP_FILE = "swing_sweep.txt"
 START_FILE = "cmfb_zero.txt"
 
 
@@ -72,6 +71,11 @@ def binding_limits(path=LIMITS_FILE):
             raise YieldError(f"{Path(path).name} holds no binding row {name} with a bench figure")
         if "min" not in row and "max" not in row:
             raise YieldError(f"row {name} has neither min nor max")
+        for bound in ("min", "max"):
+            value = row.get(bound)
+            if bound in row and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                 or not math.isfinite(value)):
+                raise YieldError(f"row {name} has {bound} = {value!r}, not a finite number")
         limits[row["figure"].split(".", 1)[1]] = Limit(name, row.get("min"), row.get("max"))
     limits["vos_mv"] = Limit("offset", -OFFSET_LIMIT_MV, OFFSET_LIMIT_MV)
     return limits
@@ -102,13 +106,14 @@ def sample_pass(figures, limits):
     return 0 if misses(figures, limits) else 1
 
 
-def start_error_mv(path, reference):
-    """The settled common mode of the clocked start against vcm in mV, or Missed if it has not settled."""
+def start_error_mv(folder, reference):
+    """The settled common mode of the clocked start against vcm in mV, or Missed if it has not settled.
+
+    The start's waveform must be whole against the stop time, point count and supply that the deck printed.
+    """
     try:
-        table = read_table(path)
-        for column in ("cm", "v(cmfb)", "v(phi2)"):
-            if column not in table:
-                raise MeasureError(f"{Path(path).name} has no column {column}")
+        wanted = printed(folder, ["stop_s", "start_points", "supply_v"])
+        table = read_start(Path(folder) / START_FILE, wanted["start_points"], wanted["stop_s"], wanted["supply_v"])
         control = phase_two_ends(table["time"], table["v(cmfb)"], table["v(phi2)"])
         readings = phase_two_ends(table["time"], table["cm"], table["v(phi2)"])
 
@@ -139,10 +144,10 @@ def sample_figures(folder):
         raise YieldError(f"the deck's figures cannot be read: {error}") from None
 
     try:
-        figures["swing_vpp"] = swing_vpp(*read_sweep(folder / SWEEP_FILE), stop_at_jumps=True)
+        figures["swing_vpp"] = swing_vpp(*read_bench_sweep(folder), stop_at_jumps=True)
     except SweepError as error:
         raise YieldError(f"the swing cannot be read: {error}") from None
-    figures["cm_error_mv"] = start_error_mv(folder / START_FILE, head["vcm_ref_v"])
+    figures["cm_error_mv"] = start_error_mv(folder, head["vcm_ref_v"])
     return figures
 
 
