@@ -347,3 +347,14 @@ def test_a_capacitor_moved_off_the_centre_is_flagged(tmp_path, monkeypatch):
 def test_a_malformed_array_entry_is_flagged(cap_small, entry, message):
     (item,) = check.check_file(cap_small, {"cap_small": entry})
     assert item.flagged and item.name == "intent" and message in item.text
+
+
+def test_an_oasis_file_named_gds_is_refused_as_unread(cap_small, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(cap_small))
+    options = kdb.SaveLayoutOptions()
+    options.format = "OASIS"
+    path = tmp_path / "cap_small.gds"
+    layout.write(str(path), options)
+    (item,) = check.check_file(path)
+    assert item.flagged and item.name == "read" and "not a GDS stream file" in item.text

@@ -1,5 +1,6 @@
 """The LU.b and wide-metal scripts on small drawn layouts, each just inside and just past its limit."""
 
+import gzip
 import math
 import re
 import subprocess
@@ -10,6 +11,7 @@ import pytest
 
 from russet import cells, tech
 from russet.checks import lu_b, wide_metal
+from russet.checks.readback import ReadError
 
 NM = 0.003   # the largest difference we accept from a hand calculation, um
 
@@ -261,6 +263,117 @@ def test_no_input_file_fails(script):
     assert run(script).returncode != 0
 
 
+def saved_as(layout, path, stream_format):
+    options = kdb.SaveLayoutOptions()
+    options.format = stream_format
+    layout.write(str(path), options)
+    return path
+
+
+def bad_file(case, folder):
+    """A file that no rule script can check, and the reason its line gives."""
+    good = drawn(*tie((0, 0, 1, 1)), ("Metal1", (0, 0, 1, 1)))[0]
+    path = folder / f"{case}.gds"
+    if case == "missing":
+        return path, "no such layout"
+    if case == "text":
+        path.write_text("Activ 0 0 1 1\n")
+        return path, "not a readable GDS"
+    if case == "cut":
+        stream = write(good, folder / "whole.gds").read_bytes()
+        path.write_bytes(stream[:len(stream) // 2])
+        return path, "not a readable GDS"
+    if case in ("OASIS", "DXF"):
+        return saved_as(good, path, case), "not a GDS stream file"
+    good.create_cell("SECOND")
+    return write(good, path), "expected one top cell, found 2"
+
+
+@pytest.mark.parametrize("case", ["missing", "text", "cut", "OASIS", "DXF", "two top cells"])
+@pytest.mark.parametrize("script", ["lu_b", "wide_metal"])
+def test_a_file_that_cannot_be_checked_fails_in_one_line(script, case, tmp_path):
+    path, reason = bad_file(case, tmp_path)
+    result = run(script, path)
+    assert result.returncode == 1 and result.stderr == ""
+    [line] = result.stdout.splitlines()
+    assert line.startswith(f"{path}: {reason}") and line.endswith(" not checked")
+
+
+NO_ACTIV = "holds no Activ or MIM shape, LU.b"
+NO_METAL = "holds no Metal1, Metal2, Metal3, Metal4, Metal5 or TopMetal2 shape, wide-metal spacing"
+
+
+@pytest.mark.parametrize("script, shapes, reason", [
+    ("lu_b", [], NO_ACTIV),
+    # an Activ box of zero width has no area to check
+    ("lu_b", [*n_plus((0, 0, 0, 1)), ("pSD", (0, 0, 1, 1)), ("NWell", (0, 0, 1, 1)), ("Metal1", (0, 0, 1, 1))],
+     NO_ACTIV),
+    ("wide_metal", [], NO_METAL),
+    ("wide_metal", [*tie((0, 0, 1, 1)), ("TopMetal1", (0, 0, 10, 10)), ("Metal2", "pin", (0, 0, 1, 1))], NO_METAL),
+], ids=["lu_b-empty", "lu_b-no-activ", "wide_metal-empty", "wide_metal-no-metal"])
+def test_a_layout_without_the_layers_a_rule_reads_fails(script, shapes, reason, tmp_path):
+    path = write(drawn(*shapes)[0], tmp_path / "empty.gds")
+    result = run(script, path)
+    assert result.returncode == 1 and result.stderr == ""
+    assert result.stdout.splitlines() == [f"{path}: top cell TOP {reason} not checked"]
+
+
+@pytest.mark.parametrize("module", [lu_b, wide_metal])
+def test_the_checks_refuse_an_empty_top_cell(module):
+    with pytest.raises(ReadError, match="top cell TOP holds no"):
+        module.check(*drawn())
+
+
+def test_lu_b_calls_p_plus_activ_in_an_nwell_clean(tmp_path):
+    # Activ all under pSD in an n-well leaves no N+ area outside a well
+    layout, top = drawn(*tie((0, 0, 50, 50)), ("NWell", (-1, -1, 51, 51)))
+    assert lu_b.check(layout, top) == []
+    path = write(layout, tmp_path / "well.gds")
+    result = run("lu_b", path)
+    assert result.returncode == 0 and result.stdout.splitlines() == [f"{path}: LU.b clean"]
+
+
+def test_lu_b_calls_a_capacitor_array_without_activ_clean(tmp_path):
+    layout, top = drawn(("MIM", (0, 0, 10, 10)), ("Metal5", (-1, -1, 11, 11)), ("TopMetal1", (1, 1, 9, 9)))
+    assert lu_b.check(layout, top) == []
+    path = write(layout, tmp_path / "array.gds")
+    result = run("lu_b", path)
+    assert result.returncode == 0 and result.stdout.splitlines() == [f"{path}: LU.b clean"]
+
+
+@pytest.mark.parametrize("layer", wide_metal.LAYERS)
+def test_wide_metal_calls_one_narrow_line_of_any_metal_clean(layer, tmp_path):
+    path = write(drawn((layer, (0, 0, 20, 0.2)))[0], tmp_path / "line.gds")
+    result = run("wide_metal", path)
+    assert result.returncode == 0 and result.stdout.splitlines() == [f"{path}: wide-metal spacing clean"]
+
+
+def test_a_layer_drawn_only_in_a_subcell_is_read(tmp_path):
+    layout, top = drawn()
+    child = layout.create_cell("CHILD")
+    child.shapes(layout.layer(*tech.layer("Metal2"))).insert(kdb.DBox(0, 0, 20, 0.2))
+    top.insert(kdb.DCellInstArray(child.cell_index(), kdb.DTrans(5, 5)))
+    path = write(layout, tmp_path / "nested.gds")
+    assert run("wide_metal", path).returncode == 0
+
+
+def test_a_gzipped_gds_is_read(tmp_path):
+    plain = write(drawn(*tie((0, 0, 1, 10)), *n_plus((3, 4, 20.9, 6)))[0], tmp_path / "plain.gds")
+    packed = tmp_path / "packed.gds.gz"
+    packed.write_bytes(gzip.compress(plain.read_bytes()))
+    result = run("lu_b", packed)
+    assert result.returncode == 0 and result.stdout.splitlines() == [f"{packed}: LU.b clean"]
+
+
+def test_an_empty_layout_among_clean_ones_fails_the_run(tmp_path):
+    clean = write(drawn(*tie((0, 0, 1, 10)), *n_plus((3, 4, 20.9, 6)))[0], tmp_path / "clean.gds")
+    empty = write(drawn()[0], tmp_path / "empty.gds")
+    result = run("lu_b", empty, clean)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [f"{empty}: top cell TOP holds no Activ or MIM shape, LU.b not checked",
+                                          f"{clean}: LU.b clean"]
+
+
 def test_the_command_lines_print_each_marker_and_a_summary(tmp_path):
     far = write(drawn(*tie((0, 0, 1, 10)), *n_plus((3, 4, 21.1, 6)), name="far")[0], tmp_path / "far.gds")
     near = write(drawn(*tie((0, 0, 1, 10)), *n_plus((3, 4, 20.9, 6)), name="near")[0], tmp_path / "near.gds")
@@ -278,7 +391,8 @@ def test_the_command_lines_print_each_marker_and_a_summary(tmp_path):
         "M2.e TOP Metal2 x=4.500 y=0.518 space=0.235 um min=0.240 um",
         f"{close}: wide-metal spacing 1 marker",
     ]
-    assert run("wide_metal", near).returncode == 0
+    clear = write(line_and_neighbour("Metal2", 0.4, 0.245, 5)[0], tmp_path / "clear.gds")
+    assert run("wide_metal", clear).returncode == 0
 
 
 # the layouts that the project builds

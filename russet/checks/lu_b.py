@@ -12,7 +12,7 @@ import sys
 import klayout.db as kdb
 
 from .. import tech
-from .markers import Marker, main as run_files, region, to_dbu
+from .markers import Marker, main as run_files, region, require, to_dbu
 
 RULE = "LU.b"
 DISK_POINTS = 512
@@ -72,7 +72,12 @@ def farthest(part, ties, limit):
 
 
 def check(layout, top):
-    """One marker for each part of an N+ area that lies farther than LU.b from every substrate tie."""
+    """One marker for each part of an N+ area that lies farther than LU.b from every substrate tie.
+
+    A layout with neither Activ nor MIM raises ReadError. Our capacitor arrays hold MIM and no Activ, so
+    they have no N+ area and are clean.
+    """
+    require(layout, top, ["Activ", "MIM"])
     dbu = layout.dbu
     limit = to_dbu(layout, tech.RULES[RULE])
     n_plus, ties = layers(layout, top)

@@ -8,7 +8,6 @@ import klayout.db as kdb
 from .. import tech
 from .readback import ReadError, load
 
-
 @dataclass(frozen=True)
 class Marker:
     rule: str
@@ -41,11 +40,21 @@ def to_dbu(layout, nm):
     return round(nm / (layout.dbu * 1000))
 
 
+def require(layout, top, names):
+    """Raise ReadError when the top cell holds no shape on any of these layers.
+
+    A rule cannot pass a layout that lacks every layer it reads, as there was nothing to check.
+    """
+    if all(region(layout, top, name).is_empty() for name in names):
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " or " + names[-1]
+        raise ReadError(f"top cell {top.name} holds no {listed} shape")
+
+
 def main(argv, prog, title, check):
     """Check every file, print its markers and a summary line, and return the exit status.
 
-    The status is 1 when any file has a marker or cannot be read. argparse refuses a call without a file
-    with status 2.
+    The status is 1 when any file has a marker, cannot be read or lacks every layer that the rule reads.
+    argparse refuses a call without a file with status 2.
     """
     parser = argparse.ArgumentParser(prog=prog, description=f"Checks {title} on GDS layouts.")
     parser.add_argument("layouts", nargs="+", metavar="FILE.gds")
@@ -59,7 +68,12 @@ def main(argv, prog, title, check):
             print(f"{error}, {title} not checked")
             status = 1
             continue
-        found = check(layout, top)
+        try:
+            found = check(layout, top)
+        except ReadError as error:
+            print(f"{path}: {error}, {title} not checked")
+            status = 1
+            continue
         for marker in found:
             print(marker.line())
         count = f"{len(found)} marker" + ("s" if len(found) > 1 else "")

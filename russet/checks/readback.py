@@ -5,6 +5,7 @@ four-terminal MOS devices, MIM units as boxes with the nets of their plates, and
 from the labels in the top cell. The checks and tests compare what was drawn with what was meant.
 """
 
+import gzip
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,8 @@ from .. import tech
 
 CONDUCTORS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+GDS_HEADER = b"\x00\x06\x00\x02"   # the HEADER record that opens every GDS stream
+GZIP_MAGIC = b"\x1f\x8b"
 
 
 class ReadError(Exception):
@@ -33,6 +36,7 @@ class Finger:
 
 
 def load(path):
+    """The layout and top cell of a GDS file, plain or gzipped, with exactly one top cell."""
     path = Path(path)
     if not path.is_file():
         raise ReadError(f"{path}: no such layout")
@@ -41,6 +45,12 @@ def load(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise ReadError(f"{path}: not a readable GDS ({error})") from None
+
+    # KLayout also reads OASIS, DXF and other formats under any name, and DXF carries no database unit.
+    opener = gzip.open if path.read_bytes()[:2] == GZIP_MAGIC else open
+    with opener(path, "rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise ReadError(f"{path}: not a GDS stream file")
     tops = layout.top_cells()
     if len(tops) != 1:
         raise ReadError(f"{path}: expected one top cell, found {len(tops)}")

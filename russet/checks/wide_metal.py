@@ -11,7 +11,7 @@ import sys
 import klayout.db as kdb
 
 from .. import tech
-from .markers import Marker, main as run_files, region, to_dbu
+from .markers import Marker, main as run_files, region, require, to_dbu
 
 TITLE = "wide-metal spacing"
 
@@ -19,6 +19,7 @@ TITLE = "wide-metal spacing"
 CHECKS = [("M1.e", "Metal1", "M1.e"), ("M1.f", "Metal1", "M1.f")]
 CHECKS += [(f"M{metal[-1]}.{kind}", metal, f"Mn.{kind}") for metal in tech.METALS[1:] for kind in "ef"]
 CHECKS += [("TM2.bR", "TopMetal2", "TM2.bR")]
+LAYERS = list(dict.fromkeys(layer for _, layer, _ in CHECKS))
 
 
 def _edge_key(edge):
@@ -57,7 +58,11 @@ def spacing(layout, top, name, layer, rule):
 
 
 def check(layout, top):
-    """Every wide-metal spacing marker of the layout, rule by rule."""
+    """Every wide-metal spacing marker of the layout, rule by rule.
+
+    A layout without any of the metals in LAYERS raises ReadError.
+    """
+    require(layout, top, LAYERS)
     return [marker for name, layer, rule in CHECKS for marker in spacing(layout, top, name, layer, rule)]
 
 
