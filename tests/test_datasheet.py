@@ -2,6 +2,9 @@
 
 import importlib.util
 import json
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,18 +15,31 @@ make_datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(make_datasheet)
 DatasheetError = make_datasheet.DatasheetError
 
-LIMITS = """
+CORNERS = ["tt_27c_1v20", "ss_85c_1v08", "ff_m40c_1v32", "ff_85c_1v32", "ss_m40c_1v08", "ff_85c_1v08"]
+
+
+def corner(name):
+    process, temp, vdd = name.split("_")
+    return (f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd.replace("v", ".")}\n'
+            f'temp = {temp[:-1].replace("m", "-")}\n\n')
+
+
+LIMITS = "".join(map(corner, CORNERS)) + """
 [[spec]]
 name = "gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
+corners = ["tt_27c_1v20", "ss_85c_1v08", "ff_m40c_1v32"]
+reason = "the corners of the ac bench"
 
 [[spec]]
 name = "current"
 figure = "op.current_ua"
 max = 300
 unit = "uA"
+corners = ["tt_27c_1v20", "ff_85c_1v32", "ss_m40c_1v08"]
+reason = "the corners of the op bench"
 
 [[spec]]
 name = "margin"
@@ -45,6 +61,8 @@ name = "drop"
 figure = "op.drop_mv"
 max = 1
 unit = "mV"
+corners = ["tt_27c_1v20", "ff_85c_1v08"]
+reason = "the corners of the drop"
 """
 
 VALUES = [
@@ -156,3 +174,206 @@ def test_a_void_run_of_another_row_does_not_excuse_a_row_without_figures(tmp_pat
     (run / "report.json").write_text(json.dumps(report))
     with pytest.raises(DatasheetError, match="counts row current as measured"):
         make_datasheet.table(run, config)
+
+
+CASES = ROOT / "tests" / "cases" / "datasheet_inputs"
+SMALL_CONFIG = CASES / "ota_small.toml"
+SMALL_LIMITS = CASES / "ota_small.limits.toml"
+SMALL_RUN = ROOT / "tests" / "fixtures" / "datasheet" / "ota_small_run"
+SMALL_INCLUDE = 'include = "tests/cases/datasheet_inputs/ota_small.limits.toml"'
+
+
+def small_run(tmp_path, drop=(), add=()):
+    """A copy of the committed run of ota_small.toml, with lines of values.csv left out or added."""
+    run = tmp_path / "run"
+    shutil.copytree(SMALL_RUN, run)
+    values = run / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(tuple(drop))]
+    assert len(kept) == len(lines) - len(drop)
+    values.write_text("\n".join(kept + list(add)) + "\n")
+    return run
+
+
+def edit_report(run, change):
+    report = json.loads((run / "report.json").read_text())
+    change(report)
+    (run / "report.json").write_text(json.dumps(report))
+
+
+def small_config(tmp_path, limits=None, own=None):
+    """A copy of ota_small.toml and its limits, each replaced by the text given."""
+    copied = tmp_path / "limits.toml"
+    copied.write_text(SMALL_LIMITS.read_text() if limits is None else limits)
+    config = tmp_path / "config.toml"
+    text = SMALL_CONFIG.read_text() if own is None else own
+    config.write_text(text.replace(SMALL_INCLUDE, f'include = "{copied}"'))
+    return config
+
+
+def refused(capsys, tmp_path, *arguments):
+    """The one line of a refusal by main, which writes nothing."""
+    output = tmp_path / "out" / "results.rst"
+    assert make_datasheet.main([*map(str, arguments), "--output", str(output)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("doc/make_datasheet.py: ") and error.count("\n") == 1, error
+    assert not (tmp_path / "out").exists()
+    return error
+
+
+def test_the_small_run_gives_each_row_its_worst_figure_and_point():
+    report, rows = make_datasheet.table(SMALL_RUN, SMALL_CONFIG)
+    found = by_name(rows)
+    assert (found["dc_gain"]["worst"], found["dc_gain"]["corner"]) == ("64.03 dB", "ss_85c_1v08")
+    assert found["offset_sigma"]["corner"] == "tt_27c_1v20, sigma of 3 samples"
+    assert found["cold_hot_current"]["corner"] == "tt_27c_1v20 temp=85 vdd=1.08"
+    assert found["low_supply_helper_drop"]["corner"] == "tt_27c_1v20 vdd=1.08 sample 1"
+    assert found["offset_helper_drop"]["corner"] == "tt_27c_1v20 sample 1"
+    assert found["phase_margin"]["status"] == "not measured: there is no [[bench]] named loop yet"
+    assert "SIGNOFF FAIL" in make_datasheet.render(report, rows, "2026-01-01 00:00 UTC")
+
+
+@pytest.mark.parametrize("line, lacking", [
+    ("dc_gain,ss_85c_1v08,", "no figure at ss_85c_1v08$"),
+    ("dc_gain,tt_27c_1v20,", "no figure at tt_27c_1v20$"),
+    ("cold_hot_current,tt_27c_1v20 temp=-40 vdd=1.08,", "no figure at tt_27c_1v20 temp=-40 vdd=1.08$"),
+    ("low_supply_helper_drop,tt_27c_1v20 vdd=1.08 sample 2,", r"no figure at tt_27c_1v20 vdd=1.08 \(2 of 3 samples\)$"),
+    ("offset_sigma,", "the run gave no figure for it"),
+], ids=["worst corner", "other corner", "condition", "sample", "statistic"])
+def test_a_measured_row_with_a_point_missing_fails(tmp_path, line, lacking):
+    run = small_run(tmp_path, drop=[line])
+    with pytest.raises(DatasheetError, match=f"counts row {line.split(',')[0]} as measured, .*{lacking}"):
+        make_datasheet.table(run, SMALL_CONFIG)
+
+
+def test_a_row_missing_a_corner_that_the_report_calls_void_names_the_corner(tmp_path):
+    values = [entry for entry in VALUES if entry[:2] != ("current", "ff_85c_1v32")]
+    run, config = run_folder(tmp_path, values)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "current/schematic", "status": "error", "text": (
+        "1 of 3 runs gave no value: at ff_85c_1v32, the post of bench op exited with 1; see build/op/post.log")})
+    (run / "report.json").write_text(json.dumps(report))
+    found = by_name(make_datasheet.table(run, config)[1])["current"]
+    assert found["status"] == ("not measured: on the schematic, 1 of 3 runs gave no value: at ff_85c_1v32, "
+                               "the post of bench op exited with 1; no figure at ff_85c_1v32")
+    assert found["worst"] == found["corner"] == ""
+
+
+@pytest.mark.parametrize("line, message", [
+    ("dc_gain,ff_85c_1v32,70.1,dB,schematic", "figure of row dc_gain at 'ff_85c_1v32'"),
+    ("low_supply_helper_drop,tt_27c_1v20 vdd=1.08 sample 4,0.05,mV,schematic",
+     "4 samples of row low_supply_helper_drop"),
+    ('offset_sigma,"tt_27c_1v20, sigma of 2 samples",0.5,mV,schematic', "figure of row offset_sigma at"),
+    ("dc_gain_typo,tt_27c_1v20,68.8,dB,schematic", "figures of row dc_gain_typo"),
+], ids=["corner", "sample", "statistic", "row"])
+def test_a_figure_that_the_configuration_does_not_name_fails(tmp_path, line, message):
+    with pytest.raises(DatasheetError, match=message):
+        make_datasheet.table(small_run(tmp_path, add=[line]), SMALL_CONFIG)
+
+
+@pytest.mark.parametrize("verdict, message", [
+    (None, "has no verdict"), ("PARTIAL", "is of a partial run"), ("SIGNOFF PASS", "has the verdict 'SIGNOFF PASS'"),
+])
+def test_a_report_without_a_whole_verdict_is_refused(tmp_path, capsys, verdict, message):
+    run = small_run(tmp_path)
+    edit_report(run, lambda report: report.pop("verdict") if verdict is None else report.update(verdict=verdict))
+    assert message in refused(capsys, tmp_path, "--run", run, "--config", SMALL_CONFIG)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report["checks"].update(spec=[]), "the spec check is a list"),
+    (lambda report: report["checks"]["spec"].update(items={}), "items are not a list"),
+    (lambda report: report["checks"]["spec"]["notes"].append(3), "notes are not a list of texts"),
+    (lambda report: report.update(checks=[]), "is not a sign-off report with a spec check"),
+])
+def test_a_report_of_the_wrong_shape_is_refused(tmp_path, capsys, change, message):
+    run = small_run(tmp_path)
+    edit_report(run, change)
+    error = refused(capsys, tmp_path, "--run", run, "--config", SMALL_CONFIG)
+    assert message in error and "report.json" in error
+
+
+def test_a_configuration_that_is_not_toml_is_refused(tmp_path, capsys):
+    config = small_config(tmp_path, own=SMALL_CONFIG.read_text().replace('name = "ota_small"', 'name = ota small'))
+    assert f"{config} is not valid TOML" in refused(capsys, tmp_path, "--run", SMALL_RUN, "--config", config)
+
+
+def test_included_limits_that_are_not_toml_are_refused(tmp_path, capsys):
+    config = small_config(tmp_path, limits=SMALL_LIMITS.read_text().replace("[[spec]]", "[[spec]", 1))
+    error = refused(capsys, tmp_path, "--run", SMALL_RUN, "--config", config)
+    assert f"{tmp_path / 'limits.toml'} is not valid TOML" in error
+
+
+@pytest.mark.parametrize("limit, shown", [
+    ('min = "sixty"', "min as 'sixty'"), ("min = true", "min as True"), ("min = nan", "min as nan"),
+    ('min = "60"', "min as '60'"),
+])
+def test_a_limit_that_is_not_a_number_is_refused_by_row(tmp_path, capsys, limit, shown):
+    config = small_config(tmp_path, limits=SMALL_LIMITS.read_text().replace("min = 60", limit, 1))
+    error = refused(capsys, tmp_path, "--run", SMALL_RUN, "--config", config)
+    assert f"row dc_gain gives {shown}, not a number" in error and "limits.toml" in error
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("min = 60\n", "", "row dc_gain has neither min nor max"),
+    ("min = 60\n", "min = 60\nmax = 59.9\n", "row dc_gain has min 60 above max 59.9"),
+    ('corners = ["tt_27c_1v20"]', 'corners = ["nokit_27c"]', "row offset_sigma names corner nokit_27c"),
+    ("samples = 3", "samples = 1", "row offset_sigma gives samples as 1"),
+    ('statistic = "sigma"', 'statistic = "median"', "row offset_sigma has statistic 'median'"),
+    ('name = "current"', 'name = "dc_gain"', "row dc_gain is given twice"),
+], ids=["no limit", "crossed limits", "unknown corner", "one sample", "statistic", "twice"])
+def test_a_row_that_the_table_cannot_use_is_refused(tmp_path, capsys, old, new, message):
+    limits = SMALL_LIMITS.read_text()
+    assert old in limits
+    config = small_config(tmp_path, limits=limits.replace(old, new, 1))
+    error = refused(capsys, tmp_path, "--run", SMALL_RUN, "--config", config)
+    assert message in error and "limits.toml" in error
+
+
+@pytest.mark.parametrize("values, corner", [((0.05, 0.9), "tt_27c_1v20"), ((0.2, 0.97), "ff_85c_1v08")])
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_row_with_both_limits_takes_the_figure_nearest_either(tmp_path, values, corner, order):
+    run, config = run_folder(tmp_path)
+    config.write_text(config.read_text().replace("max = 1\n", "min = 0\nmax = 1\n"))
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},x,schematic" for row, where, value in VALUES
+                                                if row != "drop"]
+    drops = [f"drop,{where},{value},mV,schematic" for where, value in zip(["tt_27c_1v20", "ff_85c_1v08"], values)]
+    lines += drops[::order]
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    found = by_name(make_datasheet.table(run, config)[1])["drop"]
+    assert found["corner"] == corner and found["limit"] == "from 0 to 1 mV"
+
+
+def test_the_table_is_written_into_a_new_folder(tmp_path, capsys):
+    output = tmp_path / "new" / "results.rst"
+    assert make_datasheet.main(["--run", str(SMALL_RUN), "--config", str(SMALL_CONFIG), "--output", str(output)]) == 0
+    assert output.read_text().startswith(".. Generated by doc/make_datasheet.py")
+
+
+@pytest.mark.parametrize("where, message", [
+    ("folder", "it is a folder"), ("under_file", "is a file, not a folder"), ("empty", "empty path"),
+])
+def test_an_output_that_cannot_be_written_is_refused_before_the_work(tmp_path, capsys, where, message):
+    (tmp_path / "folder").mkdir()
+    (tmp_path / "plain").write_text("")
+    output = {"folder": tmp_path / "folder", "under_file": tmp_path / "plain" / "results.rst", "empty": ""}[where]
+    assert make_datasheet.main(["--run", str(tmp_path / "nowhere"), "--output", str(output)]) == 1
+    error = capsys.readouterr().err
+    assert message in error and error.count("\n") == 1
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["folder", "plain"]
+    assert (tmp_path / "plain").read_text() == "" and not any((tmp_path / "folder").iterdir())
+
+
+def test_the_script_runs_from_the_project_root(tmp_path):
+    output = tmp_path / "out" / "results.rst"
+    command = [sys.executable, "doc/make_datasheet.py", "--run", str(SMALL_RUN), "--config", str(SMALL_CONFIG)]
+    done = subprocess.run(command + ["--output", str(output)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and done.stderr == "" and output.is_file()
+
+    run = small_run(tmp_path, drop=["dc_gain,ss_85c_1v08,"])
+    failed = subprocess.run([sys.executable, "doc/make_datasheet.py", "--run", str(run), "--config", str(SMALL_CONFIG),
+                             "--output", str(tmp_path / "other" / "results.rst")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert failed.returncode == 1 and failed.stderr.count("\n") == 1
+    assert failed.stderr.startswith("doc/make_datasheet.py: the report counts row dc_gain as measured")
+    assert not (tmp_path / "other").exists()
