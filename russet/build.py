@@ -1,4 +1,8 @@
-"""Builds every layout and schematic netlist of the catalogue into a build folder."""
+"""Builds every layout and schematic netlist of the catalogue into a build folder.
+
+Every output path is checked first, then every layout and netlist is made in memory, and only when all
+of them are good are they written. A refused input or output path therefore leaves nothing behind.
+"""
 
 import argparse
 import sys
@@ -12,31 +16,54 @@ from .primitives.mos_row import mos_row
 from .primitives.tail_source import tail_source
 
 
-def build_layouts(folder):
+def check_folder(folder):
+    """The build folder, refused before any work when it is an empty path, a file or under a file."""
+    if not str(folder).strip():
+        raise export.OutputError("the output folder is an empty path")
     folder = Path(folder)
-    for name, params in cells.PAIRS.items():
-        export.write_gds(diff_pair(name, **params).design, folder / f"{name}.gds")
-    for name, params in cells.ROWS.items():
-        export.write_gds(mos_row(name, **params), folder / f"{name}.gds")
-    for name, params in cells.TAILS.items():
-        export.write_gds(tail_source(name, **params).design, folder / f"{name}.gds")
-    for name, params in cells.MIRRORS.items():
-        export.write_gds(mirror_stack(name, **params).design, folder / f"{name}.gds")
-    for name, params in cells.CAPS.items():
-        export.write_gds(cap_array(name, **params).design, folder / f"{name}.gds")
+    for part in (folder, *folder.parents):
+        if part.exists() and not part.is_dir():
+            raise export.OutputError(f"cannot write {folder}: {part} is a file, not a folder")
+    return folder
+
+
+def layout_names():
+    return [*cells.PAIRS, *cells.ROWS, *cells.TAILS, *cells.MIRRORS, *cells.CAPS]
+
+
+def all_layouts():
+    """Every layout of the catalogue as a laygo2 design, by cell name."""
+    found = {name: diff_pair(name, **params).design for name, params in cells.PAIRS.items()}
+    found.update({name: mos_row(name, **params) for name, params in cells.ROWS.items()})
+    found.update({name: tail_source(name, **params).design for name, params in cells.TAILS.items()})
+    found.update({name: mirror_stack(name, **params).design for name, params in cells.MIRRORS.items()})
+    found.update({name: cap_array(name, **params).design for name, params in cells.CAPS.items()})
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m russet.build", description=__doc__)
     parser.add_argument("what", choices=["layouts", "cells", "all"])
     parser.add_argument("--out", default="build", help="build folder (default: build)")
+    parser.add_argument("--design", default=str(netlist.DESIGN_FILE),
+                        help="design file of the telescopic OTA (default: design/telescopic_ota.yaml)")
     args = parser.parse_args(argv)
+    layouts, schematics = args.what in ("layouts", "all"), args.what in ("cells", "all")
     try:
-        export.make_folder(args.out)
-        if args.what in ("layouts", "all"):
-            build_layouts(Path(args.out) / "gds")
-        if args.what in ("cells", "all"):
-            netlist.write(Path(args.out) / "cells")
+        # output paths
+        out = check_folder(args.out)
+        gds = {name: export.check_output_file(out / "gds" / f"{name}.gds") for name in layout_names()} \
+            if layouts else {}
+        spice = netlist.output_paths(out / "cells") if schematics else {}
+
+        # every output in memory
+        designs = all_layouts() if layouts else {}
+        texts = netlist.all_netlists(args.design) if schematics else {}
+
+        for name, design in designs.items():
+            export.write_gds(design, gds[name])
+        for name, text in texts.items():
+            export.write_output(spice[name], text)
     except (ValueError, OSError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 2

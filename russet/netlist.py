@@ -2,9 +2,11 @@
 
 The primitives come from the catalogue in russet.cells. The telescopic OTA comes from its design file,
 which the sizing code writes: every device there is one line here (a capacitor of several units is
-one line per unit), and the jumper nets that the probe variant will bring out are joined.
+one line per unit), and the jumper nets that the probe variant will bring out are joined. A design
+file that is cut or garbled, or that sizes a device outside the kit's range, is refused in one line.
 """
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -21,6 +23,11 @@ DESIGN_FILE = Path(__file__).resolve().parents[1] / "design" / "telescopic_ota.y
 # The port order of the architecture's port table
 OTA_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vcmi", "iref",
              "phi1", "phi1_b", "phi2", "phi2_b", "cmfb", "vbp")
+
+# The sections of the design file, in the order that the sizing writes them
+DESIGN_SECTIONS = ("design", "kit", "conditions", "auxiliary_amplifiers", "jumpers", "devices", "voltages_v",
+                   "currents_ua_tt_27c_1v20", "offset_sigma_mv", "predictions", "corners")
+SECTION_LINE = re.compile(r"([A-Za-z_]\w*):(\s|$)")
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 TERMINALS = {"sg13_lv_nmos": MOS_TERMINALS, "sg13_lv_pmos": MOS_TERMINALS,
@@ -135,17 +142,82 @@ def cap_array_netlist(name, caps, unit, dummy_net="vss", kit=tech.KIT):
     return "\n".join(lines + [f".ends {name}", ""])
 
 
+def _what(value):
+    """A short name for the kind of a YAML value, for messages."""
+    if value is None or value == {} or value == "":
+        return "empty"
+    kinds = {dict: "a mapping", list: "a list", str: "a string", int: "a number", float: "a number"}
+    return kinds.get(type(value), f"a {type(value).__name__}")
+
+
+def _sections(text):
+    """The top-level keys of a YAML text in the order of its lines."""
+    return [match[1] for line in text.splitlines() if (match := SECTION_LINE.match(line))]
+
+
+def _cut(text):
+    """Why a design file that the sizing wrote looks cut, or None when it looks whole.
+
+    The sizing writes every section of DESIGN_SECTIONS in order, starting with design, and ends the file
+    with a line end. A file that starts otherwise was not written by the sizing and is not held to this.
+    """
+    found = _sections(text)
+    if found[:1] != ["design"]:
+        return None
+    missing = [section for section in DESIGN_SECTIONS if section not in found]
+    known = [section for section in found if section in DESIGN_SECTIONS]
+    if missing and known == list(DESIGN_SECTIONS[:len(known)]):
+        return f"looks cut: its last section is {known[-1]}, and the sections {', '.join(missing)} are missing"
+    if missing:
+        return f"is not a whole design file: the sections {', '.join(missing)} are missing"
+    if not text.endswith("\n"):
+        return f"looks cut: its last line {text.splitlines()[-1].strip()!r} has no line end"
+    return None
+
+
 def read_design(path=DESIGN_FILE):
-    """The design file as plain data; a file that is missing or holds no device list is refused."""
+    """The design file as plain data; a file that is missing, cut, garbled or holds no device list is refused."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no design file {path}; 'make sizing' writes it")
     try:
-        document = yaml.safe_load(path.read_text())
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise ValueError(f"{path} is not a text file") from None
+    if not text.strip():
+        raise ValueError(f"{path} is empty; 'make sizing' writes it")
+
+    # the sections first, so that a cut file is named as such and not by the YAML error it gives
+    cut = _cut(text)
+    if cut:
+        raise ValueError(f"{path} {cut}")
+    try:
+        document = yaml.safe_load(text)
     except yaml.YAMLError as error:
-        raise ValueError(f"{path} is not YAML: {error}") from None
-    if not isinstance(document, dict) or not isinstance(document.get("devices"), list) or not document["devices"]:
-        raise ValueError(f"{path} holds no list of devices")
+        mark = getattr(error, "problem_mark", None)
+        problem = getattr(error, "problem", None) or str(error).splitlines()[0]
+        raise ValueError(f"{path} is not YAML: {problem}{f' at line {mark.line + 1}' if mark else ''}") from None
+
+    if document is None:
+        raise ValueError(f"{path} holds no data, only comments; 'make sizing' writes it")
+    if not isinstance(document, dict):
+        raise ValueError(f"{path} holds no list of devices: it is {_what(document)}, not a mapping of sections")
+    devices = document.get("devices")
+    if "devices" not in document:
+        raise ValueError(f"{path} holds no list of devices: it has no devices section")
+    if not isinstance(devices, list):
+        raise ValueError(f"{path} holds no list of devices: its devices section is {_what(devices)}, not a list")
+    if not devices:
+        raise ValueError(f"{path} holds no list of devices: its devices section is an empty list")
+
+    # a file cut at a line end inside the last section leaves a corner, or the whole section, empty
+    if _sections(text)[:1] == ["design"]:
+        corners = document.get("corners")
+        if not isinstance(corners, dict) or not corners:
+            raise ValueError(f"{path} looks cut: its corners section is {_what(corners)}")
+        for corner, figures in corners.items():
+            if not isinstance(figures, dict) or not figures:
+                raise ValueError(f"{path} looks cut: corner {corner} of its corners section is {_what(figures)}")
     return document
 
 
@@ -170,20 +242,34 @@ def device_lines(entry):
     nets = entry.get("nets")
     if not isinstance(nets, dict) or set(nets) != set(TERMINALS[kind]):
         raise ValueError(f"device {name} must name the nets {', '.join(TERMINALS[kind])}, not {nets!r}")
-    pins = " ".join(str(nets[terminal]) for terminal in TERMINALS[kind])
+    if not all(isinstance(net, str) and net.isidentifier() for net in nets.values()):
+        raise ValueError(f"device {name} has a net that is not a plain name: {nets!r}")
+    pins = " ".join(nets[terminal] for terminal in TERMINALS[kind])
 
     if kind == "rppd":
-        width = to_nm(_number(entry, "w_um"), f"width of {name}")
-        length = to_nm(_number(entry, "l_um"), f"length of {name}")
+        width = to_nm(_number(entry, "w_um"), f"width of {name}", tech.allowed_rppd_width())
+        length = to_nm(_number(entry, "l_um"), f"length of {name}", tech.allowed_rppd_length())
+        try:
+            tech.check_rppd(width, length)
+        except ValueError as error:
+            raise ValueError(f"device {name}: {error}") from None
         return [f"X{name} {pins} rppd w={_size(width)} l={_size(length)}"]
 
     if kind == "cap_cmim":
         units = whole_number(entry.get("units"), f"units of {name}")
-        side = _size(to_nm(_number(entry, "unit_um"), f"unit side of {name}"))
+        unit_um = _number(entry, "unit_um")
+        try:
+            side = _size(unit_side(unit_um))
+        except ValueError as error:
+            raise ValueError(f"device {name}: {error}") from None
         return [f"X{name}_{unit} {pins} cap_cmim w={side} l={side}" for unit in range(1, units + 1)]
 
     fingers = whole_number(entry.get("fingers"), f"fingers of {name}", tech.MAX_ROW_FINGERS)
-    finger_nm, length_nm = device_size(_number(entry, "finger_um"), _number(entry, "l_um"), tech.KIT)
+    finger, length = _number(entry, "finger_um"), _number(entry, "l_um")
+    try:
+        finger_nm, length_nm = device_size(finger, length, tech.KIT)
+    except ValueError as error:
+        raise ValueError(f"device {name}: {error}") from None
     if "w_um" in entry and to_nm(_number(entry, "w_um"), f"width of {name}") != fingers * finger_nm:
         raise ValueError(f"device {name}: w_um of {entry['w_um']} is not {fingers} fingers of {finger_nm / 1000:g} um")
     return [f"X{name} {pins} {kind} w={_size(fingers * finger_nm)} l={_size(length_nm)} ng={fingers}"]
@@ -191,8 +277,11 @@ def device_lines(entry):
 
 def joined_nets(document):
     """Each jumper net mapped to the net that the block joins it to: vgn_gate_p to vgn_p, and so on."""
+    jumpers = document.get("jumpers") or {}
+    if not isinstance(jumpers, dict):
+        raise ValueError(f"the jumpers section must map each jumper net to its note, not be {_what(jumpers)}")
     joined = {}
-    for net in document.get("jumpers") or {}:
+    for net in jumpers:
         head, middle, side = str(net).rpartition("_gate_")
         if not head or not middle or not side:
             raise ValueError(f"jumper net {net!r} is not named GATE_gate_SIDE")
@@ -250,8 +339,10 @@ def ota_netlist(document, name="telescopic_ota", probe=False):
     for entry in document["devices"]:
         if not isinstance(entry, dict):
             raise ValueError(f"a device entry must be a mapping, not {entry!r}")
-        entry = dict(entry, nets={terminal: net_of(terminal, net)
-                                  for terminal, net in (entry.get("nets") or {}).items()})
+        nets = entry.get("nets")
+        # nets that are not names are left for device_lines to refuse
+        if isinstance(nets, dict) and all(isinstance(net, str) for net in nets.values()):
+            entry = dict(entry, nets={terminal: net_of(terminal, net) for terminal, net in nets.items()})
         lines += device_lines(entry)
 
     # every port used, every inner net on two terminals at least
@@ -280,19 +371,30 @@ def ota_netlist(document, name="telescopic_ota", probe=False):
     ])
 
 
+def netlist_names():
+    return [*cells.PAIRS, *cells.ROWS, *cells.TAILS, *cells.MIRRORS, *cells.CAPS,
+            "telescopic_ota", "telescopic_ota_probe"]
+
+
 def all_netlists(design_file=DESIGN_FILE):
+    """Every schematic netlist by cell name; a design file that the OTA cannot be drawn from is named."""
     found = {name: pair_netlist(name, **params) for name, params in cells.PAIRS.items()}
     found.update({name: row_netlist(name, **params) for name, params in cells.ROWS.items()})
     found.update({name: tail_netlist(name, **params) for name, params in cells.TAILS.items()})
     found.update({name: mirror_netlist(name, **params) for name, params in cells.MIRRORS.items()})
     found.update({name: cap_array_netlist(name, **params) for name, params in cells.CAPS.items()})
     document = read_design(design_file)
-    found["telescopic_ota"] = ota_netlist(document)
-    found["telescopic_ota_probe"] = ota_netlist(document, "telescopic_ota_probe", probe=True)
+    try:
+        found["telescopic_ota"] = ota_netlist(document)
+        found["telescopic_ota_probe"] = ota_netlist(document, "telescopic_ota_probe", probe=True)
+    except ValueError as error:
+        raise ValueError(f"{design_file}: {error}") from None
     return found
 
 
-def write(folder):
-    folder = export.make_folder(folder)
-    for name, text in all_netlists().items():
-        (folder / f"{name}.spice").write_text(text)
+def output_paths(folder):
+    """The netlist file of each cell in the folder, checked before any netlist is made."""
+    if not str(folder).strip():
+        raise export.OutputError("the output folder is an empty path")
+    return {name: export.check_output_file(Path(folder) / f"{name}.spice") for name in netlist_names()}
+

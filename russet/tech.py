@@ -99,6 +99,8 @@ RULES = {
     "Mim.e": 600,    # TopMetal1 space to MIM
     "Mim.f": 1300000,      # MIM area of a device, nm2 (1.3 um2)
     "Mim.g": 5625000000,   # largest MIM area of a device, nm2 (5625 um2)
+    "Rppd.a": 500,   # GatPoly width of an rppd
+    "Rppd.e": 500,   # SalBlock length of an rppd
 }
 
 # Width and parallel run, in nm, that a line must exceed for its wide-metal spacing rule to apply
@@ -126,6 +128,10 @@ MIN_LENGTH = 130         # Gat.a1 and Gat.a2
 # pmos_maxL as 10 um for sg13_lv_nmos and sg13_lv_pmos.
 MAX_FINGER_WIDTH = 10000
 MAX_LENGTH = 10000
+
+# The same table gives rppd_maxW and rppd_maxL as 1 mm. Its rppd_minW and rppd_minL equal Rppd.a and Rppd.e.
+MAX_RPPD_WIDTH = 1000000
+MAX_RPPD_LENGTH = 1000000
 
 # The longest row the OTA needs, the 1:22 tail source in two-finger units, holds 46 fingers; a bound of
 # 200 leaves room for the MDAC's switches and keeps every build to seconds and megabytes.
@@ -160,6 +166,35 @@ def check_size(width, length):
     if length > MAX_LENGTH:
         raise ValueError(f"gate length of {length / 1000:g} um is above the kit's maximum of "
                          f"{MAX_LENGTH / 1000:g} um; the allowed range is {allowed_length()}")
+
+
+def _um(nm):
+    """A size in nm as micrometres to the last nanometre, without trailing zeros."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def allowed_rppd_width():
+    return f"{_um(RULES['Rppd.a'])} um to {_um(MAX_RPPD_WIDTH)} um"
+
+
+def allowed_rppd_length():
+    return f"{_um(RULES['Rppd.e'])} um to {_um(MAX_RPPD_LENGTH)} um"
+
+
+def check_rppd(width, length):
+    """Refuse an rppd body, in nm, outside the kit's range of width and length."""
+    if width < RULES["Rppd.a"]:
+        raise ValueError(f"rppd width of {_um(width)} um is below the kit's minimum of {_um(RULES['Rppd.a'])} um "
+                         f"(Rppd.a); the allowed range is {allowed_rppd_width()}")
+    if width > MAX_RPPD_WIDTH:
+        raise ValueError(f"rppd width of {_um(width)} um is above the kit's maximum of {_um(MAX_RPPD_WIDTH)} um "
+                         f"(rppd_maxW); the allowed range is {allowed_rppd_width()}")
+    if length < RULES["Rppd.e"]:
+        raise ValueError(f"rppd length of {_um(length)} um is below the kit's minimum of {_um(RULES['Rppd.e'])} um "
+                         f"(Rppd.e); the allowed range is {allowed_rppd_length()}")
+    if length > MAX_RPPD_LENGTH:
+        raise ValueError(f"rppd length of {_um(length)} um is above the kit's maximum of {_um(MAX_RPPD_LENGTH)} um "
+                         f"(rppd_maxL); the allowed range is {allowed_rppd_length()}")
 
 
 def check_row(fingers):
