@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import pytest
+import yaml
 
 from russet import build, netlist, tech
 
@@ -247,3 +248,9 @@ def test_a_design_file_that_is_not_text_is_refused(tmp_path):
 def test_a_refused_design_leaves_no_layout_either(capsys, tmp_path):
     design = cut_copy(tmp_path, DESIGN.index("- name: M11"))
     refused_by_build(capsys, tmp_path, design, "looks cut", what="all")
+
+
+def test_the_committed_design_file_holds_the_sections_the_writer_expects():
+    # the sizing test writes this file again and compares it byte for byte, so the two writers agree
+    document = yaml.safe_load(netlist.DESIGN_FILE.read_text())
+    assert tuple(document) == netlist.DESIGN_SECTIONS

@@ -27,6 +27,11 @@ UNITS = {"length": "um", "vds": "V", "vgs": "V", "gm_id": "1/V", "id_w": "uA/um"
 _CORNER = re.compile(r"(tt|ss|ff|sf|fs)_(m?)(\d+)c(?:_\dv\d\d)?")
 
 
+# Figures that no device can hold at or below zero. gm_id and gm_gds are left out: where gate-induced
+# drain leakage outweighs the channel current, at Vgs = 0 in long PMOS at -40 C, gm turns negative.
+POSITIVE = ("id_w", "vdsat_mv", "cgg_wl", "ig_wl")
+
+
 class TableError(ValueError):
     """A gm/Id table that is missing, truncated or garbled."""
 
@@ -51,6 +56,15 @@ def _number(word, path, number, what):
     return value
 
 
+def _check_gain(figures, path, number):
+    """gds and Id are both positive, so gm_gds is nonzero and shares the sign of gm_id."""
+    gain_word, gain = figures["gm_gds"]
+    ratio_word, ratio = figures["gm_id"]
+    if gain == 0 or (gain > 0) != (ratio > 0):
+        raise TableError(f"{path} line {number}: gm_gds {gain_word!r} does not share the sign of gm_id "
+                         f"{ratio_word!r}, though gds and the drain current are both positive")
+
+
 class Table:
     """One device at one process and temperature: every figure on the grid of length, Vds and Vgs."""
 
@@ -66,7 +80,12 @@ class Table:
         path = Path(path)
         if not path.is_file():
             raise TableError(f"no gm/Id table {path}")
-        text = path.read_text()
+        try:
+            text = path.read_text()
+        except UnicodeDecodeError:
+            raise TableError(f"{path}: not UTF-8 text") from None
+        except OSError as error:
+            raise TableError(f"{path}: cannot be read ({error.strerror})") from None
         lines = text.splitlines()
         if text and not text.endswith("\n"):
             raise TableError(f"{path} line {len(lines)}: the last line is cut (it has no line end)")
@@ -107,11 +126,14 @@ class Table:
             if keys != point:
                 raise TableError(f"{path} line {number}: expected the row of {where}, found "
                                  + ", ".join(f"{name} {value:g}" for name, value in zip(GRID, keys)))
-            for column, (word, name) in enumerate(zip(words[len(GRID):], FIGURES)):
+            figures = {}
+            for word, name in zip(words[len(GRID):], FIGURES):
                 value = _number(word, path, number, name)
-                if name in LOGARITHMIC and value <= 0:
+                if name in POSITIVE and value <= 0:
                     raise TableError(f"{path} line {number}: {name} {word!r} must be above zero")
-                values[row + (column,)] = value
+                figures[name] = (word, value)
+            _check_gain(figures, path, number)
+            values[row] = [value for _, value in figures.values()]
         if len(rows) > values[..., 0].size:
             raise TableError(f"{path} line {number + 1}: a row past the end of the grid")
 

@@ -10,6 +10,7 @@ design/telescopic_ota.yaml.
 
 import argparse
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field, replace
@@ -17,7 +18,7 @@ from pathlib import Path
 
 import yaml
 
-from .. import tech
+from .. import export, tech
 from . import gmid
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -106,8 +107,66 @@ class Corner:
         return gmid.corner_key(self.name)
 
 
+# The corners that the predictions read by name
+NAMED_CORNERS = ("tt_27c_1v20", "ff_85c_1v32")
+
+# Rows predicted beside those of ROWS
+OTHER_ROWS = ("offset.vos_mv", "yield.pass", "telescopic_ota.area_um2")
+
+_SUPPLY = re.compile(r"_(\d)v(\d\d)$")
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _read_corner(path, entry):
+    """One [[corner]] entry, refused unless its name agrees with its process, temperature and supply."""
+    try:
+        name, process, vdd, temp = (entry[key] for key in ("name", "process", "vdd", "temp"))
+    except (KeyError, TypeError):
+        raise SizingError(f"{path}: a corner without name, process, vdd and temp: {entry}") from None
+    try:
+        key = gmid.corner_key(name)
+    except ValueError as error:
+        raise SizingError(f"{path}: {error}") from None
+    if not _finite(vdd) or vdd <= 0:
+        raise SizingError(f"{path}: corner {name} has vdd = {vdd!r}, not a supply in volts above zero")
+    if not _finite(temp) or not float(temp).is_integer():
+        raise SizingError(f"{path}: corner {name} has temp = {temp!r}, not a whole number of degrees")
+    temp = int(temp)
+    if key != f"{process}_{'m' if temp < 0 else ''}{abs(temp)}c":
+        raise SizingError(f"{path}: corner {name} has process {process!r} and temp {temp}, "
+                          "which its name does not match")
+    supply = _SUPPLY.search(name)
+    if supply and not math.isclose(vdd, int(supply[1]) + int(supply[2]) / 100):
+        raise SizingError(f"{path}: corner {name} has vdd = {vdd!r}, which its name does not match")
+    return Corner(name, process, float(vdd), temp)
+
+
+def _read_row(path, position, entry):
+    """One [[spec]] row, refused unless it names its figure and holds one finite limit."""
+    figure = entry.get("figure") if isinstance(entry, dict) else None
+    if not isinstance(figure, str) or not figure:
+        raise SizingError(f"{path}: [[spec]] row {position} names no figure")
+    limits = [key for key in ("min", "max") if key in entry]
+    if not limits:
+        raise SizingError(f"{path}: the row of {figure} has no limit, neither min nor max")
+    if len(limits) > 1:
+        raise SizingError(f"{path}: the row of {figure} has both min and max, "
+                          "but its prediction is held against one limit")
+    value = entry[limits[0]]
+    if not _finite(value):
+        raise SizingError(f"{path}: the row of {figure} has {limits[0]} = {value!r}, not a finite number")
+    return figure, entry
+
+
 def read_spec(path=LIMITS):
-    """The corners and rows of the limits file."""
+    """The corners and rows of the limits file, refused whole before any sizing work.
+
+    Every corner agrees with its name, every [[spec]] row holds one finite limit, each row that the
+    sizing predicts is present, and the corners that the predictions read by name are there.
+    """
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no limits file {path}")
@@ -115,17 +174,51 @@ def read_spec(path=LIMITS):
         spec = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
+    except UnicodeDecodeError:
+        raise SizingError(f"{path}: not UTF-8 text") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
+
+    # corners
     corners = []
     for entry in spec.get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), int(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{path}: a corner without name, process, vdd and temp: {entry}") from None
-        gmid.corner_key(corner.name)
+        corner = _read_corner(path, entry)
+        if any(known.name == corner.name for known in corners):
+            raise SizingError(f"{path}: two corners named {corner.name}")
         corners.append(corner)
     if not corners:
         raise SizingError(f"{path}: no corners")
-    rows = {entry["figure"]: entry for entry in spec.get("spec", []) if "figure" in entry}
+    names = [corner.name for corner in corners]
+    missing = [name for name in NAMED_CORNERS if name not in names]
+    if missing:
+        raise SizingError(f"{path}: no corner {' or '.join(missing)}, which the predictions read by name")
+
+    # rows
+    entries = spec.get("spec", [])
+    if not isinstance(entries, list):
+        raise SizingError(f"{path}: spec is not a list of [[spec]] rows")
+    rows = {}
+    for position, entry in enumerate(entries, 1):
+        figure, row = _read_row(path, position, entry)
+        if figure in rows:
+            raise SizingError(f"{path}: two [[spec]] rows of {figure}")
+        rows[figure] = row
+    missing = [figure for figure in (*(figure for figure, _, _ in ROWS), *OTHER_ROWS) if figure not in rows]
+    if missing:
+        raise SizingError(f"{path}: no [[spec]] row of {', '.join(missing)}, which the sizing predicts")
+
+    # the corner of the mismatch samples
+    row = rows["yield.pass"]
+    named = row.get("corners", [])
+    at = row.get("at", {})
+    if not isinstance(named, list) or not all(isinstance(name, str) for name in named):
+        raise SizingError(f"{path}: the row of yield.pass has corners = {named!r}, not a list of corner names")
+    if not isinstance(at, dict) or not _finite(at.get("vdd", 0.0)):
+        raise SizingError(f"{path}: the row of yield.pass has at = {at!r}, not a table with a vdd in volts")
+    try:
+        yield_corner(row, corners)
+    except SizingError as error:
+        raise SizingError(f"{path}: {error}") from None
     return corners, rows
 
 
@@ -1637,24 +1730,27 @@ def main(argv=None):
     parser.add_argument("--out", default=str(DESIGN_FILE))
     parser.add_argument("--sweep", action="store_true", help="print the design-space table and write nothing")
     args = parser.parse_args(argv)
-    if args.sweep:
-        tables = gmid.load(args.kit)
-        corners, _ = read_spec(args.limits)
-        print(sweep_table(sweep(tables, corners)))
-        return 0
     try:
+        out = None if args.sweep else export.check_output_file(args.out)
         tables = gmid.load(args.kit)
         corners, rows = read_spec(args.limits)
+
+        # every table that the corners need, read before the work
+        for corner in corners:
+            for device in gmid.DEVICES:
+                tables.table(device, corner.name)
+
+        if args.sweep:
+            print(sweep_table(sweep(tables, corners)))
+            return 0
         result = design(tables)
         results = evaluate_all(tables, result, corners)
         check(result.choices, results)
         document = design_document(tables, result, results, rows)
-    except (SizingError, ValueError) as error:
+        export.write_output(out, HEADER + yaml.safe_dump(document, sort_keys=False, width=110))
+    except (SizingError, ValueError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(HEADER + yaml.safe_dump(document, sort_keys=False, width=110))
     for entry in document["predictions"]:
         case = f", {entry['case']}" if "case" in entry else ""
         print(f"{entry['row']:<40} {entry['predicted']:>10} {entry['unit']:<4} {entry['corner']}{case}")
