@@ -183,18 +183,15 @@ def allowed_rppd_length():
 
 def check_rppd(width, length):
     """Refuse an rppd body, in nm, outside the kit's range of width and length."""
-    if width < RULES["Rppd.a"]:
-        raise ValueError(f"rppd width of {_um(width)} um is below the kit's minimum of {_um(RULES['Rppd.a'])} um "
-                         f"(Rppd.a); the allowed range is {allowed_rppd_width()}")
-    if width > MAX_RPPD_WIDTH:
-        raise ValueError(f"rppd width of {_um(width)} um is above the kit's maximum of {_um(MAX_RPPD_WIDTH)} um "
-                         f"(rppd_maxW); the allowed range is {allowed_rppd_width()}")
-    if length < RULES["Rppd.e"]:
-        raise ValueError(f"rppd length of {_um(length)} um is below the kit's minimum of {_um(RULES['Rppd.e'])} um "
-                         f"(Rppd.e); the allowed range is {allowed_rppd_length()}")
-    if length > MAX_RPPD_LENGTH:
-        raise ValueError(f"rppd length of {_um(length)} um is above the kit's maximum of {_um(MAX_RPPD_LENGTH)} um "
-                         f"(rppd_maxL); the allowed range is {allowed_rppd_length()}")
+    bounds = (("width", width, "Rppd.a", RULES["Rppd.a"], "rppd_maxW", MAX_RPPD_WIDTH, allowed_rppd_width()),
+              ("length", length, "Rppd.e", RULES["Rppd.e"], "rppd_maxL", MAX_RPPD_LENGTH, allowed_rppd_length()))
+    for what, value, least_rule, least, most_rule, most, allowed in bounds:
+        if value < least:
+            raise ValueError(f"rppd {what} of {_um(value)} um is below the kit's minimum of {_um(least)} um "
+                             f"({least_rule}); the allowed range is {allowed}")
+        if value > most:
+            raise ValueError(f"rppd {what} of {_um(value)} um is above the kit's maximum of {_um(most)} um "
+                             f"({most_rule}); the allowed range is {allowed}")
 
 
 def check_row(fingers):
