@@ -27,8 +27,8 @@ UNITS = {"length": "um", "vds": "V", "vgs": "V", "gm_id": "1/V", "id_w": "uA/um"
 _CORNER = re.compile(r"(tt|ss|ff|sf|fs)_(m?)(\d+)c(?:_\dv\d\d)?")
 
 
-# Figures that no device can hold at or below zero. gm_id and gm_gds are left out: where gate-induced
-# drain leakage outweighs the channel current, at Vgs = 0 in long PMOS at -40 C, gm turns negative.
+# Figures that no device can hold at or below zero. gm_id and gm_gds are left out, because the committed
+# tables of the 2 um PMOS at -40 C hold negative values of both at Vgs = 0, where the device is off.
 POSITIVE = ("id_w", "vdsat_mv", "cgg_wl", "ig_wl")
 
 

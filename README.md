@@ -15,7 +15,7 @@ On a fresh machine with the tools below, from the project's root:
 
 On a fresh clone both first make the virtual environment `.venv` and install the package into it with its test tools (`make venv` alone does just that). They make it again after `pyproject.toml` changes. `.ci/run` checks that the machine has the tools below and calls `make test`.
 
-While working, `make check-layout` builds the layouts and runs our own layout checks on each of them. The layout check compares a layout with its intent in `russet/cells.py` (guard rings, centroids, columns, unit order and end dummies), and two rule scripts of our own judge the kit's LU.b and wide-metal spacing rules as the kit's rule text states them. Each prints a line for every item or marker and fails on any flag.
+While working, `make check-layout` builds the layouts and runs our own layout checks on each of them. The layout check compares a layout with its intent in `russet/cells.py` (guard rings, centroids, columns, unit order and end dummies), and two rule scripts of our own judge the kit's LU.b and wide-metal spacing rules as the kit's rule text states them. Each prints a line for every item or marker and fails on any flag. A file that is not a GDS stream, and a layout with none of the layers that a rule script reads (Activ or MIM for LU.b, the metals for the wide-metal rule), fail as unread rather than pass as clean.
 
 ## Tools
 
