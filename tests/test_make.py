@@ -15,7 +15,10 @@ SETUP = ["python3 -m venv .venv",
 
 def planned(folder, target):
     """The commands that make would run for target in folder, without running them."""
-    done = subprocess.run(["make", "-n", target], cwd=folder, capture_output=True, text=True, timeout=60)
+    # a make that runs the tests passes its level and flags on, which would print the folder's name
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")}
+    done = subprocess.run(["make", "--no-print-directory", "-n", target], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     return done.stdout.splitlines()
 
