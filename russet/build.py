@@ -16,17 +16,6 @@ from .primitives.mos_row import mos_row
 from .primitives.tail_source import tail_source
 
 
-def check_folder(folder):
-    """The build folder, refused before any work when it is an empty path, a file or under a file."""
-    if not str(folder).strip():
-        raise export.OutputError("the output folder is an empty path")
-    folder = Path(folder)
-    for part in (folder, *folder.parents):
-        if part.exists() and not part.is_dir():
-            raise export.OutputError(f"cannot write {folder}: {part} is a file, not a folder")
-    return folder
-
-
 def layout_names():
     return [*cells.PAIRS, *cells.ROWS, *cells.TAILS, *cells.MIRRORS, *cells.CAPS]
 
@@ -51,7 +40,7 @@ def main(argv=None):
     layouts, schematics = args.what in ("layouts", "all"), args.what in ("cells", "all")
     try:
         # output paths
-        out = check_folder(args.out)
+        out = export.check_folder(args.out)
         gds = {name: export.check_output_file(out / "gds" / f"{name}.gds") for name in layout_names()} \
             if layouts else {}
         spice = netlist.output_paths(out / "cells") if schematics else {}

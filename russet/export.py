@@ -16,8 +16,8 @@ class OutputError(ValueError):
     """An output path that cannot be written, named with its problem in one line."""
 
 
-def make_folder(folder, wanted=None):
-    """Make an output folder, refusing an empty path and one that is a file or lies under a file.
+def check_folder(folder, wanted=None):
+    """An output folder's path, refused when it is empty, a file or lies under a file; nothing is made.
 
     wanted names the output that needs the folder, for the message; by default the folder itself.
     """
@@ -28,6 +28,12 @@ def make_folder(folder, wanted=None):
     for part in (folder, *folder.parents):
         if part.exists() and not part.is_dir():
             raise OutputError(f"cannot write {wanted}: {part} is a file, not a folder")
+    return folder
+
+
+def make_folder(folder, wanted=None):
+    """Make an output folder that check_folder accepts."""
+    folder = check_folder(folder, wanted)
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -43,9 +49,7 @@ def check_output_file(path):
     path = Path(path)
     if path.is_dir():
         raise OutputError(f"cannot write {path}: it is a folder")
-    for part in path.parents:
-        if part.exists() and not part.is_dir():
-            raise OutputError(f"cannot write {path}: {part} is a file, not a folder")
+    check_folder(path.parent, path)
     return path
 
 
