@@ -24,6 +24,16 @@ layouts: $(VENV)
 cells: $(VENV)
 	$(PYTHON) -m russet.build cells --out build
 
+# The benches' node sets and the power-up deck, from a power-up run of the schematic at tt_27c_1v20.
+.PHONY: nodesets
+nodesets: $(VENV)
+	$(PYTHON) -m russet.nodeset
+
+# The OTA with one device per finger, for timing the benches: tests/cases/telescopic_ota_stand_in.toml
+.PHONY: stand-in
+stand-in: $(VENV)
+	$(PYTHON) -m russet.build stand-in --out build
+
 # Committed schematics are copies of the built ones; 'rebuilt' in the sign-off compares them.
 schematics: cells
 	cp build/cells/*.spice cells/
@@ -48,7 +58,14 @@ check-layout: layouts
 	$(PYTHON) -m russet.checks.wide_metal build/gds/*.gds || status=1; \
 	exit $$status
 
+# No bench of the last sign-off reached an operating point by source stepping or the transient op.
+.PHONY: check-convergence
+check-convergence: $(VENV)
+	$(PYTHON) -m russet.measure.convergence build/signoff/telescopic_ota
+
+# A recipe rather than a prerequisite, so that the check reads the logs after the sign-off even under make -j.
 test: unit check-layout signoff
+	$(MAKE) --no-print-directory check-convergence
 
 # The decks of the OTA's review runs in tests/cases, from the design file and the op bench.
 .PHONY: review

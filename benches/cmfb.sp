@@ -42,6 +42,8 @@ Bhelp help_s 0 V = v(vbp) + (v(outp) + v(outn)) / 2 - v(vcm) + i(vhelp) * {clock
 * load
 Cload outp outn 1p
 
+.include ota_nodeset.inc
+
 * start of cmfb, as a fraction of vdd
 .ic v(cmfb) = {start_fraction * vdd}
 
@@ -51,6 +53,10 @@ Cload outp outn 1p
 
 .control
 set num_threads=1
+
+* node sets at this run's temperature
+alterparam nodeset_temp = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 

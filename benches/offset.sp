@@ -3,9 +3,14 @@
 * run again from the other rail where the first direction jumps over balance (offset_search.inc).
 
 .include ota_bench.inc
+.include ota_nodeset.inc
 
 .control
 set num_threads=1
+
+* node sets at this run's temperature
+alterparam nodeset_temp = $temp
+reset
 
 .include offset_search.inc
 

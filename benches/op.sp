@@ -1,9 +1,17 @@
 * op: operating point of telescopic_ota with the 10 uA reference, clocks held in phase 2 and the helper on cmfb
 
 .include ota_bench.inc
+.include ota_nodeset.inc
 
 .control
 set num_threads=1
+
+* node sets at this run's temperature
+alterparam nodeset_temp = $temp
+reset
+
+* vid = 0 is the balance within nanovolts, which the servo holds
+alter eservo gain = -1
 op
 let total_current_ua = -i(vdd) * 1e6
 let helper_drop_mv = abs(i(vhelp)) * 1e9

@@ -1,7 +1,8 @@
 * settle: 0.1 % settling of telescopic_ota in a closed-loop gain of two, for a 0.5 V differential output step
-* Clocks are held in phase 2 with the op bench's helper on cmfb. The systematic offset is found and applied as
-* in the ac bench. The output first steps to -0.25 V and settles, then steps to +0.25 V, so that it stays
-* within the 0.5 Vpp swing; python3 -m russet.measure.clocked reads the settling time of the second step.
+* Clocks are held in phase 2 with the op bench's helper on cmfb. The systematic offset is found with the
+* search of offset_search.inc and applied as in the ac bench. The output first steps to -0.25 V and settles,
+* then steps to +0.25 V, so that it stays within the 0.5 Vpp swing; python3 -m russet.measure.clocked reads
+* the settling time of the second step.
 
 .param vcm_v = 0.58
 .param cs_f = 149.2f
@@ -27,13 +28,27 @@ Vphi1_b phi1_b 0 {vdd}
 Vphi2 phi2 0 {vdd}
 Vphi2_b phi2_b 0 0
 
-* inputs at vcmi plus or minus half of vid, each through 10 MOhm
+* inputs at vcmi plus or minus half of vid, each through 10 MOhm; vid is Vid plus the servo
+* and the walk of the swing sweep, which stays at 0 V elsewhere
 Ebias bias 0 vcmi 0 1
-Vid vid 0 0
+Vid vid servo_out 0
+Eservo servo_out walk_out servo_gated 0 0
+Bwalk walk_out 0 V = v(walk_step) * abs(v(walk) - v(walk_turn))
+Vwalk walk 0 0
+Vwalk_step walk_step 0 0
+Vwalk_turn walk_turn 0 0
 Einp inp_src bias vid 0 0.5
 Einn inn_src bias vid 0 -0.5
 Rinp inp_src inp 10Meg
 Rinn inn_src inn 10Meg
+
+* servo on vid, idle until a bench sets Eservo's gain, -1 at balance: it feeds vod back through a pole at
+* 0.16 nHz, so that an operating point at balance is not ill-conditioned by the open-loop gain, and leaves
+* every AC and transient run untouched; Bgate opens it from the second point of a walk on
+Esense sense 0 outp outn 1
+Rservo sense servo 1
+Cservo servo 0 1e9
+Bgate servo_gated 0 V = v(servo) * (1 - u(v(walk) - 0.5))
 
 * gain of two: sampling capacitors from the step source, feedback capacitors from each output to the opposite input
 Vstep step 0 pwl(0 0 {first_s} 0 {first_s + edge_s} {-step_v / 2} {step_s} {-step_v / 2} {step_s + edge_s} {step_v / 2})
@@ -52,6 +67,8 @@ Bhelp help_s 0 V = v(vbp) + (v(outp) + v(outn)) / 2 - v(vcm) + i(vhelp) * {clock
 * load
 Cload outp outn 1p
 
+.include ota_nodeset.inc
+
 * times and supply for the control block
 .csparam step_time_s = {step_s}
 .csparam stop_time_s = {stop_s}
@@ -59,35 +76,34 @@ Cload outp outn 1p
 
 .control
 set num_threads=1
+
+* node sets at this run's temperature
+alterparam nodeset_temp = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 
-* coarse offset search
-dc vid -20m 20m 50u
-let vod = v(outp) - v(outn)
-meas dc vos_coarse when vod=0
+.include offset_search.inc
 
-* fine offset search around it
-let fine_low = vos_coarse - 100u
-let fine_high = vos_coarse + 100u
-dc vid $&fine_low $&fine_high 0.5u
-let vod = v(outp) - v(outn)
-meas dc offset when vod=0
-alter vid dc = offset
+* every figure needs the balance; a run without one prints none and is voided
+if offset < 0.5
+  alter vid dc = offset
 
-* operating point at balance
-op
-let helper_drop_mv = abs(i(vhelp)) * 1e9
-echo "helper_drop_mv = $&helper_drop_mv"
+  * operating point at balance
+  op
+  let helper_drop_mv = abs(i(vhelp)) * 1e9
+  echo "helper_drop_mv = $&helper_drop_mv"
 
-* the two steps
-tran 0.2n $&stop_time_s
-let vod = v(outp) - v(outn)
-wrdata settle.txt vod
-let settle_points = length(time)
-echo "step_time_s = $&step_time_s"
-echo "stop_time_s = $&stop_time_s"
-echo "settle_points = $&settle_points"
-echo "supply_v = $&supply_v"
+  * the two steps, at ngspice's default reltol, with which the settling figure was always measured
+  option reltol=1e-3
+  tran 0.2n $&stop_time_s
+  let vod = v(outp) - v(outn)
+  wrdata settle.txt vod
+  let settle_points = length(time)
+  echo "step_time_s = $&step_time_s"
+  echo "stop_time_s = $&stop_time_s"
+  echo "settle_points = $&settle_points"
+  echo "supply_v = $&supply_v"
+end
 .endc
 .end

@@ -35,13 +35,27 @@ Vphi2_b phi2_b 0 pulse(0 {vdd} {flat_s} {edge_s} {edge_s} {clock_s - flat_s - 2 
 Vphi1 phi1 0 pulse(0 {vdd} {flat_s + edge_s + gap_s} {edge_s} {edge_s} {flat_s} {clock_s})
 Vphi1_b phi1_b 0 pulse({vdd} 0 {flat_s + edge_s + gap_s} {edge_s} {edge_s} {flat_s} {clock_s})
 
-* inputs at vcmi plus or minus half of vid, each through 10 MOhm
+* inputs at vcmi plus or minus half of vid, each through 10 MOhm; vid is Vid plus the servo
+* and the walk of the swing sweep, which stays at 0 V elsewhere
 Ebias bias 0 vcmi 0 1
-Vid vid 0 0
+Vid vid servo_out 0
+Eservo servo_out walk_out servo_gated 0 0
+Bwalk walk_out 0 V = v(walk_step) * abs(v(walk) - v(walk_turn))
+Vwalk walk 0 0
+Vwalk_step walk_step 0 0
+Vwalk_turn walk_turn 0 0
 Einp inp_src bias vid 0 0.5
 Einn inn_src bias vid 0 -0.5
 Rinp inp_src inp 10Meg
 Rinn inn_src inn 10Meg
+
+* servo on vid, idle until a bench sets Eservo's gain, -1 at balance: it feeds vod back through a pole at
+* 0.16 nHz, so that an operating point at balance is not ill-conditioned by the open-loop gain, and leaves
+* every AC and transient run untouched; Bgate opens it from the second point of a walk on
+Esense sense 0 outp outn 1
+Rservo sense servo 1
+Cservo servo 0 1e9
+Bgate servo_gated 0 V = v(servo) * (1 - u(v(walk) - 0.5))
 
 * AC input of the ac bench through 1 F; with no AC drive the same capacitors hold the inputs at AC ground
 Vac vac 0 0 ac 1
@@ -64,6 +78,8 @@ Bhelp help_s 0 V = v(vbp) + (v(outp) + v(outn)) / 2 - v(vcm) + i(vhelp) * {clock
 * load
 Cload outp outn 1p
 
+.include ota_probe_nodeset.inc
+
 * start of the clocked run
 .ic v(cmfb) = 0
 .csparam stop_s = {cycles * clock_s}
@@ -71,6 +87,10 @@ Cload outp outn 1p
 
 .control
 set num_threads=1
+
+* node sets at this run's temperature
+alterparam nodeset_temp = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 
@@ -81,6 +101,7 @@ if offset < 0.5
   set balance = 1
   let vos_mv = offset * 1e3
   echo "vos_mv = $&vos_mv"
+  set sweep_center = "$&offset"
   alter vid dc = offset
 else
   set balance = 0
@@ -98,10 +119,9 @@ echo "supply_v = $&supply_v"
 * every other figure needs the balance
 if $balance > 0
 
-  * swing sweep, in the direction in which the search found balance
-  set sweep_direction = $search_direction
+  * swing sweep
   .include swing_sweep.inc
-  let helper_drop_mv = max($balance_drop, vecmax(abs(i(vhelp)))) * 1e9
+  let helper_drop_mv = max($balance_drop, sweep_helper_a) * 1e9
   echo "helper_drop_mv = $&helper_drop_mv"
 
   * open-loop response, as in the ac bench
@@ -149,7 +169,8 @@ if $balance > 0
   echo "cm_pm_deg = $&cm_pm_deg"
 
   * clocked start from cmfb at 0 V, the helper cut off by 1e18 Ohm, the inputs on 1 kOhm and reltol at 1e-4
-  * as in the cmfb bench
+  * as in the cmfb bench, and without the servo, which would hold vod at zero in the start's operating point
+  alter eservo gain = 0
   alter cacp = 1e-21
   alter cacn = 1e-21
   alter rhelp = 1e18
@@ -159,9 +180,9 @@ if $balance > 0
   tran 0.5n $&stop_s
   let cm = (v(outp) + v(outn)) / 2
   wrdata cmfb_zero.txt cm v(cmfb) v(phi2)
-let start_points = length(time)
-echo "stop_s = $&stop_s"
-echo "start_points = $&start_points"
+  let start_points = length(time)
+  echo "stop_s = $&stop_s"
+  echo "start_points = $&start_points"
 else
   let helper_drop_mv = $balance_drop * 1e9
   echo "helper_drop_mv = $&helper_drop_mv"

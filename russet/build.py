@@ -32,7 +32,9 @@ def all_layouts():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m russet.build", description=__doc__)
-    parser.add_argument("what", choices=["layouts", "cells", "all"])
+    parser.add_argument("what", choices=["layouts", "cells", "all", "stand-in"],
+                        help="stand-in writes the OTA and its probe variant with one device per finger into "
+                             "OUT/stand_in")
     parser.add_argument("--out", default="build", help="build folder (default: build)")
     parser.add_argument("--design", default=str(netlist.DESIGN_FILE),
                         help="design file of the telescopic OTA (default: design/telescopic_ota.yaml)")
@@ -44,10 +46,15 @@ def main(argv=None):
         gds = {name: export.check_output_file(out / "gds" / f"{name}.gds") for name in layout_names()} \
             if layouts else {}
         spice = netlist.output_paths(out / "cells") if schematics else {}
+        if args.what == "stand-in":
+            spice = {name: export.check_output_file(out / "stand_in" / f"{name}.spice")
+                     for name in ("telescopic_ota", "telescopic_ota_probe")}
 
         # every output in memory
         designs = all_layouts() if layouts else {}
         texts = netlist.all_netlists(args.design) if schematics else {}
+        if args.what == "stand-in":
+            texts = netlist.stand_in_netlists(args.design)
 
         for name, design in designs.items():
             export.write_gds(design, gds[name])

@@ -42,13 +42,10 @@ def test_each_clocked_bench_carries_the_op_benchs_circuit(path):
     assert missing == []
 
 
-def test_the_settle_bench_holds_phase_2_and_searches_the_offset_as_the_ac_bench_does():
-    ac = lines("benches/ac.sp")
-    search = ac[ac.index("* coarse offset search"):ac.index("alter vid dc = offset") + 1]
-    search = [line for line in search if "vos_sys_mv" not in line]
-    settle = lines("benches/settle.sp")
-    start = settle.index("* coarse offset search")
-    assert settle[start:start + len(search)] == search
+def test_the_settle_bench_holds_phase_2_and_searches_the_offset_with_the_shared_search():
+    settle = [line.strip() for line in lines("benches/settle.sp")]
+    assert ".include offset_search.inc" in settle
+    assert not any(line.startswith("dc ") for line in settle)
     assert all(line in settle for line in HELD_CLOCKS)
 
 

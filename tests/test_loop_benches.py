@@ -100,7 +100,7 @@ RUN = ["V1 a 0 1", "R1 a 0 1", ".control", "op"]
 
 
 def pick_lines(bench, vector, figure):
-    lines = (BENCHES / bench).read_text().splitlines()
+    lines = [line.strip() for line in (BENCHES / bench).read_text().splitlines()]
     start = next(index for index, line in enumerate(lines) if line.startswith(f"compose {vector} "))
     end = lines.index(f'echo "{figure} = $&{figure}"')
     return lines[start:end + 1]
@@ -228,6 +228,8 @@ def bridged(project, bench_figures):
         shared = (project / "benches" / "ota_bench.inc").read_text()
         deck = (project / "benches" / f"{name}.sp").read_text().replace(".include ota_bench.inc", shared)
         assert BLOCK_LINE in deck
+        deck = deck.replace(".include ota_nodeset.inc", ".include ../../benches/ota_probe_nodeset.inc")
+        deck = deck.replace(".include offset_search.inc", ".include ../../benches/offset_search.inc")
         (project / "tests" / "cases" / f"{name}_bridged.sp").write_text(deck.replace(BLOCK_LINE, "\n".join(BRIDGES)))
         benches.append(f'[[bench]]\nname = "{name}_bridged"\ndeck = "tests/cases/{name}_bridged.sp"\n')
     config.write_text(f'include = "signoff/telescopic_ota.limits.toml"\nname = "bridged"\n\n{cells}'

@@ -44,6 +44,7 @@ def test_the_review_decks_need_the_helper_line_of_the_op_bench(tmp_path):
     bench.write_text((ROOT / "benches/op.sp").read_text())
     fragment = (ROOT / "benches/ota_bench.inc").read_text()
     (tmp_path / "ota_bench.inc").write_text(fragment.replace("1Meg\nVhelp", "2Meg\nVhelp"))
+    (tmp_path / "ota_nodeset.inc").write_text((ROOT / "benches/ota_nodeset.inc").read_text())
     with pytest.raises(ValueError, match="Rhelp cmfb help_r 1Meg"):
         review.all_decks(op_bench=bench)
 

@@ -25,3 +25,7 @@ post = "python3 -m russet.measure.clocked cmfb_steady"
 [[bench]]
 name = "edges"
 deck = "tests/cases/ota_edges.sp"
+
+[[bench]]
+name = "power_up"
+deck = "tests/cases/ota_power_up.sp"
