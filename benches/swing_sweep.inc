@@ -38,51 +38,55 @@ set sweep_high = "$&fine_high"
 
 * fine sweep in two walks outwards from its grid point nearest to the balance, so that no walk approaches
 * balance from a rail, where a sample with hysteresis jumps across it; each walk starts after a reset,
-* since an operating point sought after a railed sweep starts from that sweep's internal states
+* since an operating point sought after a railed sweep starts from that sweep's internal states, and one
+* step on the far side of that grid point, since the servo holds the walk's first point at balance
 let fine_step = ($sweep_high - $sweep_low) / 1000
 let walk_turn = floor(($sweep_center - $sweep_low) / fine_step + 0.5)
 let walk_center = $sweep_low + walk_turn * fine_step
 let walk_rest = 1000 - walk_turn
+let walk_down = walk_turn + 1
+let walk_up = walk_rest + 1
 set fine_step = "$&fine_step"
 set walk_turn = "$&walk_turn"
 set walk_center = "$&walk_center"
 set walk_rest = "$&walk_rest"
+set walk_down = "$&walk_down"
+set walk_up = "$&walk_up"
 
-* downward walk
+* downward walk, whose points from the second on run from the grid point to the low end
 reset
 alter eservo gain = -1
-alter vid dc = $walk_center
+alter vid dc = $walk_center + $fine_step
 alter vwalk_step dc = -$fine_step
-dc vwalk 0 $walk_turn 1
-let vid_walk = $walk_center - $fine_step * vector(length(v(vid)))
+dc vwalk 0 $walk_down 1
+let vid_walk = $walk_center + $fine_step - $fine_step * vector(length(v(vid)))
 let vod_walk = v(outp) - v(outn)
 set down_plot = $curplot
 
-* upward walk
+* upward walk, whose points from the third on run from one step above the grid point to the high end
 reset
 alter eservo gain = -1
-alter vid dc = $walk_center
+alter vid dc = $walk_center - $fine_step
 alter vwalk_step dc = $fine_step
-dc vwalk 0 $walk_rest 1
-let vid_walk = $walk_center + $fine_step * vector(length(v(vid)))
+dc vwalk 0 $walk_up 1
+let vid_walk = $walk_center - $fine_step + $fine_step * vector(length(v(vid)))
 let vod_walk = v(outp) - v(outn)
 set up_plot = $curplot
 
-* the fine sweep in rising order, the downward walk turned round and the upward one after it without its
-* first point, which the downward walk holds; the inputs come from the walks' own steps, since the node
-* vid holds them only to the solver's tolerance
+* the fine sweep in rising order, the downward walk turned round and the upward one after it; the inputs
+* come from the walks' own steps, since the node vid holds them only to the solver's tolerance
 set wr_singlescale
 set wr_vecnames
 setplot new
-let v-sweep = {$down_plot}.vid_walk[$walk_turn, 0]
-let vod = {$down_plot}.vod_walk[$walk_turn, 0]
+let v-sweep = {$down_plot}.vid_walk[$walk_down, 1]
+let vod = {$down_plot}.vod_walk[$walk_down, 1]
 setscale v-sweep
 wrdata swing_sweep.txt vod
 let down_points = length(vod)
 set down_points = "$&down_points"
 setplot new
-let v-sweep = {$up_plot}.vid_walk[1, $walk_rest]
-let vod = {$up_plot}.vod_walk[1, $walk_rest]
+let v-sweep = {$up_plot}.vid_walk[2, $walk_up]
+let vod = {$up_plot}.vod_walk[2, $walk_up]
 setscale v-sweep
 unset wr_vecnames
 set appendwrite
@@ -95,6 +99,6 @@ echo "sweep_high_v = $sweep_high"
 echo "sweep_points = $&sweep_points"
 
 * the largest helper current over both walks, and the walk sources back at rest
-let sweep_helper_a = max(vecmax(abs({$down_plot}.vhelp#branch)), vecmax(abs({$up_plot}.vhelp#branch)))
+let sweep_helper_a = max(vecmax(abs({$down_plot}.vhelp#branch[1, $walk_down])), vecmax(abs({$up_plot}.vhelp#branch[2, $walk_up])))
 alter vid dc = $sweep_center
 alter vwalk_step dc = 0
