@@ -73,10 +73,12 @@ echo "vcm_ref_v = $&vcm_ref_v"
 echo "stop_s = $&stop_s"
 echo "supply_v = $&supply_v"
 
-* The starts are judged to 0.1 mV a cycle, finer than the default reltol of 1e-3 resolves.
+* cmfb started at 0 V, from the node sets of that start; 1e18 Ohm leaves the helper under an attoampere,
+* which cuts it off. The starts are judged to 0.1 mV a cycle, finer than the default reltol of 1e-3
+* resolves.
+alterparam nodeset_start = 1
+reset
 option reltol=1e-4
-
-* cmfb started at 0 V; 1e18 Ohm leaves the helper under an attoampere, which cuts it off
 alter rhelp = 1e18
 alter rinp = 1k
 alter rinn = 1k
@@ -88,6 +90,7 @@ echo "zero_points = $&zero_points"
 
 * cmfb started at vdd; reset rereads the deck and with it the resistors
 alterparam start_fraction = 1
+alterparam nodeset_start = 2
 reset
 option reltol=1e-4
 alter rhelp = 1e18

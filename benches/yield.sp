@@ -168,9 +168,12 @@ if $balance > 0
   let cm_pm_deg = vecmin(cm_margins)
   echo "cm_pm_deg = $&cm_pm_deg"
 
-  * clocked start from cmfb at 0 V, the helper cut off by 1e18 Ohm, the inputs on 1 kOhm and reltol at 1e-4
-  * as in the cmfb bench, and without the servo, which would hold vod at zero in the start's operating point
-  alter eservo gain = 0
+  * clocked start from cmfb at 0 V, from the node sets of that start, the helper cut off by 1e18 Ohm, the
+  * inputs on 1 kOhm and reltol at 1e-4 as in the cmfb bench; the reset leaves the servo idle, which would
+  * hold vod at zero in the start's operating point, and the balance is applied again
+  alterparam nodeset_start = 1
+  reset
+  alter vid dc = $sweep_center
   alter cacp = 1e-21
   alter cacn = 1e-21
   alter rhelp = 1e18

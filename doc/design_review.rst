@@ -14,7 +14,9 @@ concrete cases from the kit's device data. Nothing was simulated in the review,
 so every number in the first three columns is an estimate on paper.
 Findings made by more than one reviewer are merged into one row, and every fix
 is already written into the architecture. A second review added the rows R10
-to R17 (see Second review below). We are within release step 3: the OTA has its
+to R17 (see Second review below). R18 comes from the review of the plan for
+the layout and is taken up before the layout, on a stand-in (section R18
+below). We are within release step 3: the OTA has its
 sizing, its schematic with its probe variant, and its op, ac, swing, offset,
 loop, boost, cmfb, settle and yield benches, signed off on the schematic at all 45
 corners and over 40 mismatch samples. The last column says which tests and runs exist now and, for
@@ -319,6 +321,22 @@ plan) builds them. The runs are recorded under Review runs on the schematic.
        both common-mode loops at all 45 corners, and
        ``tests/test_loop_benches.py`` holds loops without a crossing, whose
        measure fails.
+   * - R18
+     - high
+     - Every bench slows on the extracted netlist, not only the clocked ones.
+       On a stand-in with one device per finger, 359 devices in place of 117,
+       op ran 4.8 times, ac 6.6 times, loop 11 times and boost 10 times
+       slower, about 95 minutes of benches on two cores, because nearly every
+       operating point went through gmin stepping and then source stepping.
+     - Every bench starts from node sets of the power-up state, a servo holds
+       the balance, one offset search serves every deck, and the swing sweep
+       walks out from balance. The benches are timed on the stand-in before
+       the block is drawn.
+     - Built. Section R18 below has the profile, the comparison of the whole
+       run before and after at all 45 corners and 40 samples, and the times.
+       ``tests/test_nodeset.py`` holds the node sets to a power-up,
+       ``tests/test_stand_in.py`` the stand-in to the schematic, and ``make
+       test`` fails when a bench falls back to source stepping.
 
 The reviewers also recomputed the budgets in the architecture, section Sizing,
 and found them to close. The offset sigma comes to about 1.1 mV, of which the
@@ -1501,7 +1519,249 @@ the spec check took 224 s, nearly all of it in the 43 runs of the pair bench
 (222 s), and lvs, drc and pex took 18 s, 23 s and 24 s on the eleven layouts.
 The planted faults took 22 s. We did not repeat that run for the present
 design, whose changes touch only the OTA. With it the two sign-offs take about
-19 min 24 s on two cores.
+19 min 24 s on two cores. The benches of R18 below take the OTA's run to about
+half of that.
+
+R18, the benches at the extracted device count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An extraction of the layout will hold one device per drawn finger, 359
+devices where the schematic holds 117. ``make stand-in`` writes a stand-in of
+that size into ``build/stand_in/``, the block and its probe variant with every
+multi-finger device written as its single-finger devices, and
+``tests/cases/telescopic_ota_stand_in.toml`` runs every bench on it. It has no
+parasitic resistors or capacitors. Each of its fingers carries its own source
+and drain junctions, so its ugbw lies 0.2 % under the schematic's at
+``tt_27c_1v20``, which ``tests/test_stand_in.py`` checks with the ac bench.
+
+**Where the time went.** We ran each bench of main 51d6610 once on the
+stand-in with ``signoff sim tests/cases/telescopic_ota_stand_in.toml BENCH
+--corner tt_27c_1v20 --schematic`` (offset and yield with ``--samples 2``),
+one bench at a time on one core, and timed every analysis of its deck with
+``python -m russet.measure.profile RUN_FOLDER``, which runs the deck again
+with ngspice's analysis time printed after each analysis. The table gives the
+sums by kind of analysis for one corner or one sample, before and after the
+changes below. The full tables are in the two files that the command wrote,
+included at the end of this section.
+
+.. list-table:: Time of the analyses of one run at tt_27c_1v20 on the stand-in, before and after (s)
+   :header-rows: 1
+
+   * - bench
+     - DC sweeps
+     - op
+     - AC
+     - transient
+     - all analyses
+     - ngspice in all
+   * - op
+     -
+     - 5.49 and 0.02
+     -
+     -
+     - 5.49 and 0.02
+     - 6.37 and 1.20
+   * - ac
+     - 9.07 and 2.09
+     - 5.90 and 0.02
+     - 5.37 and 0.06
+     -
+     - 20.34 and 2.17
+     - 21.17 and 3.45
+   * - loop
+     - 50.29 and 2.13
+     - 11.82 and 0.02
+     - 56.69 and 0.27
+     -
+     - 118.80 and 2.41
+     - 120.32 and 3.65
+   * - boost
+     - 10.45 and 2.07
+     - 4.34 and 0.02
+     - 38.73 and 0.36
+     -
+     - 53.52 and 2.44
+     - 54.27 and 3.70
+   * - swing
+     - 10.51 and 3.46
+     -
+     -
+     -
+     - 10.51 and 3.46
+     - 11.24 and 5.58
+   * - settle
+     - 6.56 and 2.15
+     - 1.34 and 0.02
+     -
+     - 2.59 and 1.20
+     - 10.49 and 3.36
+     - 11.21 and 4.51
+   * - cmfb
+     -
+     - 1.51 and 0.02
+     -
+     - 19.91 and 16.21
+     - 21.42 and 16.23
+     - 22.68 and 17.88
+   * - offset, sample 1
+     - 11.81 and 2.20
+     - 4.10 and 0.02
+     -
+     -
+     - 15.91 and 2.22
+     - 16.72 and 3.67
+   * - yield, sample 1
+     - 10.38 and 5.89
+     - 0.67 and 0.02
+     - 5.40 and 0.39
+     - 7.61 and 11.35
+     - 24.06 and 17.64
+     - 24.81 and 20.14
+
+Almost every operating point went through dynamic and true gmin stepping,
+which failed on the stand-in, and then source stepping. That is why an ``op``
+cost 4 s to 6 s, why each AC analysis of the loop and boost benches cost 5 s
+to 10 s although its 80 frequency points take well under a second, and why the
+first point of a DC sweep that starts with railed outputs cost several
+seconds. The whole run of main 51d6610 on the schematic shows the same:
+2194 operating points needed gmin stepping, 71 in 17 runs source stepping,
+and 4 in 3 runs the transient fallback (``python -m
+russet.measure.convergence build/signoff/telescopic_ota`` on that run).
+
+**Operating points.** Four changes take every bench to its operating points
+without source stepping or the transient fallback.
+
+- *Node sets from power-up.* ``make nodesets`` runs ``python -m
+  russet.nodeset``, which powers the op bench's circuit up from 0 V at tt at
+  1.08 V, 1.2 V and 1.32 V at 27 °C and at -40 °C and 85 °C at 1.2 V, waits
+  until every net has settled, and writes ``benches/ota_nodeset.inc`` and
+  ``benches/ota_probe_nodeset.inc`` with a ``.nodeset`` line for each of the
+  51 nets of the block and of its ports that no source drives. Each value is
+  a plane in vdd and in the parameter ``nodeset_temp``. Every deck sets that
+  parameter to its own temperature and resets before its first analysis,
+  since ngspice reads no temperature in a parameter expression. A node set of
+  the nominal corner alone left every operating point at ``ss_m40c_1v08``,
+  where the bias nets lie 100 mV to 220 mV away, to gmin stepping, and some
+  to source stepping. The same runs with ``cmfb`` held at 0 V and at vdd, the
+  helper cut off and the inputs on 1 kΩ give the node sets of the two starts
+  of the clocked runs, which the cmfb and yield benches pick with the
+  parameter ``nodeset_start`` before each start. Without them the operating
+  points of the starts, far from balance, needed source stepping at 20 of the
+  45 corners of the cmfb bench and in 7 samples of the yield bench on the
+  stand-in.
+- *A servo at balance.* At balance the open-loop gain of about 2700 makes the
+  DC problem ill-conditioned. With a mismatch sample an ``op`` there failed
+  gmin stepping and needed source stepping even from a good node set. Each bench's
+  input drive now holds a servo, which feeds vod back to vid through a pole
+  at 0.16 nHz. It leaves every AC and transient run untouched, since its
+  loop gain at 1 Hz is 4e-7. The offset search runs it at a loop gain of
+  tens, so that no sweep starts from railed outputs, and once the balance is
+  found a gain of one holds it in every later operating point. The servo
+  feeds back nothing where vod is zero, so each crossing of the search lies
+  where it would without it. It is off for the clocked start of the yield
+  bench, whose operating point holds ``cmfb`` at 0 V and would otherwise
+  shift vid.
+- *Searches from balance.* ``benches/offset_search.inc`` is now the one
+  offset search of the ac, loop, boost, settle, offset and yield benches, in
+  place of four copies with two different steps. It sweeps from next to zero
+  outwards. The swing sweep reaches every point by a walk of a source added
+  to vid, from a point at balance, so that no point needs a fresh operating
+  point away from balance: its two coarse walks run outwards, and its fine
+  sweep is two walks outwards from the grid point nearest to balance, each
+  after a reset.
+- *Solver settings.* The configuration sets ``gminfactor=2``, with which
+  dynamic gmin stepping completes where the node sets are far, and
+  ``reltol=1e-4``. Newton steps that start from a node set stop as soon as
+  they move less than reltol, and with the default of 1e-3 ugbw at
+  ``ff_27c_1v32`` came out 177.69 MHz against 177.47 MHz with reltol at
+  1e-6; at 1e-4 it is 177.47 MHz. The settle bench keeps 1e-3 for its step
+  response, and the cmfb and yield benches keep 1e-4 for their clocked runs,
+  as before.
+
+{CONVERGENCE_TABLE}
+
+What remains is the dynamic gmin stepping of the clocked starts of the cmfb
+and yield benches, whose operating point holds ``cmfb`` at a rail, far from
+any node set, and which completes at every corner and sample. ``make test``
+runs ``python -m russet.measure.convergence build/signoff/telescopic_ota``
+after the sign-off, so a bench that falls back again fails CI.
+
+**Power-up.** A node set must not choose a state that the circuit would not
+reach from power-up. ``tests/cases/ota_power_up.sp``, which ``make nodesets``
+writes, finds the op bench's operating point from the node set and then
+powers the same circuit up from 0 V for 30 µs, and prints the largest
+difference over the 51 nets. ``signoff sim tests/cases/telescopic_ota_review.toml
+power_up --corner C --schematic`` gives 0.0074 mV at ``ss_m40c_1v08``,
+0.0003 mV at ``tt_27c_1v20`` and 0.0001 mV at ``ff_85c_1v32``, and
+``tests/test_nodeset.py`` runs it at ``ss_m40c_1v08`` against a limit of 2 mV,
+above the solver's tolerance and far below the distance to another state. In
+a copy with every node set at 0 V, and in one with every node set at vdd,
+the operating point landed within 0.012 mV of the same power-up state at the
+three corners, so the op bench's circuit with its helper has one state that
+the node sets reach. (The power-up itself failed with a time step too small
+at ``ss_m40c_1v08`` in the copy at 0 V, so that case was read at the other two
+corners only.) The second state of the bias (Start-up of the CMFB) arises only
+in the clocked runs with the helper cut off. Their operating point holds
+``cmfb`` at a rail by ``.ic`` and starts from the node sets of a power-up
+with ``cmfb`` held at that rail, so it is the state that such a power-up
+reaches, and from there the clocks decide the state, as before.
+
+**Fewer analyses.** The loop bench now measures the differential loop and both
+CMFB loops on one probe variant with its jumpers bridged, as the yield bench
+does, where it held the block and the probe variant with one search each.
+The ops that each AC analysis repeats now cost milliseconds, so we left them
+in. AC points per decade and transient steps are unchanged.
+
+**No figure moves.** We ran the whole sign-off before and after, ``make build
+&& taskset -c 0,1 signoff run signoff/telescopic_ota.toml`` on main 51d6610
+and on this change, at all 45 corners and over the 40 samples, and compared
+them with ``.venv/bin/python doc/compare_runs.py BEFORE AFTER``. It allows
+each figure to move by the smaller of a tenth of its margin and its printed
+precision, the fourth significant digit of the row's worst figure. The table
+it wrote is at the end of this section. Every row but mc_yield holds a tenth
+of its margin.
+Six rows move by more than their printed precision, each by an amount at the
+resolution of its bench.
+
+- swing moves by up to 0.53 mV, at ``sf_27c_1v08``, and by 0.18 mV in the
+  median. The swing is read from the steps of a 1000-step sweep, and the old
+  bench itself moves by that much when its grid moves: its swing deck of the
+  run before, at ``tt_27c_1v20``, with the fine sweep shifted by 0.1 µV,
+  0.3 µV and -0.2 µV gave 0.702712 Vpp to 0.703148 Vpp against 0.702826 Vpp.
+  The walks also reach the lower edge from balance, where the old sweep
+  reached it from the rail.
+- cm_error and cm_agree move by up to 0.041 mV, at ``ss_27c_1v32``, and by
+  0.008 mV in the median. Both read the common mode at the end of the clocked
+  starts, whose operating point, with ``cmfb`` held at a rail, now starts from
+  the node set. After 15 cycles the start from 0 V is still moving a little,
+  so its end keeps a trace of its start. In the old deck a reltol of 0.9e-4 or
+  1.1e-4 in place of 1e-4 moves cm_error at ``ff_27c_1v32`` by 0.008 mV and
+  0.014 mV.
+- mc_yield goes from 0.75 to 0.8 (Mismatch yield at 1.08 V). Sample 7 failed
+  before because its AC analysis found its operating point by the transient
+  fallback, in another state with a gain of 40.9 dB. Sample 11 failed because
+  its start from 0 V moved 0.104 mV in its last cycle against the bench's
+  0.1 mV, and it now moves less.
+- offset_helper_drop moves by up to 1.6e-5 mV and yield_helper_drop by up to
+  0.0025 mV, at sample 5 of the yield bench, and by 3.3e-6 mV and 2.3e-6 mV in
+  the median. A helper drop of 0.001 mV is 1 pA, ngspice's current tolerance,
+  so these rows print digits that the simulator does not resolve.
+
+Every other row, dc_gain, ugbw, the three phase margins, the current,
+offset_sigma and the other helper drops, holds its printed precision at every
+corner and sample. ugbw moves by 0.015 MHz at most, and offset_sigma by
+0.5 nV.
+
+
+**Time.** The whole run on the schematic took {AFTER_TIME} under ``taskset
+-c 0,1``, against 16 min 1 s before, and the same benches on the stand-in,
+``make stand-in && taskset -c 0,1 signoff run
+tests/cases/telescopic_ota_stand_in.toml``, took {STANDIN_TIME}. We took each
+bench's share from the times of its run folders, as in R8.
+
+{TIME_TABLE}
+
+{TIME_TEXT}
 
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1584,9 +1844,9 @@ start and prints ``pass`` as 1 only when every figure below holds.
 The script takes the limits from the binding rows of the locked
 specification. A sample with no balance within ±20 mV of input, or whose
 clocked start still moves by more than 0.1 mV over its last cycle, fails.
-A log or waveform that cannot be read voids the run. Where the offset search
-found balance only from the upper rail, as in the hysteresis samples of the
-offset bench, the swing sweep runs downwards too, and a sweep that jumps
+A log or waveform that cannot be read voids the run. The swing sweep walks
+outwards from balance in both directions (R18), so that a sample with
+hysteresis never approaches balance from a rail, and a sweep that jumps
 between branches far from balance is read up to the jump.
 
 We ran ``make build && taskset -c 4,5 signoff sim signoff/telescopic_ota.toml
@@ -1640,8 +1900,11 @@ move by 0.104 mV, 0.346 mV and 0.300 mV over their last cycle. The current is
 the main loss. The refresh reference and the wider MBS add about 9 µA, and the
 tail follows the mismatch of its 22-to-1 mirror, so seven samples draw
 302.5 µA to 311.7 µA. Sample 25 also misses the swing, at 0.479 Vpp. Sample 7
-balances with a gain of 40.9 dB and a ugbw of 148.7 MHz, and we have not
-looked into it. Ten samples fail in all. In the run before ``vbr`` no sample
+showed a gain of 40.9 dB and a ugbw of 148.7 MHz because its AC analysis found
+its operating point by ngspice's transient fallback, in another state. Ten
+samples fail in all. With the benches of R18 sample 7 finds its operating
+point by Newton steps, at 67.5 dB and 181.9 MHz, sample 11 settles its start,
+and both pass, so the yield is 0.8. In the run before ``vbr`` no sample
 passed, because none settled its start, and without the start all 40 would
 have passed, with the worst current at 299.9 µA. The sizing's estimate of 1
 takes the offset as the only figure that mismatch moves, and the current shows

@@ -1,5 +1,7 @@
 """The benches' node sets against a fresh power-up run, the op bench, and the power-up comparison."""
 
+import re
+
 import pytest
 
 from russet import nodeset
@@ -27,8 +29,18 @@ def settings(text):
                 if line.startswith(".nodeset"))
 
 
-def at_vdd(expression, vdd, temp=27):
-    return float(eval(expression.strip("{}"), {"vdd": vdd, "nodeset_temp": temp}))
+def python(expression):
+    """A node set's expression with its choice of state written as Python."""
+    chosen = re.fullmatch(r"nodeset_start == (\d) \? (.*?) : \((.*)\)", expression)
+    if not chosen:
+        return expression
+    state, value, rest = chosen.groups()
+    return f"({value}) if nodeset_start == {state} else ({python(rest)})"
+
+
+def at_vdd(expression, vdd, temp=27, start=0):
+    names = {"vdd": vdd, "nodeset_temp": temp, "nodeset_start": start}
+    return float(eval(python(expression.strip("{}")), names))
 
 
 def test_every_net_of_the_block_has_a_node_set_and_the_probe_variant_the_same_values():
@@ -50,6 +62,16 @@ def test_the_node_sets_agree_with_the_op_bench_at_the_nominal_corner(bench_figur
                 "vcmi_v": block["vcmi"], "out_cm_v": block["outp"]}
     for name in names:
         assert printed[name] == pytest.approx(expected[name], abs=1e-3), name
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.08, -40), (1.2, 27), (1.32, 85)])
+def test_each_start_holds_cmfb_at_its_rail_and_drives_the_outputs_apart_from_balance(vdd, temp):
+    block = settings(nodeset.OUTPUTS["block"].read_text())
+    for start, rail in nodeset.STARTS.items():
+        assert at_vdd(block["cmfb"], vdd, temp, start) == pytest.approx(rail * vdd, abs=2e-3)
+    balance = at_vdd(block["outp"], vdd, temp)
+    assert at_vdd(block["outp"], vdd, temp, 1) > balance + 0.2
+    assert at_vdd(block["outp"], vdd, temp, 2) < balance - 0.2
 
 
 def test_the_op_bench_reaches_the_power_up_state_from_its_node_set(bench_figures):
