@@ -1534,10 +1534,13 @@ parasitic resistors or capacitors. Each of its fingers carries its own source
 and drain junctions, so its ugbw lies 0.2 % under the schematic's at
 ``tt_27c_1v20``, which ``tests/test_stand_in.py`` checks with the ac bench.
 
-**Where the time went.** We ran each bench of main 51d6610 once on the
-stand-in with ``signoff sim tests/cases/telescopic_ota_stand_in.toml BENCH
---corner tt_27c_1v20 --schematic`` (offset and yield with ``--samples 2``),
-one bench at a time on one core, and timed every analysis of its deck with
+**Where the time went.** We ran each bench once on the stand-in at
+``tt_27c_1v20`` with ``signoff sim CONFIG BENCH --corner tt_27c_1v20
+--schematic`` (offset and yield with ``--samples 2``), one bench at a time on
+one core. Before the changes CONFIG was the configuration of main 51d6610
+with its two cells pointed at the stand-in, and after them it is
+``tests/cases/telescopic_ota_stand_in.toml``. We timed every analysis of each
+deck with
 ``python -m russet.measure.profile RUN_FOLDER``, which runs the deck again
 with ngspice's analysis time printed after each analysis. The table gives the
 sums by kind of analysis for one corner or one sample, before and after the
@@ -1560,63 +1563,63 @@ included at the end of this section.
      -
      -
      - 5.49 and 0.02
-     - 6.37 and 1.20
+     - 6.37 and 1.18
    * - ac
-     - 9.07 and 2.09
+     - 9.07 and 2.27
      - 5.90 and 0.02
-     - 5.37 and 0.06
+     - 5.37 and 0.08
      -
-     - 20.34 and 2.17
-     - 21.17 and 3.45
+     - 20.34 and 2.37
+     - 21.17 and 3.53
    * - loop
-     - 50.29 and 2.13
+     - 50.29 and 2.54
      - 11.82 and 0.02
-     - 56.69 and 0.27
+     - 56.69 and 0.29
      -
-     - 118.80 and 2.41
-     - 120.32 and 3.65
+     - 118.80 and 2.85
+     - 120.32 and 4.33
    * - boost
-     - 10.45 and 2.07
+     - 10.45 and 2.35
      - 4.34 and 0.02
-     - 38.73 and 0.36
+     - 38.73 and 0.44
      -
-     - 53.52 and 2.44
-     - 54.27 and 3.70
+     - 53.52 and 2.81
+     - 54.27 and 4.09
    * - swing
-     - 10.51 and 3.46
+     - 10.51 and 3.53
      -
      -
      -
-     - 10.51 and 3.46
-     - 11.24 and 5.58
+     - 10.51 and 3.53
+     - 11.24 and 5.85
    * - settle
-     - 6.56 and 2.15
+     - 6.56 and 2.33
      - 1.34 and 0.02
      -
-     - 2.59 and 1.20
-     - 10.49 and 3.36
-     - 11.21 and 4.51
+     - 2.59 and 1.22
+     - 10.49 and 3.56
+     - 11.21 and 4.78
    * - cmfb
      -
      - 1.51 and 0.02
      -
-     - 19.91 and 16.21
-     - 21.42 and 16.23
-     - 22.68 and 17.88
+     - 19.91 and 14.18
+     - 21.42 and 14.20
+     - 22.68 and 16.50
    * - offset, sample 1
-     - 11.81 and 2.20
+     - 11.81 and 3.27
      - 4.10 and 0.02
      -
      -
-     - 15.91 and 2.22
-     - 16.72 and 3.67
+     - 15.91 and 3.29
+     - 16.72 and 4.61
    * - yield, sample 1
-     - 10.38 and 5.89
+     - 10.38 and 9.00
      - 0.67 and 0.02
-     - 5.40 and 0.39
-     - 7.61 and 11.35
-     - 24.06 and 17.64
-     - 24.81 and 20.14
+     - 5.40 and 0.59
+     - 7.61 and 9.89
+     - 24.06 and 19.50
+     - 24.81 and 23.38
 
 Almost every operating point went through dynamic and true gmin stepping,
 which failed on the stand-in, and then source stepping. That is why an ``op``
@@ -1628,8 +1631,9 @@ seconds. The whole run of main 51d6610 on the schematic shows the same:
 and 4 in 3 runs the transient fallback (``python -m
 russet.measure.convergence build/signoff/telescopic_ota`` on that run).
 
-**Operating points.** Four changes take every bench to its operating points
-without source stepping or the transient fallback.
+**Operating points.** Four changes take the benches to their operating points
+without source stepping or the transient fallback, at every corner and sample
+on the schematic and in all but one run on the stand-in (Time, below).
 
 - *Node sets from power-up.* ``make nodesets`` runs ``python -m
   russet.nodeset``, which powers the op bench's circuit up from 0 V at tt at
@@ -1678,13 +1682,69 @@ without source stepping or the transient fallback.
   response, and the cmfb and yield benches keep 1e-4 for their clocked runs,
   as before.
 
-{CONVERGENCE_TABLE}
+We counted with ``python -m russet.measure.convergence`` on three whole runs:
+the run of main 51d6610 and the run after the changes on the schematic, and
+the run after the changes on the stand-in (see Time below).
 
-What remains is the dynamic gmin stepping of the clocked starts of the cmfb
-and yield benches, whose operating point holds ``cmfb`` at a rail, far from
-any node set, and which completes at every corner and sample. ``make test``
-runs ``python -m russet.measure.convergence build/signoff/telescopic_ota``
-after the sign-off, so a bench that falls back again fails CI.
+.. list-table:: Operating points that needed gmin stepping, source stepping or the transient fallback, each cell before on the schematic, after on the schematic and after on the stand-in
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - gmin stepping
+     - source stepping
+     - transient fallback
+   * - ac
+     - 45
+     - 176 and 0 and 0
+     - 4 and 0 and 0
+     - 0 and 0 and 0
+   * - boost
+     - 45
+     - 493 and 0 and 0
+     - 2 and 0 and 0
+     - 0 and 0 and 0
+   * - cmfb
+     - 45
+     - 135 and 0 and 0
+     - 0 and 0 and 0
+     - 0 and 0 and 0
+   * - loop
+     - 45
+     - 471 and 0 and 0
+     - 24 and 0 and 0
+     - 1 and 0 and 0
+   * - offset
+     - 40
+     - 119 and 0 and 0
+     - 2 and 0 and 0
+     - 0 and 0 and 0
+   * - op
+     - 45
+     - 45 and 0 and 0
+     - 0 and 0 and 0
+     - 0 and 0 and 0
+   * - settle
+     - 45
+     - 179 and 0 and 0
+     - 1 and 0 and 0
+     - 0 and 0 and 0
+   * - swing
+     - 45
+     - 88 and 0 and 1
+     - 2 and 0 and 2
+     - 0 and 0 and 0
+   * - yield
+     - 40
+     - 488 and 2 and 3
+     - 36 and 0 and 0
+     - 3 and 0 and 0
+
+On the schematic only sample 40 of the yield bench, whose offset of 2 mV puts
+its swing sweep far from the node set, still needs gmin stepping, twice, and
+it completes. ``make test`` runs ``python -m russet.measure.convergence
+build/signoff/telescopic_ota`` after the sign-off, so a bench that falls back
+again fails CI.
 
 **Power-up.** A node set must not choose a state that the circuit would not
 reach from power-up. ``tests/cases/ota_power_up.sp``, which ``make nodesets``
@@ -1696,7 +1756,7 @@ power_up --corner C --schematic`` gives 0.0074 mV at ``ss_m40c_1v08``,
 ``tests/test_nodeset.py`` runs it at ``ss_m40c_1v08`` against a limit of 2 mV,
 above the solver's tolerance and far below the distance to another state. In
 a copy with every node set at 0 V, and in one with every node set at vdd,
-the operating point landed within 0.012 mV of the same power-up state at the
+the operating point landed within 0.013 mV of the same power-up state at the
 three corners, so the op bench's circuit with its helper has one state that
 the node sets reach. (The power-up itself failed with a time step too small
 at ``ss_m40c_1v08`` in the copy at 0 V, so that case was read at the other two
@@ -1720,23 +1780,24 @@ each figure to move by the smaller of a tenth of its margin and its printed
 precision, the fourth significant digit of the row's worst figure. The table
 it wrote is at the end of this section. Every row but mc_yield holds a tenth
 of its margin.
+
 Six rows move by more than their printed precision, each by an amount at the
 resolution of its bench.
 
 - swing moves by up to 0.53 mV, at ``sf_27c_1v08``, and by 0.18 mV in the
   median. The swing is read from the steps of a 1000-step sweep, and the old
-  bench itself moves by that much when its grid moves: its swing deck of the
+  bench itself moves by up to 0.32 mV when its grid moves: its swing deck of the
   run before, at ``tt_27c_1v20``, with the fine sweep shifted by 0.1 µV,
   0.3 µV and -0.2 µV gave 0.702712 Vpp to 0.703148 Vpp against 0.702826 Vpp.
   The walks also reach the lower edge from balance, where the old sweep
   reached it from the rail.
-- cm_error and cm_agree move by up to 0.041 mV, at ``ss_27c_1v32``, and by
-  0.008 mV in the median. Both read the common mode at the end of the clocked
+- cm_error and cm_agree move by up to 0.025 mV, at ``ss_27c_1v32``, and by
+  0.005 mV in the median. Both read the common mode at the end of the clocked
   starts, whose operating point, with ``cmfb`` held at a rail, now starts from
-  the node set. After 15 cycles the start from 0 V is still moving a little,
-  so its end keeps a trace of its start. In the old deck a reltol of 0.9e-4 or
-  1.1e-4 in place of 1e-4 moves cm_error at ``ff_27c_1v32`` by 0.008 mV and
-  0.014 mV.
+  the node sets of that start. After 15 cycles the start from 0 V is still
+  moving a little, so its end keeps a trace of where Newton's steps left its
+  operating point. In the old deck a reltol of 0.9e-4 or 1.1e-4 in place of
+  1e-4 moves cm_error at ``ff_27c_1v32`` by 0.008 mV and 0.014 mV.
 - mc_yield goes from 0.75 to 0.8 (Mismatch yield at 1.08 V). Sample 7 failed
   before because its AC analysis found its operating point by the transient
   fallback, in another state with a gain of 40.9 dB. Sample 11 failed because
@@ -1752,16 +1813,107 @@ offset_sigma and the other helper drops, holds its printed precision at every
 corner and sample. ugbw moves by 0.015 MHz at most, and offset_sigma by
 0.5 nV.
 
-
-**Time.** The whole run on the schematic took {AFTER_TIME} under ``taskset
+**Time.** The whole run on the schematic took 8 min 40 s under ``taskset
 -c 0,1``, against 16 min 1 s before, and the same benches on the stand-in,
 ``make stand-in && taskset -c 0,1 signoff run
-tests/cases/telescopic_ota_stand_in.toml``, took {STANDIN_TIME}. We took each
+tests/cases/telescopic_ota_stand_in.toml``, took 24 min 26 s. We took each
 bench's share from the times of its run folders, as in R8.
 
-{TIME_TABLE}
+.. list-table:: Wall time of the benches in the whole run on two cores (s)
+   :header-rows: 1
 
-{TIME_TEXT}
+   * - bench
+     - runs
+     - schematic, before
+     - schematic, after
+     - stand-in, after
+   * - op
+     - 45
+     - 14.6
+     - 11.3
+     - 36.3
+   * - ac
+     - 45
+     - 65.6
+     - 30.3
+     - 86.1
+   * - loop
+     - 45
+     - 246.6
+     - 28.5
+     - 93.0
+   * - boost
+     - 45
+     - 96.4
+     - 30.5
+     - 103.7
+   * - swing
+     - 45
+     - 52.0
+     - 46.6
+     - 179.6
+   * - offset
+     - 40 samples
+     - 50.6
+     - 27.6
+     - 97.6
+   * - cmfb
+     - 45
+     - 132.0
+     - 124.3
+     - 381.8
+   * - yield
+     - 40 samples
+     - 197.1
+     - 122.9
+     - 399.2
+   * - settle
+     - 45
+     - 73.7
+     - 56.1
+     - 130.1
+   * - spec, all benches
+     -
+     - 903
+     - 465
+     - 1465
+   * - faults, undersized_cascode
+     - 45
+     - 57
+     - 55
+     -
+   * - whole run
+     -
+     - 961
+     - 520
+     - 1466
+
+The stand-in's run stays just inside the aim of 25 minutes, and the extracted
+run will add resistors and capacitors to it. Its clocked runs take most of it:
+the cmfb bench's two starts of 15 cycles and the start of each yield sample,
+at reltol 1e-4, come to 781 s of the 1465 s. The next change we would try is
+there, a clocked start that stops once it has settled rather than after a
+fixed 15 cycles, kept only if the comparison above then shows no figure
+moving. The stand-in's own verdict is SIGNOFF FAIL, because its offset
+sigma of 1.54 mV meets the row, so the pending row of the schematic's 2.003 mV
+has nothing under it there. One run on the stand-in still needs source
+stepping: the swing bench at ``tt_m40c_1v32``, where the first point of each
+fine walk fails gmin stepping although the coarse walks start from the same
+balance without it. ``tests/test_stand_in.py`` holds that case as a strict
+xfail, and an ``op`` before each walk or leaving out the reset did not help.
+
+The comparison of the two whole runs on the schematic, as ``doc/compare_runs.py``
+wrote it:
+
+.. include:: bench_comparison.rst
+
+The time of each analysis on the stand-in, first of the benches of main 51d6610
+(the folders ``old_si_runs``) and then of the benches after the changes (the
+folders ``new_si_runs``), as ``russet.measure.profile`` wrote it:
+
+.. include:: profile_stand_in_before.rst
+
+.. include:: profile_stand_in.rst
 
 Offset sigma against the budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

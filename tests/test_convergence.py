@@ -146,7 +146,7 @@ def test_the_out_file_holds_the_report_and_keeps_the_status(tmp_path):
 
 
 def test_a_real_run_before_the_node_sets(tmp_path):
-    # Counted by hand in the three logs. ac/tt_27c_1v20 has four dynamic gmin steppings that completed,
+    # The three logs hold these lines: ac/tt_27c_1v20 four dynamic gmin steppings that completed,
     # ac/ss_m40c_1v08 one source stepping and three dynamic gmin steppings, and loop/ss_m40c_1v08
     # eleven source steppings and one transient op, with no gmin stepping that completed.
     out = tmp_path / "convergence.txt"

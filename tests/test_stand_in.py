@@ -183,3 +183,17 @@ def test_the_stand_in_reaches_its_operating_points_without_stepping_the_sources(
 def test_the_stand_in_gives_the_gain_and_ugbw_of_the_schematic(stand_in_ac, name, tolerance):
     # every finger's own source and drain junctions add a little capacitance, so ugbw may fall a little
     assert stand_in_ac["stand_in"][name] == pytest.approx(stand_in_ac["schematic"][name], abs=tolerance)
+
+
+SWING_MISS = ("on the stand-in at tt_m40c_1v32 the first point of each fine walk of the swing sweep, after the "
+              "reset, fails dynamic and true gmin stepping and needs source stepping, although the coarse walks "
+              "before it start from the same balance without stepping; an op before each walk or no reset does "
+              "not help")
+
+
+@pytest.mark.xfail(strict=True, reason=SWING_MISS)
+def test_the_swing_bench_on_the_stand_in_needs_no_source_stepping_at_tt_m40c_1v32(project, bench_figures):
+    subprocess.run([sys.executable, "-m", "russet.build", "stand-in"], cwd=project, check=True, timeout=300)
+    bench_figures("tests/cases/telescopic_ota_stand_in.toml", "swing", "tt_m40c_1v32", ["swing_vpp"], "--schematic")
+    log = project / "build/signoff/telescopic_ota.sim.swing/spec/swing/tt_m40c_1v32/run.log"
+    assert "Starting source stepping" not in log.read_text()

@@ -54,7 +54,7 @@ After a change to a generator's parameters, `make schematics` refreshes the comm
 
 The yield bench reads every binding figure of one mismatch sample at 1.08 V on the probe variant with its jumpers bridged, ends with one clocked start of the CMFB, and its post script `russet/measure/yield_rule.py` prints `pass` for the mc_yield row.
 
-Every bench starts its operating points from node sets, `benches/ota_nodeset.inc` for the block and `benches/ota_probe_nodeset.inc` for the probe variant. `make nodesets` writes them with `python -m russet.nodeset` from three power-up transients of the op bench's circuit at tt and 27 °C, at 1.08 V, 1.2 V and 1.32 V, so each net's value follows the supply. The benches that balance the OTA share one offset search, `benches/offset_search.inc`, which sweeps vid outwards from zero. A servo in each bench's input drive keeps the outputs off the rails during the search and holds the balance in every operating point after it, through a pole far below the lowest frequency of any AC run. The swing sweep reaches its fine sweep by a walk from the balance. After the sign-off, `make test` runs `python -m russet.measure.convergence build/signoff/telescopic_ota`, which fails when any bench reached an operating point by ngspice's source stepping or its transient fallback.
+Every bench starts its operating points from node sets, `benches/ota_nodeset.inc` for the block and `benches/ota_probe_nodeset.inc` for the probe variant. `make nodesets` writes them with `python -m russet.nodeset` from power-up transients of the op bench's circuit at tt, at three supplies and three temperatures, so that each net's value follows the supply and the temperature. The same power-ups with `cmfb` held at either rail give the node sets of the clocked starts of the cmfb and yield benches. The benches that balance the OTA share one offset search, `benches/offset_search.inc`, which sweeps vid outwards from zero. A servo in each bench's input drive keeps the outputs off the rails during the search and holds the balance in every operating point after it, through a pole far below the lowest frequency of any AC run. The swing sweep reaches its fine sweep by a walk from the balance. After the sign-off, `make test` runs `python -m russet.measure.convergence build/signoff/telescopic_ota`, which fails when any bench reached an operating point by ngspice's source stepping or its transient fallback.
 
 An extraction of the layout will hold one device per drawn finger. `make stand-in` writes a stand-in of that size, the OTA and its probe variant with every multi-finger device as its single-finger devices, into `build/stand_in/`, and `signoff run tests/cases/telescopic_ota_stand_in.toml` runs every bench on it. `python -m russet.measure.profile RUN_FOLDER` times each analysis of a run's deck, and `.venv/bin/python doc/compare_runs.py BEFORE AFTER` compares two whole runs row by row against a tenth of each figure's margin and its printed precision. The design review, section R18, records what they showed.
 
