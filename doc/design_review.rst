@@ -1806,7 +1806,8 @@ resolution of its bench.
 - offset_helper_drop moves by up to 1.6e-5 mV and yield_helper_drop by up to
   0.0025 mV, at sample 5 of the yield bench, and by 3.3e-6 mV and 2.3e-6 mV in
   the median. A helper drop of 0.001 mV is 1 pA, ngspice's current tolerance,
-  so these rows print digits that the simulator does not resolve.
+  so these moves lie within a few times that tolerance, and the rows print
+  digits finer than it.
 
 Every other row, dc_gain, ugbw, the three phase margins, the current,
 offset_sigma and the other helper drops, holds its printed precision at every
