@@ -33,10 +33,9 @@ Vphi2_b phi2_b 0 0
 Ebias bias 0 vcmi 0 1
 Vid vid servo_out 0
 Eservo servo_out walk_out servo_gated 0 0
-Bwalk walk_out 0 V = v(walk_step) * abs(v(walk) - v(walk_turn))
+Bwalk walk_out 0 V = v(walk_step) * v(walk)
 Vwalk walk 0 0
 Vwalk_step walk_step 0 0
-Vwalk_turn walk_turn 0 0
 Einp inp_src bias vid 0 0.5
 Einn inn_src bias vid 0 -0.5
 Rinp inp_src inp 10Meg

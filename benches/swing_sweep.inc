@@ -18,7 +18,6 @@ set sweep_start = "$&sweep_start"
 set down_steps = "$&down_steps"
 set up_steps = "$&up_steps"
 alter vid dc = $sweep_start
-alter vwalk_turn dc = 0
 alter vwalk_step dc = -100u
 dc vwalk 0 $down_steps 1
 let vod = v(outp) - v(outn)
@@ -41,15 +40,13 @@ set sweep_high = "$&fine_high"
 * since an operating point sought after a railed sweep starts from that sweep's internal states, and one
 * step on the far side of that grid point, since the servo holds the walk's first point at balance
 let fine_step = ($sweep_high - $sweep_low) / 1000
-let walk_turn = floor(($sweep_center - $sweep_low) / fine_step + 0.5)
-let walk_center = $sweep_low + walk_turn * fine_step
-let walk_rest = 1000 - walk_turn
-let walk_down = walk_turn + 1
+let center_steps = floor(($sweep_center - $sweep_low) / fine_step + 0.5)
+let walk_center = $sweep_low + center_steps * fine_step
+let walk_rest = 1000 - center_steps
+let walk_down = center_steps + 1
 let walk_up = walk_rest + 1
 set fine_step = "$&fine_step"
-set walk_turn = "$&walk_turn"
 set walk_center = "$&walk_center"
-set walk_rest = "$&walk_rest"
 set walk_down = "$&walk_down"
 set walk_up = "$&walk_up"
 

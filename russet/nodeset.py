@@ -1,12 +1,13 @@
-"""Node sets of the OTA's benches, read from the state that the block reaches from power-up.
+"""Node sets of the OTA's benches, read from the states that the block reaches from power-up.
 
 Transients at tt start the op bench's circuit with every node at 0 V and run it until it has settled: at
-1.08 V, 1.2 V and 1.32 V at 27 C, and at -40 C and 85 C at 1.2 V. Their last points give a .nodeset line
-for each net of the block and each block port that no source drives, in the nets of the benches that
-instantiate the block or its probe variant as Xota, as a plane in vdd and in the parameter nodeset_temp,
-which each deck sets to its temperature before its first analysis. The same net list gives the power-up
-deck, which compares the operating point found from the node set with a power-up at any corner.
-`python -m russet.nodeset` rewrites the two include files and the deck.
+1.08 V, 1.2 V and 1.32 V at 27 C, and at -40 C and 85 C at 1.2 V, once at balance and once with cmfb held
+at each rail as at the start of a clocked run. Their last points give a .nodeset line for each net of the
+block and each block port that no source drives, in the nets of the benches that instantiate the block or
+its probe variant as Xota, as a plane in vdd and in the parameter nodeset_temp, which each deck sets to
+its temperature before its first analysis; the parameter nodeset_start picks the state. The same net list
+gives the power-up deck, which compares the operating point found from the node set with a power-up at any
+corner. `python -m russet.nodeset` rewrites the two include files and the deck.
 """
 
 import argparse
@@ -14,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice
+from . import netlist, spice
 from .netlist import CMFB_GATE, CMFB_NETWORK, DESIGN_FILE, ota_netlist, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,8 +28,11 @@ OUTPUTS = {"block": ROOT / "benches" / "ota_nodeset.inc",
 DRIVEN = {"vdd", "vss", "vcm", "phi1", "phi1_b", "phi2", "phi2_b"}
 NOMINAL_VDD = 1.2
 NOMINAL_TEMP = 27
-# Supply and temperature of each power-up; the first three give the slope in vdd, the last two that in temperature
-CONDITIONS = ((1.08, 27), (1.2, 27), (1.32, 27), (1.2, -40), (1.2, 85))
+# The ends of the supply and of the temperature range, which give each net's slope in vdd and in temperature
+SUPPLY_ENDS = (1.08, 1.32)
+TEMPERATURE_ENDS = (-40, 85)
+CONDITIONS = ((NOMINAL_VDD, NOMINAL_TEMP), *((vdd, NOMINAL_TEMP) for vdd in SUPPLY_ENDS),
+              *((NOMINAL_VDD, temp) for temp in TEMPERATURE_ENDS))
 # The lines that set the node sets to a deck's own temperature, first in its control block
 TEMPERATURE_LINES = ("alterparam nodeset_temp = $temp", "reset")
 # The states of nodeset_start: balance, and the starts of the clocked runs with cmfb held at 0 V or at vdd,
@@ -39,8 +43,8 @@ SETTLE_S = 30e-6
 STEP_S = 10e-9
 # The last fifth of the power-up must move no net by more than this, or the state has not settled.
 SETTLED_V = 1e-4
-# Two solutions of one state differ by the solver's tolerance, reltol 1e-3 of a net's voltage, about
-# 1.3 mV at most; a second state of the bias lies hundreds of millivolts away.
+# Two solutions of one state differ by the solver's tolerance, at most a part in a thousand of a net's
+# voltage at ngspice's default reltol, about 1.3 mV; a second state of the bias lies hundreds of millivolts away.
 SAME_STATE_MV = 2.0
 DIGITS = 4
 
@@ -77,10 +81,8 @@ def probe_nets(block_text, probe_text, document):
     ports, inner = _subcircuit(probe_text)
     block_ports, _ = _subcircuit(block_text)
     joined = {CMFB_NETWORK: "cmfb", CMFB_GATE: "cmfb"}
-    for entry in document.get("jumpers") or {}:
-        head, _, side = entry.rpartition("_gate_")
-        joined[entry] = f"xota.{head}_{side}"
-        joined[f"{head}_aux_{side}"] = f"xota.{head}_{side}"
+    for (aux, gate), block_net in zip(netlist.probe_nets(document)[1:], netlist.joined_nets(document).values()):
+        joined[aux] = joined[gate] = f"xota.{block_net}"
     pairs = []
     for port in ports:
         if port in DRIVEN or port == "vss":
@@ -149,8 +151,9 @@ def _slope(value):
 def _value(by_condition, net):
     """The node set of one net: its nominal value and its slopes in vdd (V/V) and in temperature (V/C)."""
     nominal = by_condition[(NOMINAL_VDD, NOMINAL_TEMP)][net]
-    supply = (by_condition[(1.32, 27)][net] - by_condition[(1.08, 27)][net]) / (1.32 - 1.08)
-    heat = (by_condition[(1.2, 85)][net] - by_condition[(1.2, -40)][net]) / (85 - -40)
+    (low, high), (cold, hot) = SUPPLY_ENDS, TEMPERATURE_ENDS
+    supply = (by_condition[(high, NOMINAL_TEMP)][net] - by_condition[(low, NOMINAL_TEMP)][net]) / (high - low)
+    heat = (by_condition[(NOMINAL_VDD, hot)][net] - by_condition[(NOMINAL_VDD, cold)][net]) / (hot - cold)
     terms = [f"{nominal:.{DIGITS}f}"]
     if abs(supply) >= 10 ** -DIGITS:
         terms.append("{} {:.{}f} * (vdd - {:g})".format(*_slope(supply), DIGITS, NOMINAL_VDD))
