@@ -1790,7 +1790,11 @@ resolution of its bench.
   run before, at ``tt_27c_1v20``, with the fine sweep shifted by 0.1 µV,
   0.3 µV and -0.2 µV gave 0.702712 Vpp to 0.703148 Vpp against 0.702826 Vpp.
   The walks also reach the lower edge from balance, where the old sweep
-  reached it from the rail.
+  reached it from the rail. Writing the walk source without its unused turn
+  input, which leaves every walk's inputs as they were, moved swing again by
+  up to 0.68 mV at ``tt_m40c_1v08`` in the whole run of CI on that commit,
+  and by up to 0.85 mV against the run before, while every other row kept
+  its figures.
 - cm_error and cm_agree move by up to 0.025 mV, at ``ss_27c_1v32``, and by
   0.005 mV in the median. Both read the common mode at the end of the clocked
   starts, whose operating point, with ``cmfb`` held at a rail, now starts from
