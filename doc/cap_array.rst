@@ -4,8 +4,8 @@ cap_cmim unit array
 The ``cap_array`` primitive (``russet/primitives/cap_array.py``) draws a set of
 capacitors as square ``cap_cmim`` units on one grid, places the units of every
 capacitor in a common-centroid pattern, and surrounds them with a ring of dummy
-units. The OTA's CMFB capacitors Cc and Cs use it now, and the MDAC's Cs and Cf
-will use it in the next release.
+units. The OTA's CMFB capacitors Cc and Cs will be drawn with it, and the
+MDAC's Cs and Cf in the next release.
 
 Design
 ------
@@ -21,7 +21,7 @@ active units fill the most nearly square grid whose size is the total count.
 Each unit of a pair sits at the mirror image of the other through the centre of
 the array, so every capacitor's centroid is the centre. Pairs are dealt to the
 capacitors in turn, and the last unit of an odd count takes the centre. The
-OTA's array reads ``cc_p cc_n cs_p cs_n`` over ``cs_n cs_p cc_n cc_p``.
+array ``cap_ota`` reads ``cc_p cc_n cs_p cs_n`` over ``cs_n cs_p cc_n cc_p``.
 
 A channel of Metal4 tracks runs below every row of units. The tracks of the
 bottom plates lie nearest the row, the tracks of the top plates below them, and

@@ -67,7 +67,8 @@ Ports
      - 10 µA reference current, sunk into the block
    * - ``phi1``, ``phi1_b``, ``phi2``, ``phi2_b``
      - input
-     - non-overlapping CMFB clocks of 100 MHz and their complements
+     - non-overlapping CMFB clocks and their complements, taken from the
+       stage's own phases (the benches run them at 100 MHz)
    * - ``cmfb``
      - inout
      - CMFB control node, brought out for benches only
@@ -96,13 +97,14 @@ the plot from the same run, so both are remade after each whole run.
    run named above, after the systematic offset is applied.
 
 On the schematic dc_gain, ugbw, the three phase margins, the swing, the
-current and cm_error hold at all 45 corners. The auxiliary amplifier of the
-NMOS cascodes holds X at 0.31 V to 0.33 V at the 85 °C, 1.08 V corners, which
-keeps M1 in saturation, and the gain at ±0.25 V of differential output stays
-above 60 dB there. The thinnest margins are those of ugbw at
-``tt_85c_1v08``, the current at ``ff_85c_1v32`` and boost_phase_margin. The
-op bench puts the output common mode from 2.6 mV below to 3.4 mV above
-``vcm`` over the 45 corners.
+current and cm_error hold at all 45 corners with the kit's typical resistors.
+At the rppd wcs corner the swing misses its row at most of the 85 °C corners.
+The auxiliary amplifier of the NMOS cascodes holds X at 0.31 V to 0.33 V at
+the 85 °C, 1.08 V corners, which keeps M1 in saturation, and the gain at
+±0.25 V of differential output stays above 60 dB there. The thinnest margins
+are those of ugbw at ``tt_85c_1v08``, the current at ``ff_85c_1v32`` and
+boost_phase_margin. The op bench puts the output common mode from 2.6 mV
+below to 3.4 mV above ``vcm`` over the 45 corners.
 
 The CMFB starts from both rails within its 15 cycles at every corner, and the
 settled common mode lies at most 10.1 mV from ``vcm``. It lies up to 13.5 mV
@@ -111,10 +113,13 @@ cm_agree row misses at 33 corners. The wide switches that the start needs
 inject charge into the refresh capacitors, and ``vbr`` shifts under the
 clocks, and the helper of the other benches models neither. The offset sigma
 of 40 samples is 2.003 mV, just over its 2 mV. Of the stretch rows the
-settling time now holds at all 45 corners, and mc_yield is 0.75. Of the ten
-samples that fail, seven draw more than 300 µA, three do not settle their
-clocked start within the 0.1 mV of the bench, and one has a gain of 40.9 dB.
-One of them fails two of these.
-The area has no figure until the layout exists. The design review, section
-Review runs on the schematic, gives the device margins and the runs behind
-these figures.
+settling time holds at all 45 corners. The settling figure is measured with
+the CMFB clocks held in phase 2. Each phase 2 pulls the differential output
+toward zero, so the CMFB must be clocked by the stage's own phases, with
+phase 2 beginning together with the amplifying phase. Clocked free at
+100 MHz against the step, the output fails to settle to 0.1 %. The other
+stretch row, mc_yield, is 0.75. Of the ten samples that fail, seven draw more
+than 300 µA, three do not settle their clocked start within the 0.1 mV of the
+bench, and one has a gain of 40.9 dB. One of them fails two of these. The area
+has no figure until the layout exists. The design review, section Review runs
+on the schematic, gives the device margins and the runs behind these figures.

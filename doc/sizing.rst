@@ -116,11 +116,12 @@ every corner. MND over RX (139 kOhm) makes ``vgn_ref``, so X sits at 0.29 V to
 0.33 V. MPD under RY (84 kOhm) makes ``vpc_ref``, so Y sits 0.14 V to 0.26 V
 below vdd, the spread coming from the auxiliary amplifier of the PMOS cascodes
 (see below). The ``rppd`` sheet varies little with temperature, which keeps these
-drops flat from -40 °C to 85 °C, but it moves by ±10 % at the resistor corners,
-which the crossing study (the architecture, section Verification) still has to
-cover. Each resistor is 0.5 um wide, and the code gives it the length at which
-the kit's model reaches its value, with 254 Ohm per square and 140 Ohm for the
-two heads (one-resistor runs at tt_27c).
+drops flat from -40 °C to 85 °C, but it moves by ±10 % at the resistor corners.
+At the wcs corner this costs swing at 85 °C (the datasheet, section Results),
+and the rest of the crossing study (the architecture, section Verification) is
+still to be run. Each resistor is 0.5 um wide, and the code gives it the
+length at which the kit's model reaches its value, with 254 Ohm per square
+and 140 Ohm for the two heads (one-resistor runs at tt_27c).
 
 MNC's gate on ``vcmi`` and MPR's on ``vbp`` close a loop with a second state,
 in which ``vbp`` sits near vdd, ``vcmi`` near vss and no branch conducts. The

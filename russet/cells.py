@@ -10,15 +10,17 @@ ROWS = {
     "row_pmos": {"kind": "pmos", "width": 2.0, "length": 0.3, "fingers": 6},
 }
 
-# The OTA's tail is 220 uA mirrored 22:1 from the 10 uA reference, its devices 132 um by 0.5 um and 6 um by 0.5 um.
+# tail_ota mirrors 22:1 like the OTA's tail, with devices of 132 um by 0.5 um and 6 um by 0.5 um. The OTA's
+# own tail and reference are wider.
 TAILS = {
     "tail_small": {"width": 1.0, "length": 0.5, "reference_units": 1, "ratio": 4},
     "tail_ota": {"width": 3.0, "length": 0.5, "reference_units": 1, "ratio": 22},
 }
 
-# mirror_small is the 1:1 PMOS stack of the ratio bench, sized for 10 uA with low Vdsat. mirror_ota is the
-# PMOS load: 110 uA sources of 70.4 um by 0.5 um with their cascodes, mirrored 1:11 from a 10 uA bias branch,
-# the output sources on cmfb and each output's cascode gate on its own auxiliary amplifier. mirror_nmos is a
+# mirror_small is the 1:1 PMOS stack of the ratio bench, sized for 10 uA with low Vdsat. mirror_ota is a PMOS
+# load of the OTA's shape: 110 uA sources of 70.4 um by 0.5 um with their cascodes, mirrored 1:11 from a
+# 10 uA bias branch, the output sources on cmfb and each output's cascode gate on its own auxiliary amplifier.
+# The OTA's own load splits each source between cmfb and vbp and has shorter cascodes. mirror_nmos is a
 # small NMOS stack with two outputs, so that the NMOS variant is signed off too.
 MIRRORS = {
     "mirror_small": {"kind": "pmos", "source_width": 6.0, "source_length": 1.0, "cascode_width": 6.0,

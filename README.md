@@ -2,7 +2,7 @@
 
 We design analog blocks on IHP SG13G2 for the front end of a pipeline ADC. The first block is a fully differential, gain-boosted telescopic cascode OTA with switched-capacitor common-mode feedback at 1.2 V. Its layout is built only from our own Python library of laygo2 template-and-grid primitives. A 1.5-bit MDAC stage with its comparator pair follows from the same primitives.
 
-Today the library holds the SG13G2 technology module, the MOS row and guard-ring templates, the GDS export and the primitives the OTA will be built from: the common-centroid input pair, the cascode mirror stack, the tail source and the `cap_cmim` unit array. Each is signed off at a small size and at the size the OTA is expected to need. Each cell is drawn by our code, never from a kit PCell or kit cell. The OTA has its sizing, its schematic and its op, ac, swing, offset, loop, boost, cmfb, settle and yield benches, and is signed off on the schematic until its layout exists.
+Today the library holds the SG13G2 technology module, the MOS row and guard-ring templates, the GDS export and the primitives the OTA will be built from: the common-centroid input pair, the cascode mirror stack, the tail source and the `cap_cmim` unit array. Each is signed off at a small size and at a larger one. The OTA's own devices differ from both, so this sign-off does not yet cover the OTA's parts. Each cell is drawn by our code, never from a kit PCell or kit cell. The OTA has its sizing, its schematic and its op, ac, swing, offset, loop, boost, cmfb, settle and yield benches, and is signed off on the schematic until its layout exists.
 
 ## Two commands
 
