@@ -117,9 +117,9 @@ settling time holds at all 45 corners. The settling figure is measured with
 the CMFB clocks held in phase 2. Each phase 2 pulls the differential output
 toward zero, so the CMFB must be clocked by the stage's own phases, with
 phase 2 beginning together with the amplifying phase. Clocked free at
-100 MHz against the step, the output fails to settle to 0.1 %. The other
-stretch row, mc_yield, is 0.75. Of the ten samples that fail, seven draw more
-than 300 µA, three do not settle their clocked start within the 0.1 mV of the
-bench, and one has a gain of 40.9 dB. One of them fails two of these. The area
-has no figure until the layout exists. The design review, section Review runs
-on the schematic, gives the device margins and the runs behind these figures.
+100 MHz against the step, the output fails to settle to 0.1 %. mc_yield is
+0.75. Of the ten samples that fail, seven draw more than 300 µA, three do not
+settle their clocked start within the 0.1 mV of the bench, and one has a gain
+of 40.9 dB. One of them fails two of these. The area has no figure until the
+layout exists. The design review, section Review runs on the schematic, gives
+the device margins and the runs behind these figures.

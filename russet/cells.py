@@ -17,11 +17,11 @@ TAILS = {
     "tail_ota": {"width": 3.0, "length": 0.5, "reference_units": 1, "ratio": 22},
 }
 
-# mirror_small is the 1:1 PMOS stack of the ratio bench, sized for 10 uA with low Vdsat. mirror_ota is a PMOS
-# load of the OTA's shape: 110 uA sources of 70.4 um by 0.5 um with their cascodes, mirrored 1:11 from a
-# 10 uA bias branch, the output sources on cmfb and each output's cascode gate on its own auxiliary amplifier.
-# The OTA's own load splits each source between cmfb and vbp and has shorter cascodes. mirror_nmos is a
-# small NMOS stack with two outputs, so that the NMOS variant is signed off too.
+# mirror_small is the 1:1 PMOS stack of the ratio bench, sized for 10 uA with low Vdsat. mirror_ota is a
+# cascoded PMOS load with two outputs: 110 uA sources of 70.4 um by 0.5 um with their cascodes, mirrored 1:11
+# from a 10 uA bias branch, the output sources on cmfb and each output's cascode gate on its own auxiliary
+# amplifier. The OTA's own load splits each source between cmfb and vbp and has shorter cascodes.
+# mirror_nmos is a small NMOS stack with two outputs, so that the NMOS variant is signed off too.
 MIRRORS = {
     "mirror_small": {"kind": "pmos", "source_width": 6.0, "source_length": 1.0, "cascode_width": 6.0,
                      "cascode_length": 0.3, "reference_units": 4, "ratio": 1},
